@@ -1,0 +1,5 @@
+import sys
+
+from scadiv.cli import main
+
+sys.exit(main())

@@ -1,0 +1,60 @@
+# scadiv
+
+scadiv sizes, draws and characterises a dynamic-element-matched current divider on IHP SG13G2. A chip team writes one
+small configuration for each chip (input current, ratio, commutation rate, pad load), and scadiv turns it into a sized
+SPICE netlist and a GDS layout of each subcell, drawn from the kit's SG13_dev PCells and wired with gdstk. The method
+follows "Dynamic Element Matching for High-Accuracy Monolithic D/A Converters" (sections "New Divider Circuit" and
+"Practical Divider Circuit").
+
+The first subcell is the mirror: a reference group R and two matched groups A and B of npn13G2 units with rppd emitter
+degeneration, inside a ring of dummy units and a p+ guard ring. doc/mirror.rst describes it. The steering, bias and
+clock subcells and the assembled divider follow.
+
+## Setting up
+
+On a fresh machine with the kit under PDK_ROOT, KLayout, Magic, Netgen and ngspice, two commands set everything up. The
+first installs the package and builds the default chip of configs/default.toml into build/default/, the second runs the
+tests.
+
+    python3 -m pip install -e . && make all
+    make test
+
+## Sign-off
+
+The project needs the sign-off command `signoff`, which it does not carry. `make signoff` (or `signoff run
+signoff/divider.toml`) runs DRC, LVS and extraction of every drawn subcell and the specification's rows on the extracted
+netlists, over the corners and mismatch samples of the locked limits in signoff/divider.limits.toml. Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, with its reason.
+
+| file | contents |
+|---|---|
+| signoff/divider.limits.toml, signoff/pin.limits.toml | the locked specification, copied unchanged |
+| signoff/divider.toml | the cells, benches and project rows of the divider |
+| signoff/pending | every row, cell and fault not met or not built yet, with its reason |
+| benches/ | ngspice decks of the project's own benches |
+
+## Configuration
+
+| field | meaning | accepted |
+|---|---|---|
+| chip.name | build folder under build/ | a letter, then letters, digits, `_` or `-` |
+| chip.kit | process kit | ihp-sg13g2 |
+| divider.input_current | 2I into IIN, A | 200e-6 |
+| divider.ratio | output ratio | 2 |
+| divider.commutation_rate | commutation frequency, Hz | 1e6 |
+| pad.load_capacitance | load on the output pad, F | positive |
+
+The input current and commutation rate are held to the binding point, because it is the only one with a recorded
+sign-off run. A missing or misspelt field, a garbled file or a value outside its band stops `scadiv build` with a message
+that names the field, and nothing is written.
+
+## Commands
+
+| command | does |
+|---|---|
+| `make all` | `python3 -m scadiv build configs/default.toml`: PCells, mirror layout, netlist and sizing.json |
+| `make test` | the tests (pytest) |
+| `make signoff` | `signoff run signoff/divider.toml` |
+
+PCells are made by `klayout -zz` with KLAYOUT_PATH at the kit's klayout folder, one GDS each in build/pcells/, and reused
+while their parameters are unchanged. PDK must name ihp-sg13g2; the Makefile sets it.
