@@ -31,16 +31,20 @@ that it concerns is built and the named row passes.
 Level shifters
    VDD and VDDL are separate supplies, and no corner of the specification pairs the highest VDD with the lowest VDDL.
    At that point the pull-down of a cross-coupled shifter keeps the current it has at VDDL = 1.08 V, while the
-   cross-coupled PMOS load gains about 40 % between VDD = 3.0 V and 3.6 V. The shifters are therefore sized at ss,
-   -40 C, VDD = 3.6 V and VDDL = 1.08 V, and the clock bench carries a row of the project's own at that point that
-   requires both switch gates to toggle. A shifter that sticks holds the switches in one state, which leaves the static
-   D (up to 0.7 %) at the outputs while every locked row passes.
+   cross-coupled PMOS load gains about a third between VDD = 3.0 V and 3.6 V. The hardest point is the sf MOS corner
+   (slow NMOS, fast PMOS) at -40 C, VDD = 3.6 V and VDDL = 1.08 V, where a shifter needs about 22 % more pull-down width
+   than at ss. The shifters are sized there, and the clock bench carries rows of the project's own at ss and at sf, both
+   at -40 C, VDD = 3.6 V and VDDL = 1.08 V, that require both switch gates to toggle and print the overlap. A shifter
+   that sticks holds the switches in one state, which leaves the static D (up to 0.7 %) at the outputs while every
+   locked row passes.
 
 Start-up bench
-   The settling time is measured from the late IIN step, so the final value of I3 must come from a window well after
-   it. The power-down starts at least 40 us after the IIN step, the final value is the mean of I3 over the last periods
-   before the power-down, and the run fails when I3 still drifts by more than the settling tolerance across those
-   periods. A shorter window reports a settling time below the 20 us limit whatever the bias does.
+   The settling time is measured from the late IIN step, so its final value must not come from the same transient. It
+   is taken from an operating point of the same deck with the switches held, as (I_A + I_B)/2, which the averaged
+   output matches within a few ppm. The power-down starts at least 40 us after the IIN step, and the run fails when I3,
+   averaged per period over the last 10 us before the power-down, lies more than the settling tolerance from that final
+   value. A window ending soon after the IIN step, or a final value taken from the window's own end, reports a settling
+   time below the 20 us limit whatever the bias does.
 
 Output compliance with the pin
    The test mux of the pin (up to 500 ohm) drops 50 mV at 100 uA in series with the output. With the pad at 1.0 V the
@@ -48,3 +52,9 @@ Output compliance with the pin
    factor of 1.089 raises that limit to about 0.97 V. The mux drop therefore enters the headroom budget, the mux is
    sized for it, and a row of the project's own runs the compliance bench on the pin cell with 1.0 to 2.5 V applied at
    the pad.
+
+VSS of the mirror's resistor row
+   Every degeneration segment returns 25 uA into the row's Metal2 VSS bus. A single tap on that bus between the slots
+   of the second and fifth segments (or their images) leaves A's and B's returns unequal by four segment pitches of bus
+   at 25 uA, about 84 uV or 0.03 % of D at fast_hot. The top cell therefore joins VSS to the mirror symmetrically about
+   its centre line, and the geometry check estimates the returns with the bus and its actual taps.

@@ -44,20 +44,25 @@ sigma_R = 0.067 % for a group of four.
 With the degeneration factor 1 + V_RE/(n Vt) of 10.5 at typical and 7.6 at fast_hot, the matching formula of the plan
 predicts sigma(D) as follows.
 
-==========  ================  ====================================  ==========================================
-corner      predicted sigma   300 samples, schematic (seeds 1-300)  60 samples, extracted (signoff run)
-==========  ================  ====================================  ==========================================
-typical     0.189 %           0.185 %                               0.226 %, three sigma 0.70 %, mean 0.022 %
-fast_hot    0.247 %           0.243 %                               0.305 %, three sigma 0.95 %, mean 0.032 %
-==========  ================  ====================================  ==========================================
+==========  =========  ======================  ======================  =================================
+corner      predicted  schematic, seeds 1-300  extracted, seeds 1-300  extracted, seeds 1-60 (signoff)
+==========  =========  ======================  ======================  =================================
+typical     0.189 %    0.185 %                 not run                 0.226 %, mean 0.022 %
+fast_hot    0.247 %    0.243 %                 0.280 %                 0.305 %, mean 0.032 %
+==========  =========  ======================  ======================  =================================
 
-The 300-sample figures come from ``signoff sim signoff/divider.toml mirror_mismatch --schematic --samples 300`` at each
-corner. The 60-sample figures come from ``signoff run signoff/divider.toml`` on the extracted netlist. Both runs use the
-seeds 1 to 60 for their first samples, but the extracted netlist lists the devices in another order, so each seed draws
-a different set of values. The 60 extracted samples fall about 25 % above the prediction at both corners. That is the
-same draw scaled by each corner's sensitivity, not a second effect, and the five sets of 60 in the 300-sample run at
-fast_hot spread from 0.193 % to 0.305 %. The three-sigma row mirror_d is met at fast_hot with 5 % of margin on this
-draw.
+The 300-seed figures come from ``signoff sim signoff/divider.toml mirror_mismatch --samples 300`` at each corner, with
+``--schematic`` for the schematic. The 60-seed figures come from ``signoff run signoff/divider.toml``. At fast_hot the
+same deck was also run directly in ngspice with the seeds 301 to 900, which gave 0.246 % on the schematic and 0.255 %
+on the extracted netlist, so 0.245 % and 0.264 % over 900 seeds each.
+
+The extracted netlist holds the same devices and values as the schematic in another order, and the order decides which
+value each seed draws for each device. Reordering the schematic alone (the resistors first, seeds 1 to 300, run the same way)
+moved its figure from 0.242 % to 0.261 %. Sets of 60 consecutive seeds spread from 0.19 % to 0.31 % in these runs, so the 60-sample
+rows see a draw of their own with a scatter of about 25 % either way. The seeds 1 to 60 on the extracted mirror are
+such a high draw, and mirror_d is met at fast_hot with 5 % of margin on it. The difference of 8 % between the
+900-seed figures of the schematic and the extracted netlist is about twice the standard error of either, and no
+mechanism for it was found, so it is not explained here.
 
 Floorplan
 ---------
@@ -96,10 +101,11 @@ The degeneration segments stand in one row below the guard ring, with both termi
 
     A B R R B A R R R R B A R R A B
 
-A and B exchange under the mirror about the centre line, and each of A, B and R has its centroid on that line. The row
-is not point-symmetric as the plan asks. A point-symmetric order puts A and B at different distances from the centre, so
-their second moments differ (89 against 73 square pitches for the order R A B R R B A R R A B R R B A R) and their
-returns can't be drawn alike. The order above gives A and B equal second moments and returns that are mirror images.
+A and B exchange under the mirror about the centre line, and each of A, B and R has its centroid on that line. A and B
+have the same second moment (29.25 square pitches), and their returns are congruent by construction, because each is
+the mirror image of the other. The row is not point-symmetric as the plan asks. A point-symmetric order can give A and B
+equal second moments too (A B R B R A R R R R A R B R B A gives 31.25 square pitches each), but it puts A's and B's
+segments at different distances from wherever their buses are fed, so the returns would have to be trimmed to match.
 
 Wiring
 ------
@@ -127,13 +133,21 @@ Checks
 check             result (``signoff run signoff/divider.toml``)
 ================  =========================================================================================
 drc               clean in the kit's KLayout deck
-lvs               244 devices and 4 ports match (dummies shorted and dropped)
+lvs               244 devices and 4 ports match
 pex               1651 fF of wiring capacitance; wires carry no resistance in this extraction
 mirror.area_um2   13 621 um2 (154.2 um by 88.3 um)
-mirror_d          0.95 % at fast_hot, 0.70 % at typical, three sigma of 60 samples, limit 1 %
+mirror_d          0.95 % at fast_hot, 0.70 % at typical, limit 1 %
 mirror_d_mean     0.032 % at fast_hot, 0.022 % at typical, limit +-0.1 %
 ================  =========================================================================================
 
+The mirror_d figure is the larger end of the mean plus or minus three sigma of the 60 samples, as signoff computes a
+three-sigma row, so it includes the mean. LVS drops the shorted dummies before the match: it passes with one dummy or
+with all of them left out of the schematic, so it can't see a missing dummy in the layout either.
+
 The extraction gives no resistance to any wire, so neither row sees an IR drop in the emitter or VSS returns. The
-geometry check that estimates the return resistance of A and B from the drawn squares is not built yet and stands in
-signoff/pending.
+geometry check that judges the array and the returns from the drawn GDS is not built yet and stands in signoff/pending.
+It must take positions from the emitter windows (EmWind) and not from instance origins, because the origin of an Nx = 4
+instance lies 2.775 um from its emitter centroid. On the resistor row it compares A with B only, because R's segments
+set only the gain and sit closer to the centre line (13.25 square pitches against 29.25). Its return threshold follows
+from the degeneration: a probe of the schematic gives 0.036 % of D at typical and 0.038 % at fast_hot for 0.1 mV in
+series with A's resistors, so 0.03 % of D is about 0.08 mV, not the 0.1 mV that the plan's 0.33 V implies.

@@ -1,0 +1,215 @@
+Design review
+=============
+
+This table follows every finding against the divider's plan to the test or run that covers it. The findings DR1 to DR8
+come from "Design review of the divider plan" (its findings table), the cases S1 to S3 from a second reading of the plan
+and the specification, and the findings M1 onwards from the review of the mirror as now planned (doc/mirror.rst) and of
+the rules in doc/divider.rst, which was made from those documents and the specification alone. Where no test or run
+covers a finding yet, the row says so, and the item stands in signoff/pending.
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 26 8 20 22
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - The compliance row was to be measured with the switches held, but the cell commutates.
+     - Typical, OUT4 at 1.75 V, OUT3 stepped from 1.0 to 1.1 V: S3 moves 21.6 mV/V and the averaged I3 slope is 70 ppm/V
+       with no overlap, 250 ppm/V with 1 ns and 485 ppm/V with 2 ns, against 100 ppm/V.
+     - high
+     - Lower cascodes of 400 um2 or more with L of 2 um or more, overlap held to 0.1 to 0.5 ns, and a commutating
+       staircase in the compliance bench.
+     - Nothing yet. The steering subcell and the compliance bench are not built (signoff/pending: divider:spec:compliance).
+   * - DR2
+     - An input current far from 200 uA breaks compliance, and sign-off only sees 200 uA.
+     - 2I = 1 mA with switches and cascodes left at their 200 uA size: switch drop 87 to 100 mV, VCE 0.30 V at fast_hot,
+       slope 127, 140 and 291 ppm/V at the three corners.
+     - high
+     - Sizing scales every device at constant current density, and the configuration accepts only the band that has a
+       recorded variant run, the binding point alone at first.
+     - In part. tests/test_config.py refuses an input current or commutation rate 1 ppm outside the binding point and
+       accepts it exactly there. The scaling of switches and cascodes is not built, and no variant run exists.
+   * - DR3
+     - The ratio budget missed the two ways in which a lower-cascode offset becomes ratio error.
+     - 1 mV on one lower cascode gives 5.5, 18.5 and 38.5 ppm at 0, 1 and 2 ns of overlap.
+     - medium
+     - Both terms in the budget, lower cascodes sized for 0.5 mV sigma, overlap bounded.
+     - Nothing yet. The ratio bench and the 3 mV offset run are not built (signoff/pending: divider:spec:ratio,
+       divider:spec:ratio_mismatch).
+   * - DR4
+     - Mismatch rows were sampled only at typical, where the margin is widest.
+     - At fast_hot, V_RE of 0.276 V and n Vt of 35 mV give a three-sigma D of 0.88 % with k = 32 at 0.30 V.
+     - medium
+     - static_d and static_d_mean at typical and fast_hot with 60 samples, k sized at fast_hot.
+     - In part. The mirror rows mirror_d and mirror_d_mean run 60 samples at typical and fast_hot on the extracted mirror
+       in ``signoff run signoff/divider.toml`` (0.95 % three sigma at fast_hot). The locked rows on the divider and the
+       sizing mode against a 40-sample Monte Carlo are not built.
+   * - DR5
+     - The S3 and S4 bias moves with the rppd corner, so VCE fell below the model's 0.4 V.
+     - fast_hot: VCE 0.406 V, and 0.391 V at ff with bcs at -40 C.
+     - medium
+     - V_RE of 0.25 V with VCE near 0.5 V, and the locked row vce_min.
+     - Nothing yet. The compliance bench and its runs outside CI are not built (signoff/pending: divider:spec:vce_min).
+   * - DR6
+     - The start-up VCE row could not fail with the outputs at 1.75 V.
+     - S3 can't rise above OUT, so VCE stays at 1.42 to 1.48 V whatever G1 does.
+     - medium
+     - Start-up bench with the outputs at 2.5 V, IIN 10 us late, and a power-down.
+     - Nothing yet. The bias subcell, the start-up bench and the strong start-up fault are not built (signoff/pending:
+       divider:spec:vce_startup, plan:fault:startup_strong).
+   * - DR7
+     - The geometry check missed a removed corner dummy.
+     - The corner sites touch active units only diagonally, and LVS drops dummies.
+     - medium
+     - Every ring site is checked, corners included, and each active unit needs all eight neighbours.
+     - In part. tests/test_floorplan.py holds the floorplan to a dummy on every ring site and a unit on every inner site.
+       The geometry check of the drawn GDS and its planted faults are not built (signoff/pending: plan:check:geometry,
+       plan:fault:edge_dummy, plan:fault:corner_dummy, plan:fault:guard_open).
+   * - DR8
+     - Systematic D made by the layout is invisible to the extracted simulation.
+     - Signoff's extraction gives npn13G2 wires no resistance. B's segments moved to the ends of their row with the
+       centroid kept give about 0.06 % of D and pass every planned check.
+     - medium
+     - Returns drawn mirror-equal, second moments compared, return resistance estimated from the drawn squares, 60
+       samples for the mean.
+     - In part. tests/test_mirror_layout.py holds A's and B's segments to mirror positions and a common centroid, and
+       mirror_d_mean runs 60 samples. The return estimate and the unequal-returns fault are not built (signoff/pending:
+       plan:check:geometry, plan:fault:unequal_returns).
+
+Second reading of the plan
+--------------------------
+
+Each case was found by reading the plan and the specification. None of the three parts that they concern is built, so
+none was simulated. The rule of each is written into doc/divider.rst ("Rules for the parts not built yet").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 26 8 20 22
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - No corner pairs a high VDD with a low VDDL, where a level shifter can stick.
+     - ss, -40 C, VDDL 1.08 V, VDD 3.6 V: a pull-down six times the load's width sinks about 228 uA while the load
+       grows from 170 uA at 3.0 V to about 240 uA. A stuck shifter leaves the static D (up to 0.7 %) at the outputs, and
+       every locked row still passes.
+     - high
+     - Size the shifters at that point, and give the clock bench a row of the project's own there that needs both gates
+       to toggle.
+     - Nothing yet. The clock subcell is not built (signoff/pending: plan:rule:shifter_supplies).
+   * - S2
+     - The start-up run ends too soon after the IIN step for the settling row to fail.
+     - Supplies ramped in 1 us, IIN at about 11 us and a run of 25 us leave 14 us, so the printed settling time stays
+       under the 20 us limit. A bias tail of 10 % with a 10 us time constant needs 46 us to come within 0.1 %.
+     - medium
+     - Power-down 40 us or more after the IIN step, final value from the last periods before it, and a failed run
+       when I3 still drifts there.
+     - Nothing yet. The start-up bench is not built (signoff/pending: plan:rule:startup_window).
+   * - S3
+     - The test mux uses up the output headroom at 1.0 V, and no pin row measures it.
+     - 500 ohm at 100 uA drops 50 mV, so the divider output sits at 0.95 V with the pad at 1.0 V, the lowest usable
+       output at slow_cold, which the rppd factor of 1.089 raises to about 0.97 V.
+     - medium
+     - The mux drop in the headroom budget, the mux sized for it, and a row that runs the compliance bench on the pin
+       cell from the pad.
+     - Nothing yet. The pin is not built (signoff/pending: pin:spec:compliance_at_pad).
+
+Review of the mirror as planned now
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 26 8 20 22
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - The level-shifter rule sized the shifters at ss, but sf is harder.
+     - At -40 C, VDD 3.6 V and VDDL 1.08 V a shifter with W 1 um, L 0.4 um loads needs 3.71 um of pull-down at ss and
+       4.52 um at sf. A 4.0 um pull-down flips at ss and sticks at sf, also at VDD 3.3 V.
+     - high
+     - The rule in doc/divider.rst now sizes the shifters at sf and asks for toggle rows at ss and sf.
+     - Nothing yet. The clock subcell is not built (signoff/pending: plan:rule:shifter_supplies).
+   * - M2
+     - The start-up rule took its final value from the end of its own window, so a slow tail passed.
+     - I3 = I(1 + 0.5 exp(-t/2 us) + 0.01 exp(-t/200 us)) drifts 0.016 % over the last five periods before 40 us, is
+       0.83 % high there, and settles to 0.1 % only after 461 us, yet the rule reports 17 us.
+     - medium
+     - The final value comes from a held-switch operating point of the same deck, (I_A + I_B)/2.
+     - Nothing yet. The start-up bench is not built (signoff/pending: plan:rule:startup_window). Its tests must feed this
+       waveform to the figure and require a failure.
+   * - M3
+     - doc/mirror.rst called the high 60-sample sigma a draw of the seeds without showing it.
+     - The extracted sigma was 24 % above the prediction at fast_hot. For 60 Gaussian samples that is a 0.6 % tail.
+     - medium
+     - The same deck was run with 900 seeds on the schematic and on the extracted netlist (0.245 % and 0.264 % at
+       fast_hot, against 0.247 % predicted), and the schematic alone reordered. doc/mirror.rst now gives these figures
+       and leaves the 8 % between the two netlists unexplained.
+     - The runs named in doc/mirror.rst ("Sizing").
+   * - M4
+     - The plan's conversion of a return difference into D (0.33 V) is 20 to 25 % short.
+     - 0.1 mV in series with A's resistors gives 0.036 % of D at typical and 0.038 % at fast_hot (operating point of
+       the schematic), so a 0.1 mV threshold lets 0.038 % through against a budget of 0.03 %.
+     - medium
+     - The geometry check takes 0.08 mV for 0.03 % of D, from this sensitivity.
+     - Nothing yet. The geometry check is not built (signoff/pending: plan:check:geometry).
+   * - M5
+     - A VSS tap off the centre of the resistor row's bus leaves A's and B's returns unequal.
+     - A single tap between the slots of the second and fifth segments gives four segment pitches of Metal2 at 25 uA,
+       about 84 uV or 0.03 % of D at fast_hot.
+     - medium
+     - The top cell joins VSS symmetrically (doc/divider.rst), and the geometry check includes the bus and its taps.
+     - Nothing yet. The top cell and the geometry check are not built (signoff/pending: plan:cell:divider,
+       plan:check:geometry).
+   * - M6
+     - The plan's centroid and moment test can't judge the resistor row as now drawn.
+     - Applied to all groups it fails a good row, because R sits nearer the centre (13.25 against 29.25 square pitches).
+       Left out, nothing catches B's segments moved to the row ends (49.25 against 29.25).
+     - medium
+     - On the row the check compares A with B only, centroid, second moment and the exchange under the mirror.
+     - Nothing yet (signoff/pending: plan:check:geometry, plan:fault:unequal_returns).
+   * - M7
+     - The mirror_d figure is the mean plus three sigma, not three sigma alone.
+     - 0.032 + 3 x 0.305 = 0.948 % is the figure at fast_hot, where three sigma alone is 0.915 %.
+     - low
+     - None. Signoff forms the figure for every three-sigma row, the locked static_d included, and its reading includes
+       the mean. doc/mirror.rst now says how the figure is formed.
+     - Not applicable.
+   * - M8
+     - The LVS count of 244 devices includes the 68 dummies, so it was unclear whether LVS drops them.
+     - Not a failure of the design.
+     - low
+     - LVS was run with one dummy and with all dummies left out of the schematic, and passed both times, so the dummies
+       are dropped. doc/mirror.rst says so.
+     - The two LVS runs named in doc/mirror.rst ("Checks").
+   * - M9
+     - The origin of an Nx = 4 instance lies 2.775 um from its emitter centroid.
+     - A check that took instance origins would misplace R by that much against a 10 nm limit.
+     - low
+     - The geometry check takes positions from the emitter windows. scadiv.layout.floorplan already computes its
+       moments from emitter positions.
+     - In part. tests/test_floorplan.py and tests/test_mirror_layout.py use emitter positions. The geometry check is not
+       built.
+   * - M10
+     - doc/mirror.rst claimed that no point-symmetric order gives A and B equal second moments.
+     - A B R B R A R R R R A R B R B A is point-symmetric with 31.25 square pitches for each.
+     - low
+     - The claim was corrected. The mirror-exchanged order is kept because it makes the returns congruent without
+       trimming.
+     - Not applicable.
