@@ -121,8 +121,12 @@ Metal4   EA, EB and ER tracks over each active row, EA, EB and ER buses over the
 Metal5   vertical buses over the dummy columns: CA, IIN, ER and EA on the left, their images on the right
 =======  =================================================================================================
 
-EA tracks are fed from the left bus and EB tracks from the right bus, so that each group's return is the mirror image of
-the other's. ER and IIN are fed from both sides. In odd rows A's collector trunk and emitter track take the lower and
+EA tracks are fed from the left bus and EB tracks from the right bus. Each group's return runs from its emitters over
+its own tracks and metal5 bus to its own metal4 bus over the bottom dummy row, and from there down to each of its
+segments, so no two groups share a conductor until the VSS ends of the segments. A's return is the mirror image of B's,
+apart from the vertical offset of the tracks in each row and of the two metal4 buses (1.5 um). The returns are combs
+fed at one end rather than stars with a wire of their own to each segment, because sixteen separate wires would need
+sixteen tracks across the row. ER and IIN are fed from both sides. In odd rows A's collector trunk and emitter track take the lower and
 upper places, in even rows B's do, so that CA and CB see the same neighbours. The extracted wiring capacitance of CA and
 CB to the emitter nets is then 47 fF and 49 fF. The emitter nodes EA, EB and ER are internal and carry no pin.
 

@@ -91,25 +91,9 @@ def via_array(cell, level, box, margin=VIA_ENCLOSURE):
     return len(centres)
 
 
-def stack(cell, low, high, box, pads=True):
-    """Vias from metal low up to metal high over box, with a pad of box on each metal between."""
-    for level in range(low, high):
-        via_array(cell, level, box)
-        if pads and level + 1 < high:
-            rect(cell, METAL[level + 1], box)
-
-
 def contacts(cell, box):
     centres = cuts(box, CONT_SIZE, CONT_PITCH, CONT_IN_ACTIV)
     if not centres:
         raise ValueError(f"no contact fits in {box}")
     for x, y in centres:
         rect(cell, CONT, box_around(x, y, CONT_SIZE, CONT_SIZE))
-
-
-def substrate_tie(cell, box):
-    """A p+ strip on the substrate with contacts and metal1 over it."""
-    rect(cell, ACTIV, box)
-    rect(cell, PSD, box.grown(PSD_OVER_ACTIV))
-    contacts(cell, box)
-    rect(cell, METAL[1], box.grown(-0.05))

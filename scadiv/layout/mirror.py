@@ -82,12 +82,14 @@ class MirrorLayout:
 
     def guard_box(self):
         """The outer edge of the units' own substrate rings, which the guard ring meets."""
-        return Box(-3.15, -3.13, (self.plan.columns - 1) * PITCH_X + 3.15, (self.plan.rows - 1) * PITCH_Y + 3.58)
+        rings = [polygon.bounding_box() for polygon in self.cell_of(self.unit_cells[1]).polygons
+                 if (polygon.layer, polygon.datatype) == draw.ACTIV]
+        x0, y0 = (min(corner[0][axis] for corner in rings) for axis in (0, 1))
+        x1, y1 = (max(corner[1][axis] for corner in rings) for axis in (0, 1))
+        return Box(x0, y0, (self.plan.columns - 1) * PITCH_X + x1, (self.plan.rows - 1) * PITCH_Y + y1)
 
     def build(self):
         self.pcells.make()
-        for name in {*self.unit_cells.values(), self.segment_cell}:
-            self.cell_of(name)
         self.place_units()
         self.wire_units()
         self.draw_guard()
