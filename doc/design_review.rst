@@ -171,8 +171,9 @@ Review of the mirror as planned now
      - Nothing yet. The geometry check is not built (signoff/pending: plan:check:geometry).
    * - M5
      - A VSS tap off the centre of the resistor row's bus leaves A's and B's returns unequal.
-     - A single tap between the slots of the second and fifth segments gives four segment pitches of Metal2 at 25 uA,
-       about 84 uV or 0.03 % of D at fast_hot.
+     - A single tap between the slots of the second and fifth segments gives four segment pitches of bus at 25 uA,
+       about 96 uV on the Metal2 alone and 50 uV with the guard ring's Metal1 beside it (0.036 % and 0.019 % of D at
+       fast_hot).
      - medium
      - The top cell joins VSS symmetrically (doc/divider.rst), and the geometry check includes the bus and its taps.
      - Nothing yet. The top cell and the geometry check are not built (signoff/pending: plan:cell:divider,

@@ -54,7 +54,9 @@ Output compliance with the pin
    the pad.
 
 VSS of the mirror's resistor row
-   Every degeneration segment returns 25 uA into the row's Metal2 VSS bus. A single tap on that bus between the slots
-   of the second and fifth segments (or their images) leaves A's and B's returns unequal by four segment pitches of bus
-   at 25 uA, about 84 uV or 0.03 % of D at fast_hot. The top cell therefore joins VSS to the mirror symmetrically about
-   its centre line, and the geometry check estimates the returns with the bus and its actual taps.
+   Every degeneration segment returns 25 uA into the row's Metal2 VSS bus, which lies on the Metal1 of the guard ring.
+   A single tap on that bus between the slots of the second and fifth segments (or their images) leaves A's mean return
+   voltage four segment pitches of bus times 25 uA away from B's. With 0.103 ohm per square for Metal2 and 0.135 for
+   Metal1 (the kit's technology LEF) that is about 96 uV on the Metal2 alone and about 50 uV with the Metal1 beside it,
+   or 0.036 % and 0.019 % of D at fast_hot. The top cell therefore joins VSS to the mirror symmetrically about its
+   centre line, and the geometry check estimates the returns with the bus and its actual taps.

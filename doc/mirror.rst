@@ -53,16 +53,17 @@ fast_hot    0.247 %    0.243 %                 0.280 %                 0.305 %, 
 
 The 300-seed figures come from ``signoff sim signoff/divider.toml mirror_mismatch --samples 300`` at each corner, with
 ``--schematic`` for the schematic. The 60-seed figures come from ``signoff run signoff/divider.toml``. At fast_hot the
-same deck was also run directly in ngspice with the seeds 301 to 900, which gave 0.246 % on the schematic and 0.255 %
-on the extracted netlist, so 0.245 % and 0.264 % over 900 seeds each.
+same deck was also run directly in ngspice with the seeds 301 to 900, which gave 0.246 % on the schematic and 0.255 % on
+the extracted netlist, so 0.245 % and 0.264 % over 900 seeds each.
 
 The extracted netlist holds the same devices and values as the schematic in another order, and the order decides which
-value each seed draws for each device. Reordering the schematic alone (the resistors first, seeds 1 to 300, run the same way)
-moved its figure from 0.242 % to 0.261 %. Sets of 60 consecutive seeds spread from 0.19 % to 0.31 % in these runs, so the 60-sample
-rows see a draw of their own with a scatter of about 25 % either way. The seeds 1 to 60 on the extracted mirror are
-such a high draw, and mirror_d is met at fast_hot with 5 % of margin on it. The difference of 8 % between the
-900-seed figures of the schematic and the extracted netlist is about twice the standard error of either, and no
-mechanism for it was found, so it is not explained here.
+value each seed draws for each device. Reordering the schematic alone (the resistors first, seeds 1 to 300, run the same
+way) moved its figure from 0.242 % to 0.261 %. These directly run figures are population sigmas, where signoff divides
+by n - 1 (0.243 % for the same 300 schematic samples). Sets of 60 consecutive seeds spread from 0.19 % to 0.31 % in
+these runs, so the 60-sample rows see a draw of their own with a scatter of about 25 % either way. The seeds 1 to 60 on
+the extracted mirror are such a high draw, and mirror_d is met at fast_hot with 5 % of margin on it.
+The difference of 8 % between the 900-seed figures of the schematic and the extracted netlist is about twice the
+standard error of either, and no mechanism for it was found, so it is not explained here.
 
 Floorplan
 ---------
@@ -91,9 +92,9 @@ dots, R as Rr):
     .ABABABABRrRrRrRrABABABAB.
     ..........................
 
-The array is point-symmetric about its centre with every unit on a unit of its own group, and its mirror image about
-the vertical centre line exchanges A and B. The emitter centroids of A, B and R coincide, and their second moments in x
-and y agree within 0.4 %.
+The array is point-symmetric about its centre with every unit on a unit of its own group, and its mirror image about the
+vertical centre line exchanges A and B. The emitter centroids of A, B and R coincide, and their second moments in x and
+y agree within 0.4 %.
 
 The degeneration segments stand in one row below the guard ring, with both terminals of each segment facing the array:
 
@@ -102,8 +103,8 @@ The degeneration segments stand in one row below the guard ring, with both termi
     A B R R B A R R R R B A R R A B
 
 A and B exchange under the mirror about the centre line, and each of A, B and R has its centroid on that line. A and B
-have the same second moment (29.25 square pitches), and their returns are congruent by construction, because each is
-the mirror image of the other. The row is not point-symmetric as the plan asks. A point-symmetric order can give A and B
+have the same second moment (29.25 square pitches), and their returns are congruent by construction, because each is the
+mirror image of the other. The row is not point-symmetric as the plan asks. A point-symmetric order can give A and B
 equal second moments too (A B R B R A R R R R A R B R B A gives 31.25 square pitches each), but it puts A's and B's
 segments at different distances from wherever their buses are fed, so the returns would have to be trimmed to match.
 
@@ -124,17 +125,17 @@ Metal5   vertical buses over the dummy columns: CA, IIN, ER and EA on the left, 
 EA tracks are fed from the left bus and EB tracks from the right bus. Each group's return runs from its emitters over
 its own tracks and metal5 bus to its own metal4 bus over the bottom dummy row, and from there down to each of its
 segments, so no two groups share a conductor until the VSS ends of the segments. A's return is the mirror image of B's,
-apart from the vertical offset of the tracks in each row and of the two metal4 buses (1.5 um). The returns are combs
-fed at one end rather than stars with a wire of their own to each segment, because sixteen separate wires would need
-sixteen tracks across the row. ER and IIN are fed from both sides. In odd rows A's collector trunk and emitter track take the lower and
-upper places, in even rows B's do, so that CA and CB see the same neighbours. The extracted wiring capacitance of CA and
-CB to the emitter nets is then 47 fF and 49 fF. The emitter nodes EA, EB and ER are internal and carry no pin.
+apart from the vertical offset of the tracks in each row and of the two metal4 buses (1.5 um). The returns are combs fed
+at one end rather than stars with a wire of their own to each segment, because sixteen separate wires would need sixteen
+tracks across the row. ER and IIN are fed from both sides. In odd rows A's collector trunk and emitter track take the
+lower and upper places, in even rows B's do, so that CA and CB see the same neighbours. The extracted wiring capacitance
+of CA and CB to the emitter nets is then 47 fF and 49 fF. The emitter nodes EA, EB and ER are internal and carry no pin.
 
 Checks
 ------
 
 ================  =========================================================================================
-check             result (``signoff run signoff/divider.toml``)
+check             result
 ================  =========================================================================================
 drc               clean in the kit's KLayout deck
 lvs               244 devices and 4 ports match
@@ -144,9 +145,11 @@ mirror_d          0.95 % at fast_hot, 0.70 % at typical, limit 1 %
 mirror_d_mean     0.032 % at fast_hot, 0.022 % at typical, limit +-0.1 %
 ================  =========================================================================================
 
-The mirror_d figure is the larger end of the mean plus or minus three sigma of the 60 samples, as signoff computes a
-three-sigma row, so it includes the mean. LVS drops the shorted dummies before the match: it passes with one dummy or
-with all of them left out of the schematic, so it can't see a missing dummy in the layout either.
+All results come from ``signoff run signoff/divider.toml``, which reports the worse corner of each row. The typical
+figures come from ``signoff sim signoff/divider.toml mirror_mismatch --corner typical`` on the same extracted netlist
+and seeds. The mirror_d figure is the larger end of the mean plus or minus three sigma of the 60 samples, as signoff
+computes a three-sigma row, so it includes the mean. LVS drops the shorted dummies before the match: it passes with one
+dummy or with all of them left out of the schematic, so it can't see a missing dummy in the layout either.
 
 The extraction gives no resistance to any wire, so neither row sees an IR drop in the emitter or VSS returns. The
 geometry check that judges the array and the returns from the drawn GDS is not built yet and stands in signoff/pending.

@@ -1,3 +1,4 @@
+import functools
 from dataclasses import dataclass
 
 import gdstk
@@ -80,6 +81,7 @@ class MirrorLayout:
         return [("CA", "left"), ("IIN", "left"), ("ER", "left"), ("EA", "left"),
                 ("CB", "right"), ("IIN", "right"), ("ER", "right"), ("EB", "right")]
 
+    @functools.cached_property
     def guard_box(self):
         """The outer edge of the units' own substrate rings, which the guard ring meets."""
         rings = [polygon.bounding_box() for polygon in self.cell_of(self.unit_cells[1]).polygons
@@ -179,7 +181,7 @@ class MirrorLayout:
             draw.via_array(self.cell, 1, Box(x - 0.3, pin.y0, x + 0.3, pin.y1), THIN)
         blob = Box(pins["E"].x0, pins["B"].y0, pins["E"].x1, pins["C"].y1)
         rect(self.cell, METAL[2], blob)
-        guard = self.guard_box()
+        guard = self.guard_box
         if unit.row == 0:
             # joins the VSS bus drawn over the bottom side of the ring
             rect(self.cell, METAL[2], Box(x - 0.3, guard.y0 - GUARD_WIDTH + 0.1, x + 0.3, blob.y0))
@@ -198,7 +200,7 @@ class MirrorLayout:
 
     # guard ring
     def draw_guard(self):
-        inner = self.guard_box()
+        inner = self.guard_box
         width = GUARD_WIDTH
         outer = inner.grown(width)
         sides = [Box(outer.x0, inner.y1, outer.x1, outer.y1), Box(outer.x0, outer.y0, outer.x1, inner.y0),
@@ -230,9 +232,9 @@ class MirrorLayout:
         cell = self.cell_of(self.segment_cell)
         (x0, y0), (x1, y1) = cell.bounding_box()
         pins = sorted(_pins(cell)[8], key=lambda box: box.x0)
-        top = self.guard_box().y0 - GUARD_WIDTH - draw.PSD_OVER_ACTIV - ROW_GAP
-        vss_bus = Box(self.guard_box().x0 - GUARD_WIDTH + 0.1, self.guard_box().y0 - GUARD_WIDTH + 0.1,
-                      self.guard_box().x1 + GUARD_WIDTH - 0.1, self.guard_box().y0 - 0.1)
+        top = self.guard_box.y0 - GUARD_WIDTH - draw.PSD_OVER_ACTIV - ROW_GAP
+        vss_bus = Box(self.guard_box.x0 - GUARD_WIDTH + 0.1, self.guard_box.y0 - GUARD_WIDTH + 0.1,
+                      self.guard_box.x1 + GUARD_WIDTH - 0.1, self.guard_box.y0 - 0.1)
         rect(self.cell, METAL[2], vss_bus)
         draw.via_array(self.cell, 1, vss_bus.grown(-0.05, 0))
 
@@ -313,7 +315,7 @@ class MirrorLayout:
         top = (self.plan.rows - 2) * PITCH_Y + min(CHANNEL["CA"][1], CHANNEL["CB"][1])
         for net, side in (("CA", "left"), ("CB", "right"), ("IIN", "left")):
             draw.label(self.cell, 5, net, self.bus_x(net, side), top - 0.2)
-        guard = self.guard_box()
+        guard = self.guard_box
         draw.label(self.cell, 1, "VSS", guard.x0 - GUARD_WIDTH / 2, guard.centre[1])
 
 
