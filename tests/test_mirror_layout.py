@@ -3,7 +3,7 @@ from collections import Counter
 import gdstk
 import pytest
 
-from scadiv import config, netlist, sizing
+from scadiv import config, kit, netlist, sizing
 from scadiv.layout import mirror
 from scadiv.layout.pcell import PCells
 from tests.conftest import ROOT
@@ -12,7 +12,7 @@ from tests.conftest import ROOT
 @pytest.fixture(scope="module")
 def built(tmp_path_factory, pcell_folder):
     folder = tmp_path_factory.mktemp("mirror")
-    first = sizing.first_sizing(config.load(ROOT / "configs" / "default.toml"))
+    first = sizing.size(kit.load(), config.load(ROOT / "configs" / "default.toml").input_current).mirror
     layout = mirror.write(first, PCells(pcell_folder / "mirror"), folder / "mirror.gds")
     library = gdstk.read_gds(str(folder / "mirror.gds"))
     top = next(cell for cell in library.top_level() if cell.name == "mirror")

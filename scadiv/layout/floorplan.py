@@ -7,6 +7,10 @@ import numpy as np
 PITCH_X = 5.80
 PITCH_Y = 6.21
 EMITTER_PITCH = 1.85
+ROWS = 8
+
+# the slot search tries every choice in every pair of rows at once, which outgrows memory beyond this
+MAX_SLOTS_PER_SIDE = 2
 
 
 @dataclass(frozen=True)
@@ -117,17 +121,26 @@ def _choose_slots(rows, interior, slots_per_side, reference_nx):
     return tuple(choices[index] for index in best)
 
 
-def mirror_array(units, reference_nx, rows=8):
-    """The mirror's sites: A and B with units Nx = 1 instances each, R with the same emitter count in Nx = reference_nx
-    instances, all inside a full ring of dummies."""
+def array_shape(units, reference_nx, rows=ROWS):
+    """Sites across the active rows and R slots on each side of a row's centre, or ValueError where the array can't be
+    drawn."""
     if reference_nx != 4:
         raise ValueError("the array is drawn for reference instances of Nx = 4, two sites wide")
     per_row = 2 * units / rows
     references = 2 * units / reference_nx
-    if per_row != int(per_row) or per_row % 2 or references % (2 * rows):
+    if units <= 0 or per_row != int(per_row) or per_row % 2 or references % (2 * rows):
         raise ValueError(f"{units} units in each of A and B do not fill {rows} rows")
     slots_per_side = int(references // rows // 2)
-    interior = int(per_row) + 4 * slots_per_side
+    if slots_per_side > MAX_SLOTS_PER_SIDE:
+        raise ValueError(f"{units} units need {slots_per_side} R slots a side, and the slot search takes at most "
+                         f"{MAX_SLOTS_PER_SIDE}")
+    return int(per_row) + 4 * slots_per_side, slots_per_side
+
+
+def mirror_array(units, reference_nx, rows=ROWS):
+    """The mirror's sites: A and B with units Nx = 1 instances each, R with the same emitter count in Nx = reference_nx
+    instances, all inside a full ring of dummies."""
+    interior, slots_per_side = array_shape(units, reference_nx, rows)
     slots = _choose_slots(rows, interior, slots_per_side, reference_nx)
 
     plan = Floorplan(columns=interior + 2, rows=rows + 2, reference_slots=slots)

@@ -1,0 +1,124 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from scadiv.corners import CORNERS
+
+BENCH = Path("benches/mirror_mismatch.sp")
+FIGURE = re.compile(r"^d_pct\s*=\s*(\S+)\s*$", re.M)
+PROOF_TOLERANCE = 0.30
+
+# a sample that hangs is a failed sample, never a skipped one
+SAMPLE_TIMEOUT = 600
+
+
+class MonteCarloError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Summary:
+    corner: str
+    seeds: range
+    values: tuple  # D in percent, by seed
+
+    @property
+    def count(self):
+        return len(self.values)
+
+    @property
+    def mean(self):
+        return sum(self.values) / self.count
+
+    @property
+    def sigma(self):
+        """Sample standard deviation, n - 1 in the denominator."""
+        mean = self.mean
+        return math.sqrt(sum((value - mean) ** 2 for value in self.values) / (self.count - 1))
+
+
+def proof(measured, predicted):
+    """Ratio of the measured sigma(D) to the predicted one, and whether it lies within PROOF_TOLERANCE of 1."""
+    for name, value in (("measured", measured), ("predicted", predicted)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise MonteCarloError(f"{name} sigma(D) must be a positive number, not {value!r}")
+    ratio = measured / predicted
+    return ratio, abs(ratio - 1) <= PROOF_TOLERANCE
+
+
+def kit_folder():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MonteCarloError("PDK_ROOT is not set")
+    folder = Path(root, "ihp-sg13g2", "libs.tech", "ngspice")
+    if not (folder / ".spiceinit").is_file():
+        raise MonteCarloError(f"no .spiceinit in {folder}")
+    return folder
+
+
+def deck(bench_text, netlist, corner, seed, input_current):
+    """The bench with the corner's mismatch libraries, its temperature and supply, and the seed, ahead of its body."""
+    models = kit_folder() / "models"
+    title, *body = bench_text.splitlines()
+    lines = [title, f".param vdd={corner.vdd} iin={input_current}"]
+    lines += [f'.lib "{models / library}" {section}' for library, section in corner.libraries()]
+    lines += [f".temp {corner.temperature}", f".option seed={seed}", f'.include "{Path(netlist).resolve()}"']
+    return "\n".join(lines + body) + "\n"
+
+
+def figure(output):
+    """D in percent from one run's output; None where the run printed no single number."""
+    found = FIGURE.findall(output)
+    if len(found) != 1:
+        return None
+    try:
+        value = float(found[0])
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
+def sample(bench_text, netlist, corner, seed, folder, input_current):
+    folder = Path(folder) / f"seed{seed}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(kit_folder() / ".spiceinit", folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck(bench_text, netlist, corner, seed, input_current))
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True,
+                              timeout=SAMPLE_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        return None, "timed out"
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    value = figure(done.stdout)
+    if done.returncode != 0 or value is None:
+        return None, f"ngspice exit {done.returncode}, d_pct {'missing' if value is None else value}"
+    return value, ""
+
+
+def run(netlist, corner_name, seeds, folder, jobs=2, input_current=200e-6, bench=BENCH):
+    """Every seed of one corner, one ngspice run and one folder each. Any failed sample fails the whole run."""
+    if corner_name not in CORNERS:
+        raise MonteCarloError(f"no corner {corner_name!r}")
+    if len(seeds) < 2:
+        raise MonteCarloError("a sigma needs two samples or more")
+    for path in (Path(netlist), Path(bench)):
+        if not path.is_file():
+            raise MonteCarloError(f"{path} does not exist")
+    corner = CORNERS[corner_name]
+    bench_text = Path(bench).read_text()
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        results = list(pool.map(lambda seed: sample(bench_text, netlist, corner, seed, folder, input_current), seeds))
+    failed = [f"seed {seed}: {why}" for seed, (value, why) in zip(seeds, results) if value is None]
+    if failed:
+        raise MonteCarloError(f"{corner_name}: {len(failed)} of {len(seeds)} samples failed, so no figure is given "
+                              f"({'; '.join(failed[:5])})")
+    return Summary(corner_name, seeds, tuple(value for value, _ in results))
