@@ -50,8 +50,10 @@ Findings of the plan's review
      - medium
      - static_d and static_d_mean at typical and fast_hot with 60 samples, k sized at fast_hot.
      - In part. The mirror rows mirror_d and mirror_d_mean run 60 samples at typical and fast_hot on the extracted mirror
-       in ``signoff run signoff/divider.toml`` (0.95 % three sigma at fast_hot). The locked rows on the divider and the
-       sizing mode against a 40-sample Monte Carlo are not built.
+       in ``signoff run signoff/divider.toml`` (0.95 % three sigma at fast_hot). The sizing mode sizes k at the worse of
+       typical and fast_hot (doc/sizing.rst, tests/test_sizing.py), and ``make mc-proof`` holds its prediction to a
+       40-sample fixed-seed Monte Carlo at both corners within 30 % in every CI run (0.978 at fast_hot, 1.001 at
+       typical). The locked rows on the divider are not built.
    * - DR5
      - The S3 and S4 bias moves with the rppd corner, so VCE fell below the model's 0.4 V.
      - fast_hot: VCE 0.406 V, and 0.391 V at ff with bcs at -40 C.
@@ -158,9 +160,11 @@ Review of the mirror as planned now
      - doc/mirror.rst called the high 60-sample sigma a draw of the seeds without showing it.
      - The extracted sigma was 24 % above the prediction at fast_hot. For 60 Gaussian samples that is a 0.6 % tail.
      - medium
-     - The same deck was run with 900 seeds on the schematic and on the extracted netlist (0.245 % and 0.264 % at
-       fast_hot, against 0.247 % predicted), and the schematic alone reordered. doc/mirror.rst now gives these figures
-       and leaves the 8 % between the two netlists unexplained.
+     - The same deck was run with 900 seeds on the schematic and on the extracted netlist of the earlier leg length of
+       17.46 um (0.245 % and 0.264 % at fast_hot, against 0.247 % predicted), by a script that is not in the repository.
+       Those figures are taken out of doc/mirror.rst. For the mirror as now sized, ``python3 -m scadiv mc`` gives
+       0.2454 % on the schematic over the seeds 301 to 900, and signoff gives 0.280 % on the extracted netlist over the
+       seeds 1 to 300, against 0.2473 % predicted. The gap between the two netlists is left unexplained.
      - The runs named in doc/mirror.rst ("Sizing").
    * - M4
      - The plan's conversion of a return difference into D (0.33 V) is 20 to 25 % short.

@@ -23,47 +23,49 @@ VSS       ground     substrate, guard ring, dummies and the far ends of the dege
 Sizing
 ------
 
-The first sizing is taken from the configuration by ``scadiv build`` and written to ``build/CHIP/sizing.json``. At the
-binding point (2I = 200 uA) it is:
+The sizing mode (doc/sizing.rst) chooses the mirror from a three-sigma target of D and writes it to
+``build/CHIP/sizing.json``, from which ``scadiv build`` draws it. For the default chip (2I = 200 uA, a target of 0.75 %)
+it is:
 
 =====================  ==========================================================================
 V_RE                   0.25 V
 A, B                   64 npn13G2 instances of Nx = 1 each, about 1.56 uA per instance
 R                      32 npn13G2 instances of Nx = 4 (128 emitters, the same current density)
-degeneration segment   rppd, w = 2 um, l = 17.46 um a leg, b = 3 (four legs), 10.0 kohm nominal
+degeneration segment   rppd, w = 2 um, l = 17.515 um a leg, b = 3 (four legs), 9999.0 ohm in the model
 A, B                   four segments in parallel each (2.50 kohm)
 R                      eight segments in parallel (1.25 kohm)
 dummies                68 npn13G2 of Nx = 1 with collector, base and emitter on VSS
 =====================  ==========================================================================
 
-The leg length is solved from the kit's rppd model (sheet resistance, width growth, bend and end terms) and agrees with
-the resistance that the PCell prints on its own layout within 0.01 ohm. One segment has an effective area of 154 um2, so
-the kit's mismatch terms (1.5 %um on the sheet resistance, 0.01 um^1.5 on width and length) give 0.134 % a segment and
-sigma_R = 0.067 % for a group of four.
+The leg length is solved against the kit's rppd model, whose card widens the body a second time by 6 nm, so the PCell
+prints about 0.3 % more on its own layout than the simulator sees. The kit's mismatch terms give 0.133 % a segment
+and sigma_R = 0.0665 % for a group of four. With the degeneration factor 1 + V_RE/(n Vt) of 10.49 at typical and 7.57
+at fast_hot, sigma(D) is predicted and measured as follows.
 
-With the degeneration factor 1 + V_RE/(n Vt) of 10.5 at typical and 7.6 at fast_hot, the matching formula of the plan
-predicts sigma(D) as follows.
+==========  =========  ===============  =======================  =======================  ================
+corner      predicted  schematic,       schematic, seeds 1-300   extracted, seeds 1-300   extracted, seeds
+                       seeds 1-40                                                         1-60 (signoff)
+==========  =========  ===============  =======================  =======================  ================
+typical     0.1887 %   0.1888 %         0.185 %                  0.210 %                  0.226 %,
+                                                                                          mean 0.022 %
+fast_hot    0.2473 %   0.2419 %         299 of 300 ran, sample   0.280 %                  0.305 %,
+                                        48 failed (no figure)                             mean 0.032 %
+==========  =========  ===============  =======================  =======================  ================
 
-==========  =========  ======================  ======================  =================================
-corner      predicted  schematic, seeds 1-300  extracted, seeds 1-300  extracted, seeds 1-60 (signoff)
-==========  =========  ======================  ======================  =================================
-typical     0.189 %    0.185 %                 not run                 0.226 %, mean 0.022 %
-fast_hot    0.247 %    0.243 %                 0.280 %                 0.305 %, mean 0.032 %
-==========  =========  ======================  ======================  =================================
-
-The 300-seed figures come from ``signoff sim signoff/divider.toml mirror_mismatch --samples 300`` at each corner, with
-``--schematic`` for the schematic. The 60-seed figures come from ``signoff run signoff/divider.toml``. At fast_hot the
-same deck was also run directly in ngspice with the seeds 301 to 900, which gave 0.246 % on the schematic and 0.255 % on
-the extracted netlist, so 0.245 % and 0.264 % over 900 seeds each.
+The 40-seed figures come from ``make mc-proof`` (doc/sizing.rst). The 300-seed figures come from ``signoff sim
+signoff/divider.toml mirror_mismatch --samples 300`` at each corner, with ``--schematic`` for the schematic, and the
+60-seed figures from ``signoff run signoff/divider.toml`` and, at typical, ``signoff sim signoff/divider.toml
+mirror_mismatch --corner typical --samples 60``. On the schematic at fast_hot the operating point of sample 48 failed
+("Transient op failed, timestep too small"), so signoff gave no figure for that run. ``python3 -m scadiv mc
+configs/default.toml --corner fast_hot --first-seed 301 --samples 600`` ran every one of the seeds 301 to 900 on the
+schematic and gave 0.2454 %, mean -0.0035 %.
 
 The extracted netlist holds the same devices and values as the schematic in another order, and the order decides which
-value each seed draws for each device. Reordering the schematic alone (the resistors first, seeds 1 to 300, run the same
-way) moved its figure from 0.242 % to 0.261 %. These directly run figures are population sigmas, where signoff divides
-by n - 1 (0.243 % for the same 300 schematic samples). Sets of 60 consecutive seeds spread from 0.19 % to 0.31 % in
-these runs, so the 60-sample rows see a draw of their own with a scatter of about 25 % either way. The seeds 1 to 60 on
-the extracted mirror are such a high draw, and mirror_d is met at fast_hot with 5 % of margin on it.
-The difference of 8 % between the 900-seed figures of the schematic and the extracted netlist is about twice the
-standard error of either, and no mechanism for it was found, so it is not explained here.
+value each seed draws for each device. The extracted figures over seeds 1 to 300 lie 13 % above the schematic's at
+both corners, which share their seeds and so their draws. Over 300 samples a sigma scatters by about 4 %, so the gap
+is about three standard errors, and no mechanism for it has been found. Sets of 60 consecutive seeds spread by about
+25 % either way, and the seeds 1 to 60 on the extracted mirror are a high draw, on which mirror_d is met at fast_hot
+with 5 % of margin.
 
 Floorplan
 ---------
@@ -139,8 +141,8 @@ check             result
 ================  =========================================================================================
 drc               clean in the kit's KLayout deck
 lvs               244 devices and 4 ports match
-pex               1651 fF of wiring capacitance; wires carry no resistance in this extraction
-mirror.area_um2   13 621 um2 (154.2 um by 88.3 um)
+pex               1624 fF of wiring capacitance; wires carry no resistance in this extraction
+mirror.area_um2   13 630 um2 (154.2 um by 88.4 um)
 mirror_d          0.95 % at fast_hot, 0.70 % at typical, limit 1 %
 mirror_d_mean     0.032 % at fast_hot, 0.022 % at typical, limit +-0.1 %
 ================  =========================================================================================

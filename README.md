@@ -7,8 +7,10 @@ follows "Dynamic Element Matching for High-Accuracy Monolithic D/A Converters" (
 "Practical Divider Circuit").
 
 The first subcell is the mirror: a reference group R and two matched groups A and B of npn13G2 units with rppd emitter
-degeneration, inside a ring of dummy units and a p+ guard ring. doc/mirror.rst describes it. The steering, bias and
-clock subcells and the assembled divider follow.
+degeneration, inside a ring of dummy units and a p+ guard ring. doc/mirror.rst describes it. Its sizes come from the
+sizing mode (doc/sizing.rst), which reads the kit's mismatch coefficients from the model files under PDK_ROOT and
+chooses the unit count and the resistor segments from a three-sigma target of D. doc/theory.rst holds the equations of
+the reference as code. The steering, bias and clock subcells and the assembled divider follow.
 
 ## Setting up
 
@@ -52,8 +54,10 @@ that names the field, and nothing is written.
 
 | command | does |
 |---|---|
-| `make all` | `python3 -m scadiv build configs/default.toml`: PCells, mirror layout, netlist and sizing.json |
+| `make size` | `python3 -m scadiv size configs/default.toml`: prints the sizing and writes build/default/sizing.json |
+| `make all` | `make size`, then `python3 -m scadiv build configs/default.toml`: PCells, mirror layout and netlist from sizing.json |
 | `make test` | the tests (pytest) |
+| `make mc-proof` | 40-sample fixed-seed Monte Carlo of the mirror schematic at typical and fast_hot against the predicted sigma(D) |
 | `make signoff` | `signoff run signoff/divider.toml` |
 
 PCells are made by `klayout -zz` with KLAYOUT_PATH at the kit's klayout folder, one GDS each in build/pcells/, and reused
