@@ -128,17 +128,17 @@ fast_hot    0.2296 V  7.573       0.0665 % 0.2473 %  0.742 %
 
 The static_d margin at fast_hot is 0.258 %, and the compliance margin at slow_cold is 44.5 mV. The same command prints
 the trade over V_RE at the same target. Every V_RE from 0.30 V up loses the compliance margin, while k could fall to 32
-from 0.40 V.
+from 0.40 V, where the narrower array makes a row of single-bend segments the smallest.
 
 ====  ===  ===  =======  =  ========  ==========
 V_RE  k    w    l        b  3 sigma   compliance
 ====  ===  ===  =======  =  ========  ==========
 0.25  64   2    17.515   3  0.742 %   44.5 mV
-0.30  64   2    13.475   5  0.639 %   -10.0 mV
-0.35  64   2    16.055   5  0.562 %   -64.5 mV
-0.40  32   2    18.635   5  0.682 %   -119.0 mV
-0.45  32   2    15.325   7  0.616 %   -173.4 mV
-0.50  32   1.5  17.835   5  0.588 %   -227.9 mV
+0.30  64   2    21.385   3  0.639 %   -10.0 mV
+0.35  64   2    25.255   3  0.562 %   -64.5 mV
+0.40  32   2    60.6     1  0.682 %   -119.0 mV
+0.45  32   2    68.335   1  0.616 %   -173.4 mV
+0.50  32   1.5  57.115   1  0.588 %   -227.9 mV
 ====  ===  ===  =======  =  ========  ==========
 
 Monte Carlo proof

@@ -239,7 +239,7 @@ def size(kit, input_current, target_3sigma_pct=TARGET_3SIGMA_PCT, v_re=0.25, sta
     segments = segment_choices(kit, input_current, v_re, RESISTOR_SHARE * (target / 300) ** 2)
 
     chosen = None
-    for units in unit_counts():
+    for units in unit_counts() if segments else ():
         area, segment = min((mirror_area(kit, units, *segment), segment) for segment in segments)
         if area > MIRROR_AREA_BUDGET:
             break

@@ -113,6 +113,13 @@ def test_static_d_fails_at_a_tight_target(facts):
     assert result.mirror.units == 64 and result.three_sigma_pct > 0.5
 
 
+def test_a_target_no_resistor_can_share_gives_the_closest_mirror(facts):
+    assert sizing.segment_choices(facts, 200e-6, 0.25, sizing.RESISTOR_SHARE * (0.05 / 300) ** 2) == []
+    result = sizing.size(facts, 200e-6, 0.05, 0.25)
+    assert result.fails == ["static_d"]
+    assert result.area_um2 <= sizing.MIRROR_AREA_BUDGET
+
+
 def test_compliance_margin_just_either_side_of_zero(facts, default):
     sizes = default.mirror
     lowest = sizing.lowest_output(facts, 0.25, sizes.segment_w, sizes.segment_l, sizes.segment_bends)
@@ -201,3 +208,15 @@ def test_limits_follow_the_specification():
     rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "divider.limits.toml").read_text())["spec"]}
     assert rows["static_d"]["max"] == sizing.D_LIMIT_PCT
     assert tuple(rows["static_d"]["corners"]) == sizing.D_CORNERS
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_area_and_least_sigma_in_either_order(facts, monkeypatch, order):
+    segments = sizing.segment_choices
+    counts = sizing.unit_counts
+    monkeypatch.setattr(sizing, "segment_choices", lambda *arguments: segments(*arguments)[::order])
+    monkeypatch.setattr(sizing, "unit_counts", lambda: counts()[::order])
+    chosen = sizing.size(facts, 200e-6).mirror
+    assert (chosen.units, chosen.segment_w, chosen.segment_bends) == (64, 2.0, 3)
+    units, segment, _, _ = sizing.closest(facts, 200e-6, 0.25)
+    assert (units, segment) == (64, (2.0, 17.515, 3))
