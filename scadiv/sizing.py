@@ -46,7 +46,7 @@ class Stack:
     IIN through rppd, so V_RE, VCE and the switch drop move with the rppd corner together."""
 
     vce: float = 0.5
-    switch_drop: float = 0.017  # 10 um switch at slow_cold
+    switch_drop: float = 0.017  # 10 um switch, 170 ohm at 100 uA
     lower_vdsat: float = 0.10
     upper_drop: float = 0.02  # upper cascode out of saturation
 

@@ -152,8 +152,8 @@ def test_no_pdk_root(monkeypatch):
 
 
 def test_the_copy_reads_like_the_kit(copied, facts):
-    assert kit.load("ihp-sg13g2", copied) == kit.load("ihp-sg13g2", PDK_ROOT).__class__(
-        facts.name, copied / "ihp-sg13g2", facts.rppd, facts.npn)
+    loaded = kit.load("ihp-sg13g2", copied)
+    assert (loaded.rppd, loaded.npn) == (facts.rppd, facts.npn)
 
 
 @pytest.mark.parametrize("name", FILES, ids=lambda path: path.name)

@@ -1,11 +1,10 @@
 import itertools
-import math
 
 import pytest
 import sympy
 
 from scadiv import theory
-from scadiv.theory import DELTA_1, DELTA_2, DELTA_3, I_REF, TIME_ERROR
+from scadiv.theory import DELTA_1, DELTA_2, I_REF, TIME_ERROR
 
 NAN = float("nan")
 
