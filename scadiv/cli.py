@@ -97,24 +97,27 @@ def monte_carlo(arguments):
     folder = Path(arguments.build) / chip.name
     record = read_sizing(sizing_path(arguments.build, chip)) if arguments.proof else None
     seeds = range(arguments.first_seed, arguments.first_seed + arguments.samples)
-    failed = False
+    failed = []
     print(f"{'corner':<10}  {'seeds':>9}  {'ran':>4}  {'mean D':>9}  {'sigma(D)':>9}  {'predicted':>9}  {'ratio':>6}")
     for corner in arguments.corner:
-        summary = mc.run(folder / "mirror.spice", corner, seeds, folder / "mc" / corner, arguments.jobs)
+        summary = mc.run(folder / "mirror.spice", corner, seeds, folder / "mc" / corner, arguments.jobs,
+                         chip.input_current)
         line = (f"{corner:<10}  {seeds.start:>4}-{seeds.stop - 1:<4}  {summary.count:>4}  {summary.mean:>7.4f} %  "
                 f"{summary.sigma:>7.4f} %")
         if record is not None:
-            predicted = record["prediction"].get(corner, {}).get("sigma_d_pct")
+            predicted = (record.get("prediction") or {}).get(corner, {}).get("sigma_d_pct")
             if predicted is None:
                 raise sizing.SizingError(f"the sizing predicts nothing at {corner}")
             ratio, good = mc.proof(summary.sigma, predicted)
-            failed |= not good
+            if not good:
+                failed.append(corner)
             line += f"  {predicted:>7.4f} %  {ratio:>6.3f}  {'pass' if good else 'FAIL'}"
         print(line, flush=True)
-    if record is not None:
-        verdict = "fails: sigma(D) lies more than" if failed else "passes: sigma(D) lies within"
-        print(f"mc-proof {verdict} {mc.PROOF_TOLERANCE:.0%} of the prediction at a corner" if failed else
-              f"mc-proof {verdict} {mc.PROOF_TOLERANCE:.0%} of the prediction at every corner")
+    if record is not None and failed:
+        print(f"mc-proof fails: sigma(D) lies more than {mc.PROOF_TOLERANCE:.0%} from the prediction at "
+              f"{', '.join(failed)}")
+    elif record is not None:
+        print(f"mc-proof passes: sigma(D) lies within {mc.PROOF_TOLERANCE:.0%} of the prediction at every corner")
     return 1 if failed else 0
 
 

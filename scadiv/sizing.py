@@ -82,6 +82,11 @@ class CornerPrediction:
     sigma_r_pct: float  # one group's resistance
     sigma_d_pct: float
 
+    @property
+    def resistor_variance(self):
+        """The resistors' term of the variance of D, as a fraction squared."""
+        return 2 * (self.sigma_r_pct / 100 * (1 - 1 / self.degeneration)) ** 2
+
 
 @dataclass
 class Result:
@@ -184,15 +189,8 @@ def lowest_output(kit, v_re, w, l, bends, stack=Stack()):
 
 
 def resistor_variance(kit, input_current, w, leg, bends):
-    """The resistors' part of the variance of D at the worse corner of static_d."""
-    terms = []
-    for name in D_CORNERS:
-        corner = CORNERS[name]
-        sigma_r = kit.rppd.mismatch(w, leg, bends, corner.library, corner.temperature) / math.sqrt(SEGMENTS)
-        group_ohms = kit.rppd.resistance(w, leg, bends, corner.library, corner.temperature) / SEGMENTS
-        loop = input_current / 2 * group_ohms / (kit.npn.emission * thermal_voltage(corner.temperature))
-        terms.append(2 * (sigma_r * loop / (1 + loop)) ** 2)
-    return max(terms)
+    """The resistors' part of the variance of D at the worse corner of static_d; it does not depend on k."""
+    return max(value.resistor_variance for value in predict(kit, input_current, 1, w, leg, bends, SEGMENTS).values())
 
 
 def segment_choices(kit, input_current, v_re, budget):

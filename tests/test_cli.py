@@ -104,3 +104,23 @@ def test_a_bad_target_is_refused(tmp_path, capsys, target):
     assert main(["size", str(DEFAULT), "--build", str(tmp_path), "--target", target]) == 2
     assert "target_3sigma_pct" in capsys.readouterr().err
     assert not (tmp_path / "default" / "sizing.json").exists()
+
+
+def _proof(tmp_path, monkeypatch, prediction):
+    monkeypatch.chdir(ROOT)
+    folder = tmp_path / "default"
+    folder.mkdir()
+    (folder / "mirror.spice").write_text((ROOT / "tests" / "cases" / "mirror_standin_drawn.spice").read_text())
+    (folder / "sizing.json").write_text(json.dumps({"mirror": {}, **prediction}))
+    return main(["mc", str(DEFAULT), "--build", str(tmp_path), "--corner", "typical", "--samples", "6", "--proof"])
+
+
+def test_mc_proof_fails_far_from_the_prediction(tmp_path, monkeypatch, capsys):
+    # the stand-in's D draws 0.2 % sigma, so a prediction of 2 % lies far outside 30 %
+    assert _proof(tmp_path, monkeypatch, {"prediction": {"typical": {"sigma_d_pct": 2.0}}}) == 1
+    assert "mc-proof fails" in capsys.readouterr().out
+
+
+def test_mc_proof_refuses_a_record_without_a_prediction(tmp_path, monkeypatch, capsys):
+    assert _proof(tmp_path, monkeypatch, {}) == 2
+    assert "predicts nothing at typical" in capsys.readouterr().err

@@ -79,12 +79,19 @@ def test_least_drawable_k_that_meets_the_target(facts, default):
 
 
 def test_resistor_term_within_its_share(facts, default):
-    variance = (default.predictions["fast_hot"].sigma_r_pct / 100 * (1 - 1 / default.predictions["fast_hot"].degeneration)) ** 2
-    assert 2 * variance <= sizing.RESISTOR_SHARE * (0.75 / 300) ** 2
+    share = sizing.RESISTOR_SHARE * (0.75 / 300) ** 2
+    fast_hot = default.predictions["fast_hot"]
+    variance = 2 * (fast_hot.sigma_r_pct / 100 * (1 - 1 / fast_hot.degeneration)) ** 2
+    assert fast_hot.resistor_variance == pytest.approx(variance)
+    assert variance <= share
+
     # the next narrower width would not hold it
-    narrower = sizing.predict(facts, 200e-6, 64, 1.5, facts.rppd.leg_length(10000, 1.5, 3), 3, 4)["fast_hot"]
-    loop = narrower.degeneration - 1
-    assert 2 * (narrower.sigma_r_pct / 100 * loop / (1 + loop)) ** 2 > sizing.RESISTOR_SHARE * (0.75 / 300) ** 2
+    sizes = default.mirror
+    narrower = sizing.resistor_variance(facts, 200e-6, 1.5, facts.rppd.leg_length(sizes.segment_ohms, 1.5, 3), 3)
+    assert narrower > share
+    # and the resistor term alone is what the hbt-free remainder of the prediction leaves
+    hbt = 2 * 0.10 ** 2 / (64 * fast_hot.degeneration ** 2)
+    assert hbt + variance == pytest.approx((fast_hot.sigma_d_pct / 100) ** 2)
 
 
 @pytest.mark.parametrize("first, second", [("typical", "fast_hot"), ("fast_hot", "typical")])
