@@ -3,7 +3,7 @@ CHIP ?= default
 JOBS ?= 2
 export PDK = ihp-sg13g2
 
-.PHONY: all size test signoff mc-proof clean
+.PHONY: all size test signoff mc-proof check-geometry clean
 
 all: size
 	$(PYTHON) -m scadiv build configs/$(CHIP).toml
@@ -20,6 +20,9 @@ signoff: all
 mc-proof: all
 	$(PYTHON) -m scadiv mc configs/$(CHIP).toml --corner typical --corner fast_hot --first-seed 1 --samples 40 \
 		--jobs $(JOBS) --proof
+
+check-geometry: all
+	$(PYTHON) -m scadiv.geometry build/$(CHIP)/mirror.gds build/$(CHIP)/floorplan.json build/$(CHIP)/sizing.json
 
 clean:
 	rm -rf build

@@ -87,6 +87,7 @@ def build(arguments):
     folder = Path(arguments.build) / chip.name
     layout = mirror.write(mirror_sizing, PCells(Path(arguments.build) / "pcells"), folder / "mirror.gds")
     (folder / "mirror.spice").write_text(netlist.mirror(mirror_sizing, layout.plan, arguments.config))
+    (folder / "floorplan.json").write_text(json.dumps(layout.plan.as_dict(), indent=1) + "\n")
     (x0, y0), (x1, y1) = layout.cell.bounding_box()
     print(f"{chip.name}: mirror {x1 - x0:.2f} x {y1 - y0:.2f} um in {folder}")
     return 0

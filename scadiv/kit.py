@@ -306,3 +306,80 @@ def _npn(models):
 
     return Npn13G2(area_sigma=spread / nominal, emission=_number(model_file, card, "nf"), vce_range=(low, high),
                    vce_max=_number(model_file, card, "vce_max"), tnom=_number(model_file, card, "tnom"))
+
+
+# drawing layers and interconnect
+LAYER_FILE = Path("libs.tech", "klayout", "tech", "sg13g2.lyp")
+INTERCONNECT_FILE = Path("libs.tech", "parasitics", "itf", "sg13g2_typ.itf")
+ITF_ENTRY = re.compile(r"^\s*(CONDUCTOR|VIA)\s+(\w+)\s*\{(.*)\}\s*$")
+ITF_PAIR = re.compile(r"(\w+)\s*=\s*(\S+)")
+
+
+@dataclass(frozen=True)
+class Interconnect:
+    """Typical sheet resistance of each conductor (ohm per square) and resistance of each via cut (ohm), from the
+    kit's interconnect technology file."""
+
+    path: Path
+    sheet: dict
+    via: dict  # name: (lower, upper, ohm)
+
+
+def _root(name, pdk_root):
+    if name != KIT:
+        raise KitError(f"kit {name!r} is not supported; scadiv sizes for {KIT} only")
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise KitError("PDK_ROOT is not set")
+    return Path(pdk_root) / name
+
+
+def layers(name=KIT, pdk_root=None):
+    """GDS (layer, datatype) of each named layer and purpose, such as 'Metal1.drawing', from the kit's KLayout layer
+    properties."""
+    import xml.etree.ElementTree as tree
+
+    path = _root(name, pdk_root) / LAYER_FILE
+    try:
+        document = tree.fromstring(_read(path))
+    except tree.ParseError as error:
+        raise KitError(f"{path}: not a layer properties file ({error})") from error
+    found = {}
+    for entry in document.iter("properties"):
+        label, source = entry.findtext("name"), entry.findtext("source")
+        if not label or not source:
+            continue
+        numbers = re.fullmatch(r"\s*(\d+)/(\d+)(?:@\d+)?\s*", source)
+        if not numbers:
+            raise KitError(f"{path}: layer {label} has the source {source!r}, not LAYER/DATATYPE")
+        found[label.strip()] = (int(numbers[1]), int(numbers[2]))
+    if not found:
+        raise KitError(f"{path}: no layers")
+    return found
+
+
+def interconnect(name=KIT, pdk_root=None):
+    path = _root(name, pdk_root) / INTERCONNECT_FILE
+    sheet, vias = {}, {}
+    for number, line in enumerate(_read(path).splitlines(), 1):
+        if not re.match(r"\s*(CONDUCTOR|VIA)\b", line):
+            continue
+        entry = ITF_ENTRY.match(line)
+        if not entry:
+            raise KitError(f"{path}:{number}: can't read {line.strip()!r}")
+        pairs = dict(ITF_PAIR.findall(entry[3]))
+        if ITF_PAIR.sub("", entry[3]).strip():
+            raise KitError(f"{path}:{number}: can't read {ITF_PAIR.sub('', entry[3]).strip()!r}")
+        key = "RPSQ" if entry[1] == "CONDUCTOR" else "RPV"
+        value = pairs.get(key)
+        if value is None or not re.fullmatch(NUMBER, value):
+            raise KitError(f"{path}:{number}: {entry[2]} has {key}={value}, not a number")
+        if entry[1] == "CONDUCTOR":
+            sheet[entry[2]] = float(value)
+        elif "FROM" not in pairs or "TO" not in pairs:
+            raise KitError(f"{path}:{number}: via {entry[2]} names no FROM and TO")
+        else:
+            vias[entry[2]] = (pairs["FROM"], pairs["TO"], float(value))
+    if not sheet or not vias:
+        raise KitError(f"{path}: no conductors or no vias")
+    return Interconnect(path, sheet, vias)

@@ -179,3 +179,47 @@ def test_a_garbled_line(copied, name, old, new, message):
     edit(copied, name, old, new)
     with pytest.raises(kit.KitError, match=re.escape(message)):
         kit.load("ihp-sg13g2", copied)
+
+
+# layers and interconnect, which the geometry check reads
+def copy_one(root, name):
+    target = root / "ihp-sg13g2" / name
+    target.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(PDK_ROOT / "ihp-sg13g2" / name, target)
+    return target
+
+
+def test_layers_and_interconnect_of_the_kit():
+    layers = kit.layers(pdk_root=PDK_ROOT)
+    assert layers["Metal1.drawing"] == (8, 0) and layers["EmWind.drawing"] == (33, 0)
+    assert layers["Metal5.text"] == (67, 25) and layers["PolyRes.drawing"] == (128, 0)
+    wires = kit.interconnect(pdk_root=PDK_ROOT)
+    assert wires.sheet["Metal1"] == 0.110 and wires.sheet["Metal4"] == 0.088
+    assert wires.via["Via3"] == ("Metal3", "Metal4", 9.0)
+
+
+@pytest.mark.parametrize("reader, name", [(kit.layers, kit.LAYER_FILE), (kit.interconnect, kit.INTERCONNECT_FILE)])
+def test_a_missing_layer_or_interconnect_file(tmp_path, reader, name):
+    (tmp_path / "ihp-sg13g2").mkdir()
+    with pytest.raises(kit.KitError, match=re.escape(name.name)):
+        reader(pdk_root=tmp_path)
+
+
+@pytest.mark.parametrize("reader, name, old, new, message", [
+    (kit.layers, kit.LAYER_FILE, "<source>8/0</source>", "<source>eight/0</source>", "not LAYER/DATATYPE"),
+    (kit.layers, kit.LAYER_FILE, "</layer-properties>", "", "not a layer properties file"),
+    (kit.interconnect, kit.INTERCONNECT_FILE, "RPSQ=0.110", "RPSQ=0.1.10", "Metal1 has RPSQ=0.1.10, not a number"),
+    (kit.interconnect, kit.INTERCONNECT_FILE, "RPV=9 }", "RPV=nine }", "Via4 has RPV=nine, not a number"),
+], ids=["layer-source", "layer-xml", "sheet", "via"])
+def test_a_garbled_layer_or_interconnect_line(tmp_path, reader, name, old, new, message):
+    path = copy_one(tmp_path, name)
+    text = path.read_text(encoding="latin-1")
+    assert old in text
+    path.write_text(text.replace(old, new, 1), encoding="latin-1")
+    with pytest.raises(kit.KitError, match=re.escape(message)):
+        reader(pdk_root=tmp_path)
+
+
+def test_layers_of_a_kit_of_another_name():
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.layers("nokit", PDK_ROOT)

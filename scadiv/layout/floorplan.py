@@ -52,6 +52,13 @@ class Floorplan:
     def centre(self):
         return ((self.columns - 1) * PITCH_X / 2, (self.rows - 1) * PITCH_Y / 2)
 
+    def as_dict(self):
+        """The record that the geometry check reads: site (0, 0) is the emitter centroid of the lower left dummy at
+        the layout's origin, and a unit's column is that of its emitter centroid."""
+        return {"columns": self.columns, "rows": self.rows, "pitch_x": PITCH_X, "pitch_y": PITCH_Y,
+                "units": [{"group": unit.group, "row": unit.row, "column": unit.column, "nx": unit.nx}
+                          for unit in self.units]}
+
 
 def _active_row(row, interior, slot_offsets, reference_nx):
     """One row: reference slots two sites wide at +-offset about the row centre, A and B alternating in the rest."""

@@ -65,6 +65,7 @@ class MirrorLayout:
         self.plan = mirror_array(sizing.units, sizing.reference_nx)
         self.unit_cells = {nx: pcells.request("npn13G2", Nx=nx) for nx in {1, sizing.reference_nx}}
         self.segment_cell = pcells.request("rppd", w=f"{sizing.segment_w}u", l=f"{sizing.segment_l}u", b=sizing.segment_bends)
+        self.segment_order = SEGMENT_ORDER
         self.cell = gdstk.Cell("mirror")
 
     # geometry of the array
@@ -224,9 +225,9 @@ class MirrorLayout:
     def segments(self):
         pitch = self.segment_pitch()
         middle = (self.plan.columns - 1) * PITCH_X / 2
-        count = len(SEGMENT_ORDER)
+        count = len(self.segment_order)
         return [Segment(group, middle + (index - (count - 1) / 2) * pitch, index >= count / 2)
-                for index, group in enumerate(SEGMENT_ORDER)]
+                for index, group in enumerate(self.segment_order)]
 
     def place_segments(self):
         cell = self.cell_of(self.segment_cell)
