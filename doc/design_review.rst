@@ -72,9 +72,10 @@ Findings of the plan's review
      - The corner sites touch active units only diagonally, and LVS drops dummies.
      - medium
      - Every ring site is checked, corners included, and each active unit needs all eight neighbours.
-     - In part. tests/test_floorplan.py holds the floorplan to a dummy on every ring site and a unit on every inner site.
-       The geometry check of the drawn GDS and its planted faults are not built (signoff/pending: plan:check:geometry,
-       plan:fault:edge_dummy, plan:fault:corner_dummy, plan:fault:guard_open).
+     - Covered. ``make check-geometry`` (doc/geometry.rst) checks every ring site, the corners included, and all eight
+       neighbours of each active unit on the drawn GDS. The faults edge_dummy, corner_dummy and guard_open of
+       signoff/divider.toml each fail it in ``signoff run``, and tests/test_geometry.py fails the same cases built from
+       source and passes the intact mirror.
    * - DR8
      - Systematic D made by the layout is invisible to the extracted simulation.
      - Signoff's extraction gives npn13G2 wires no resistance. B's segments moved to the ends of their row with the
@@ -82,9 +83,12 @@ Findings of the plan's review
      - medium
      - Returns drawn mirror-equal, second moments compared, return resistance estimated from the drawn squares, 60
        samples for the mean.
-     - In part. tests/test_mirror_layout.py holds A's and B's segments to mirror positions and a common centroid, and
-       mirror_d_mean runs 60 samples. The return estimate and the unequal-returns fault are not built (signoff/pending:
-       plan:check:geometry, plan:fault:unequal_returns).
+     - Covered for the mirror alone. The geometry check compares second moments and estimates the returns from the
+       drawn metal (doc/geometry.rst). The unequal_returns fault gives -0.133 % of D there and fails it, while
+       ``signoff run`` on the same patch passes (mirror_d 0.901 %, mirror_d_mean 0.057 %). The comb share of that
+       estimate, 153 uV, is the 0.06 % of this finding, and the VSS side adds 206 uV. tests/test_geometry.py compares
+       both shares with a hand calculation from the drawn squares. The returns with the divider's own VSS feed stand
+       open (signoff/pending: plan:check:geometry_feed).
 
 Second reading of the plan
 --------------------------

@@ -139,6 +139,7 @@ Checks
 ================  =========================================================================================
 check             result
 ================  =========================================================================================
+geometry          passes; returns differ by 6 uV, 0.0023 % of D at fast_hot (``make check-geometry``)
 drc               clean in the kit's KLayout deck
 lvs               244 devices and 4 ports match
 pex               1624 fF of wiring capacitance; wires carry no resistance in this extraction
@@ -154,9 +155,9 @@ computes a three-sigma row, so it includes the mean. LVS drops the shorted dummi
 dummy or with all of them left out of the schematic, so it can't see a missing dummy in the layout either.
 
 The extraction gives no resistance to any wire, so neither row sees an IR drop in the emitter or VSS returns. The
-geometry check that judges the array and the returns from the drawn GDS is not built yet and stands in signoff/pending.
-It must take positions from the emitter windows (EmWind) and not from instance origins, because the origin of an Nx = 4
-instance lies 2.775 um from its emitter centroid. On the resistor row it compares A with B only, because R's segments
-set only the gain and sit closer to the centre line (13.25 square pitches against 29.25). Its return threshold follows
-from the degeneration: a probe of the schematic gives 0.036 % of D at typical and 0.038 % at fast_hot for 0.1 mV in
-series with A's resistors, so 0.03 % of D is about 0.08 mV, not the 0.1 mV that the plan's 0.33 V implies.
+geometry check (doc/geometry.rst, ``make check-geometry``) judges the array, the guard ring and the returns from the drawn
+GDS instead. It takes positions from the emitter windows (EmWind), because the origin of an Nx = 4 instance lies 2.775
+um from its emitter centroid, and on the resistor row it compares A with B only, because R's segments set only the gain
+and sit closer to the centre line (13.25 square pitches against 29.25). Its return threshold follows from the
+degeneration. A probe of the schematic gave 0.036 % of D at typical and 0.038 % at fast_hot for 0.1 mV in series with
+A's resistors, which is 1/(V_RE + n Vt), so 0.03 % of D is 79 uV at fast_hot. The mirror as drawn gives 6 uV (0.0023 %).

@@ -1,11 +1,4 @@
-"""Geometry check of the mirror.
-
-Reads the mirror's GDS with klayout.db and holds the drawn array to its floorplan (doc/geometry.rst): every site of the
-dummy ring holds a unit with collector, base and emitter on VSS, every active unit has all eight neighbours, the p+
-guard ring and its Metal1 are closed, the emitter windows of A, B and R share one centroid and their second moments
-agree, A's and B's degeneration segments share their centroid and second moments, and the emitter and VSS returns of A
-and B differ by less than 0.03 % of D. Layer numbers come from the kit's layer properties and sheet resistances from
-its interconnect technology file."""
+"""Geometry check of the mirror's GDS against its floorplan (doc/geometry.rst)."""
 
 import argparse
 import itertools

@@ -1,0 +1,139 @@
+Geometry check
+==============
+
+The geometry check holds the drawn mirror to its floorplan where neither LVS nor the extracted simulation can. LVS drops
+the shorted dummies before it matches, and signoff's extraction gives the wires of an npn13G2 no resistance, so a missing
+dummy, an open guard ring or unequal emitter returns pass every signoff row (findings DR7 and DR8 of
+doc/design_review.rst). ``make check-geometry`` builds the default chip and runs the check on it:
+
+::
+
+    python3 -m scadiv.geometry build/default/mirror.gds build/default/floorplan.json build/default/sizing.json
+
+It prints one line for each rule, a line ``FAIL rule: ...`` for each finding, and ends with ``GEOMETRY PASS`` or
+``GEOMETRY FAIL``. Exit status 1 means findings, 2 an input that can't be read (a missing file, a garbled GDS or record, a
+layout that names no VSS), which is a failure too.
+
+Inputs
+------
+
+====================================  =================================================================================
+input                                 use
+====================================  =================================================================================
+mirror.gds                            the drawn mirror, top cell ``mirror``
+floorplan.json                        sites, pitch and planned units, written by ``scadiv build`` from the floorplan
+sizing.json                           input current, segment resistance and the predicted V_RE at each corner
+kit layer properties                  GDS numbers of every layer by name (sg13g2.lyp of the kit's KLayout folder)
+kit interconnect technology file      sheet resistance of Metal1 to Metal5 and resistance of each via cut
+                                      (sg13g2_typ.itf of the kit's parasitics folder)
+====================================  =================================================================================
+
+Site (0, 0) is the lower left dummy, with its emitter window centred on the layout's origin, and the pitch is 5.80 um by
+6.21 um. A unit's position is the centroid of its emitter windows (EmWind), never the instance origin.
+
+Rules
+-----
+
+==============  ===============================================================================  ====================
+rule            fails when                                                                       limit
+==============  ===============================================================================  ====================
+units           a unit is neither a dummy (collector, base and emitter on VSS) nor A, B or R     
+                (collector on CA, CB or IIN, base on IIN), or a group's emitters lie on more
+                than one net
+sites           a unit's emitter centroid lies off its site, two units share a site, or a unit   2.5 nm
+                lies outside the floorplan
+ring            a site of the outer ring, the four corners included, holds no dummy
+neighbours      any of the eight sites around an active unit is empty
+plan            a site holds another group or Nx than the floorplan, or a planned unit is not
+                drawn
+centroids       the emitter-window centroids of any two of A, B and R lie apart                  10 nm
+moments         a second moment of B or R differs from A's (xx and yy relative to A's own, xy    1 %
+                relative to the square root of A's xx times yy)
+row             A's and B's segment centroids lie apart, or their second moments differ         10 nm, 1 % of A's xx
+                (relative to A's xx, because the row has no height)
+returns         the mean return voltage of A's and B's emitters differs by more than 0.03 % of  0.03 % of D
+                D at the steepest corner of the prediction
+guard           no polygon of p+ active (Activ and pSD) outside the array, or of Metal1, has a
+                hole that holds the whole array
+==============  ===============================================================================  ====================
+
+The groups are read from the metal, not from cell names. Metal1 to Metal5 and Via1 to Via4 are extracted with
+klayout.db, nets take the names of the CA, CB, IIN and VSS labels, and each npn13G2 terminal is probed under the PCell's
+own C, B and E label (Metal1 for C and B, the Metal2 emitter plate for E). A segment belongs to the group whose emitter
+net one of its Metal1 pins reaches, and its other pin must be on VSS. R's segments are left out of the row rule, because
+they set only the gain.
+
+Return estimate
+---------------
+
+Each of the emitter nets of A and B and the VSS net becomes a resistor mesh. On every metal the grid lines run through
+every edge of that net's shapes and of the via cuts that land on it, so a grid cell is either all metal or none, and two
+neighbouring cells are joined by the conductance of the strip between their centres. Each via cut joins the cells above
+and below it with the kit's resistance of one cut. A degeneration segment is a resistor of the sizing's segment_ohms
+between two nodes, each joined to the Metal1 of its pin. Each group's current (I = 100 uA for A and B) is let in equally
+at its emitter windows on Metal1, R's 200 uA at the VSS ends of its eight segments, and VSS is held at 0 V at its label.
+The mirror alone is labelled on the left side of the guard ring, so the check takes its return to that pin.
+
+The mean emitter voltage of a group stands for a voltage in series with all its units, so D moves by
+-(V_A - V_B)/(V_RE + n Vt). The check takes V_RE and n Vt from the prediction of sizing.json at the corner where that slope
+is largest (fast_hot, 3.79 per volt), where 0.03 % of D is 79 uV.
+
+The mesh uses the typical sheet resistances (0.110 ohm per square on Metal1, 0.088 on Metal2 to Metal5, 9 ohm a cut). The
+kit's Magic extraction file gives 17 % more at its high corner, and the estimate scales with them. Cont resistance, the
+p+ mesh of the substrate rings and the PCells' base and collector metal are not in the mesh, because no return current
+flows through them.
+
+Results
+-------
+
+All figures come from ``make check-geometry`` on the default chip, with the named patch applied in a copy where there is
+one.
+
+==========================  ==============  =========================  =======================================
+layout                      A - B           D from the returns         other findings
+==========================  ==============  =========================  =======================================
+as drawn                    -6.1 uV         +0.0023 %                  none; moments agree within 0.39 %
+unequal_returns.patch       +351.5 uV       -0.133 %                   row: B's xx 432 % above A's
+==========================  ==============  =========================  =======================================
+
+In the unequal case B's segments stand at both ends of the row and A's near the middle, with both centroids on the
+centre line. The share of each metal is the change of A - B when that metal's sheet resistance is doubled, and it is
+compared with a hand calculation from the drawn squares in tests/test_geometry.py
+(test_returns_against_the_drawn_squares).
+
+=========================================  ============  ============  =======================================
+share                                      by hand       check         drawn squares
+=========================================  ============  ============  =======================================
+Metal4 resistor buses (combs)              153.0 uV      153.3 uV      1 um wide, fed from the Metal5 bus at
+                                                                       1.7 um (A) and 143.3 um (B), 25 uA a tap
+Metal1 and Metal2 on the guard's bottom    210.1 uV      205.9 uV      1.2 um of Metal1 beside 1.0 um of
+side                                                                   Metal2, every segment's 25 uA to the left
+=========================================  ============  ============  =======================================
+
+Finding DR8 gave about 0.06 % of D for this layout. The combs alone give 153 uV, or 0.058 % at fast_hot, which agrees. The
+VSS side adds about 206 uV with the mirror fed from its one VSS label, because B's two right-hand segments sit at the far
+end of the bottom side from that pin. Once the divider joins the mirror's VSS symmetrically the VSS share will change, and
+the check will run on the divider's own feed.
+
+Planted faults
+--------------
+
+Each fault is a patch in tests/faults/ and a ``[[fault]]`` of signoff/divider.toml, which signoff applies to a copy of the
+project. tests/test_geometry.py builds the same cases from source and edits the GDS with klayout.db.
+
+==================  =======================================================  ============================================
+fault               patch                                                    make check-geometry prints
+==================  =======================================================  ============================================
+edge_dummy          the dummy at row 0, column 7 left out of the floorplan   ring: the ring site at row 0, column 7
+                                                                             holds no unit, and three missing neighbours
+corner_dummy        the dummy at row 9, column 25 left out                   ring: the ring site at row 9, column 25
+                                                                             holds no unit, and the one diagonal
+                                                                             neighbour of the A unit at row 8, column 24
+guard_open          the top side of the guard ring left out                  guard: not closed on Activ and pSD, and on
+                                                                             Metal1; the top row's dummies lose VSS
+unequal_returns     B's segments at the ends of the row (BBRRAARRRRAARRBB)   returns: 351.5 uV, -0.1329 % of D; row
+resistor_short      one segment of A drawn and netlisted 20 % short          fails mirror_d_mean in signoff, not this
+                    (l = 14.01 um)                                           check
+==================  =======================================================  ============================================
+
+The tests add a unit moved by 20 nm and by 3 nm (both fail) and by 2 nm (passes), a truncated GDS and each input missing.

@@ -34,6 +34,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 | signoff/divider.toml | the cells, benches and project rows of the divider |
 | signoff/pending | every row, cell and fault not met or not built yet, with its reason |
 | benches/ | ngspice decks of the project's own benches |
+| tests/faults/ | planted faults, each a patch that signoff applies to a copy of the project |
 
 ## Configuration
 
@@ -58,6 +59,7 @@ that names the field, and nothing is written.
 | `make all` | `make size`, then `python3 -m scadiv build configs/default.toml`: PCells, mirror layout and netlist from sizing.json |
 | `make test` | the tests (pytest) |
 | `make mc-proof` | 40-sample fixed-seed Monte Carlo of the mirror schematic at typical and fast_hot against the predicted sigma(D) |
+| `make check-geometry` | `make all`, then the geometry check of the mirror's GDS against its floorplan (doc/geometry.rst) |
 | `make signoff` | `signoff run signoff/divider.toml` |
 
 PCells are made by `klayout -zz` with KLAYOUT_PATH at the kit's klayout folder, one GDS each in build/pcells/, and reused
