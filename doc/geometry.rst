@@ -37,9 +37,13 @@ Rules
 ==============  ===============================================================================  ====================
 rule            fails when                                                                       limit
 ==============  ===============================================================================  ====================
-units           a unit is neither a dummy (collector, base and emitter on VSS) nor A, B or R     
-                (collector on CA, CB or IIN, base on IIN), or a group's emitters lie on more
-                than one net
+units           a unit is neither a dummy (collector, base and emitter on VSS) nor A, B or R
+                (collector on CA, CB or IIN, base on IIN), its collector or base pin has no
+                Cont, its emitter windows lie on different nets, or a group's emitters lie on
+                more than one net
+windows         an emitter window differs in size from the others, or a segment's PolyRes body
+                from the other segments' bodies
+segments        a segment's pin has no Cont, or its pins are not one emitter net and VSS
 sites           a unit's emitter centroid lies off its site, two units share a site, or a unit   2.5 nm
                 lies outside the floorplan
 ring            a site of the outer ring, the four corners included, holds no dummy
@@ -53,14 +57,18 @@ row             A's and B's segment centroids lie apart, or their second moments
                 (relative to A's xx, because the row has no height)
 returns         the mean return voltage of A's and B's emitters differs by more than 0.03 % of  0.03 % of D
                 D at the steepest corner of the prediction
-guard           no polygon of p+ active (Activ and pSD) outside the array, or of Metal1, has a
-                hole that holds the whole array
+guard           no polygon of p+ active (Activ and pSD) outside the array, or of Metal1, has a    0.15 um
+                hole that holds the whole array, after the ring is shrunk by half the kit's
+                least Activ width so that sides meeting at a point don't count as joined
 ==============  ===============================================================================  ====================
 
 The groups are read from the metal, not from cell names. Metal1 to Metal5 and Via1 to Via4 are extracted with
 klayout.db, nets take the names of the CA, CB, IIN and VSS labels, and each npn13G2 terminal is probed under the PCell's
-own C, B and E label (Metal1 for C and B, the Metal2 emitter plate for E). A segment belongs to the group whose emitter
-net one of its Metal1 pins reaches, and its other pin must be on VSS. R's segments are left out of the row rule, because
+own C and B labels on Metal1 and at the centre of every emitter window on Metal1, so that an emitter strip that has lost
+its vias to the emitter plate stands on a net of its own. Cont is not extracted, but each C and B pin and each segment
+pin must hold at least one Cont cut of its own cell. A segment belongs to the group whose emitter net one of its Metal1
+pins reaches, and its other pin must be on VSS. Metal with a slanted edge on a return net, two nets under one label, or
+a floorplan or sizing value that is not finite and positive stop the check as unreadable. R's segments are left out of the row rule, because
 they set only the gain.
 
 Return estimate
@@ -137,3 +145,36 @@ resistor_short      one segment of A drawn and netlisted 20 % short          fai
 ==================  =======================================================  ============================================
 
 The tests add a unit moved by 20 nm and by 3 nm (both fail) and by 2 nm (passes), a truncated GDS and each input missing.
+
+Probe of the check
+------------------
+
+A helper, given the check's rules and its sources, edited copies of the built mirror with klayout.db and ran the check on
+each. Eight faults were shown, and each is now caught and has a case in tests/test_geometry.py.
+
+==========================================================  ===============================  =========================
+case that passed or crashed                                 now                              test
+==========================================================  ===============================  =========================
+an R emitter strip, or a dummy's, cut from its plate        units: emitter windows on more   test_an_emitter_cut_from_
+                                                            than one net                     its_plate
+a Cont bar removed from a unit or a segment pin             units or segments: no contact    test_a_dummy_collector_
+                                                                                             without_contact,
+                                                                                             test_a_segment_without_
+                                                                                             contact
+an emitter window twice as wide, a segment 40 nm narrower   windows or segments: unlike the  test_a_wider_emitter_
+                                                            others                           window
+a slanted Metal4 bridge meshed as its bounding boxes        refused as unreadable            test_slanted_metal_in_a_
+                                                                                             return_is_refused
+guard sides that meet at a corner point                     guard: not closed                test_guard_sides_that_
+                                                                                             meet_at_a_point
+a segment whose VSS pin lost its vias (a traceback)         segments: not an emitter net     test_a_segment_without_
+                                                            and VSS; a segment of no group   contact takes the same
+                                                            is left out of the estimate      path
+NaN or zero current, resistance or V_RE in sizing.json      refused as unreadable            test_an_unusable_value
+a NaN pitch, a site listed twice in floorplan.json          refused as unreadable            test_an_unusable_value
+==========================================================  ===============================  =========================
+
+The probe also found that a gap on pSD alone passes. The dummies' own pSD still covers 0.2 um of the guard's Activ
+there, so the p+ stays continuous, and the check is left as it is. Refining the mesh two and three times moved A - B by
+at most 0.02 uV and A's own potential by up to 20 uV, because each window's current enters a single cell. Moving the
+VSS label to any other side of the ring moved A - B by at most 0.14 uV.

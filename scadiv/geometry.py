@@ -21,6 +21,7 @@ CENTROID_LIMIT = 0.010  # um
 MOMENT_LIMIT = 0.01  # relative
 RETURN_LIMIT_PCT = 0.03  # % of D
 TERMINAL_CONDUCTANCE = 1e3  # S, from a resistor's terminal metal into its body
+GUARD_NECK = 0.15  # um, the narrowest guard ring that counts as joined, the kit's least Activ width
 
 METALS = 5
 COLLECTOR_NETS = {"CA": "A", "CB": "B", "IIN": "R"}
@@ -45,6 +46,8 @@ class Unit:
     cell: str
     windows: list  # emitter windows, (x0, y0, x1, y1) um
     terminals: dict = field(default_factory=dict)  # C, B, E: net name or None
+    probes: dict = field(default_factory=dict)  # C and B: label point; E: one point a window
+    contacts: dict = field(default_factory=dict)  # C and B: Cont cuts under the pin
     group: str = "?"
     sites: tuple = ()
 
@@ -70,6 +73,8 @@ class Segment:
     cell: str
     centre: tuple  # of the PolyRes body, um
     pins: list  # (box um, metal1 net name or None)
+    contacts: list  # Cont cuts under each pin
+    body: tuple  # PolyRes area um2, width and height of its outline um
     group: str = "?"
 
 
@@ -95,6 +100,13 @@ class Plan:
                          "nx": int(unit["nx"])} for unit in record["units"]])
         except (KeyError, TypeError, ValueError) as error:
             raise GeometryError(f"{path}: not a floorplan ({error!r})") from error
+        numbers = [plan.pitch_x, plan.pitch_y] + [unit["column"] for unit in plan.units]
+        if not all(math.isfinite(value) for value in numbers) or any(unit["column"] * 2 != round(unit["column"] * 2)
+                                                                     for unit in plan.units):
+            raise GeometryError(f"{path}: a pitch or a column is not a finite whole or half site")
+        sites = [site for unit in plan.units for site in plan.sites_of(unit)]
+        if len(sites) != len(set(sites)):
+            raise GeometryError(f"{path}: the floorplan lists a site twice")
         if plan.columns < 3 or plan.rows < 3 or plan.pitch_x <= 0 or plan.pitch_y <= 0:
             raise GeometryError(f"{path}: a floorplan of {plan.columns} by {plan.rows} sites at {plan.pitch_x} by "
                                 f"{plan.pitch_y} um can't hold a ring")
@@ -110,6 +122,10 @@ class Plan:
     def ring(self, site):
         row, column = site
         return row in (0, self.rows - 1) or column in (0, self.columns - 1)
+
+
+def overlaps(first, second):
+    return first[0] < second[2] and second[0] < first[2] and first[1] < second[3] and second[1] < first[3]
 
 
 def site_name(site):
@@ -220,13 +236,18 @@ class Drawn:
             raise GeometryError(f"{self.path}: layer {marker} drawn in the mirror itself, outside any device")
         return found
 
-    def _boxes(self, region, trans):
+    def _boxes(self, region, trans, what=None):
+        """Boxes that tile region; a polygon with a slanted edge can't be tiled, and is refused where what names it."""
         boxes = []
         for polygon in region.transformed(db.ICplxTrans(trans, self.dbu)).merged().each():
-            if not polygon.is_box():
-                boxes += [piece.bbox() for piece in db.Region(polygon).decompose_trapezoids_to_region().each()]
-            else:
+            if polygon.is_box():
                 boxes.append(polygon.bbox())
+                continue
+            if not polygon.is_rectilinear():
+                if what:
+                    raise GeometryError(f"{what} holds a polygon with slanted edges near "
+                                        f"{polygon.bbox().center().to_dtype(self.dbu)}, which the check can't mesh")
+            boxes += [piece.bbox() for piece in db.Region(polygon).decompose_trapezoids_to_region().each()]
         return [(box.left * self.dbu, box.bottom * self.dbu, box.right * self.dbu, box.top * self.dbu) for box in boxes]
 
     def _labels(self, cell, trans):
@@ -244,11 +265,20 @@ class Drawn:
         windows = self._boxes(db.Region(cell.begin_shapes_rec(self.layer("EmWind.drawing"))), trans)
         unit = Unit(cell.name, sorted(windows))
         labels = self._labels(cell, trans)
-        for terminal in "CBE":
+        pins = self._boxes(db.Region(cell.begin_shapes_rec(self.layer("Metal1.pin"))), trans)
+        contacts = self._boxes(db.Region(cell.begin_shapes_rec(self.layer("Cont.drawing"))), trans)
+        for terminal in "CB":
             if len(labels.get(terminal, [])) != 1:
                 raise GeometryError(f"{self.path}: {cell.name} holds {len(labels.get(terminal, []))} labels {terminal}, "
                                     "not one")
-            unit.terminals[terminal] = labels[terminal][0]
+            point = labels[terminal][0]
+            pin = [box for box in pins if box[0] <= point[0] <= box[2] and box[1] <= point[1] <= box[3]]
+            if len(pin) != 1:
+                raise GeometryError(f"{self.path}: the label {terminal} of {cell.name} lies on {len(pin)} Metal1 pins")
+            unit.probes[terminal] = point
+            unit.contacts[terminal] = sum(overlaps(cut, pin[0]) for cut in contacts)
+        # the emitter metal sits on each window, and reaches the plate above only through its own vias
+        unit.probes["E"] = unit.centres()
         return unit
 
     def _segment(self, cell, trans):
@@ -259,7 +289,12 @@ class Drawn:
         pins = self._boxes(db.Region(cell.begin_shapes_rec(self.layer("Metal1.pin"))), trans)
         if len(pins) != 2:
             raise GeometryError(f"{self.path}: {cell.name} has {len(pins)} Metal1 pins, not two")
-        return Segment(cell.name, centre, [[pin, None] for pin in sorted(pins)])
+        contacts = self._boxes(db.Region(cell.begin_shapes_rec(self.layer("Cont.drawing"))), trans)
+        outline = db.Region(cell.begin_shapes_rec(self.layer("PolyRes.drawing"))).bbox()
+        size = sorted((round(outline.width() * self.dbu, 3), round(outline.height() * self.dbu, 3)))
+        return Segment(cell.name, centre, [[pin, None] for pin in sorted(pins)],
+                       [sum(overlaps(cut, pin) for cut in contacts) for pin in sorted(pins)],
+                       (round(area, 4), *size))
 
     def _guard_regions(self):
         """p+ active and Metal1 outside the box that the units' active areas fill, in um boxes of the flat layout."""
@@ -296,7 +331,10 @@ class Drawn:
             raise GeometryError(f"{self.path}: no nets extracted")
         self.nets = {}
         for net in circuit.each_net():
-            self.nets[net.expanded_name()] = net
+            name = net.expanded_name()
+            if name in self.nets:
+                raise GeometryError(f"{self.path}: the label {name} sits on two pieces of metal that nothing joins")
+            self.nets[name] = net
         self.labels = {}
         for level in range(1, METALS + 1):
             for shape in self.top.shapes(self.layer(f"Metal{level}.text")).each():
@@ -304,9 +342,9 @@ class Drawn:
                     self.labels.setdefault(shape.text_string, []).append((level, shape.dtext.position()))
 
         for unit in self.units:
-            probes = {"C": 1, "B": 1, "E": 2}
-            unit.terminals = {terminal: self.net_at(probes[terminal], unit.terminals[terminal])
-                              for terminal in "CBE"}
+            unit.terminals = {terminal: self.net_at(1, unit.probes[terminal]) for terminal in "CB"}
+            emitters = {self.net_at(1, point) for point in unit.probes["E"]}
+            unit.terminals["E"] = emitters.pop() if len(emitters) == 1 else None
         for segment in self.segments:
             for pin in segment.pins:
                 box = pin[0]
@@ -319,7 +357,7 @@ class Drawn:
     def shapes(self, net, level, via=False):
         layer = (self.via if via else self.metal)[level]
         region = self.l2n.shapes_of_net(self.nets[net], layer, True)
-        return self._boxes(region, db.DCplxTrans())
+        return self._boxes(region, db.DCplxTrans(), f"{'Via' if via else 'Metal'}{level} of net {net}")
 
 
 # the checks
@@ -329,7 +367,12 @@ def classify(drawn):
     emitters = {}
     for unit in drawn.units:
         collector, base, emitter = (unit.terminals[terminal] for terminal in "CBE")
-        if collector == base == emitter == "VSS":
+        open_pins = [name for name, count in unit.contacts.items() if count == 0]
+        if open_pins or emitter is None:
+            what = [f"{ {'C': 'collector', 'B': 'base'}[name]} pin has no contact" for name in open_pins]
+            what += ["emitter windows lie on more than one net or off Metal1"] if emitter is None else []
+            findings.append(Finding("units", f"the unit at {unit.where()}: {' and '.join(what)}"))
+        elif collector == base == emitter == "VSS":
             unit.group = "D"
         elif collector in COLLECTOR_NETS and base == "IIN" and emitter not in (None, "VSS", "IIN", "CA", "CB"):
             unit.group = COLLECTOR_NETS[collector]
@@ -351,12 +394,38 @@ def classify(drawn):
     for segment in drawn.segments:
         names = [pin[1] for pin in segment.pins]
         groups = [by_net[name] for name in names if name in by_net]
-        if len(groups) == 1 and "VSS" in names:
+        if 0 in segment.contacts:
+            findings.append(Finding("segments", f"the segment at ({segment.centre[0]:.3f}, {segment.centre[1]:.3f}) has "
+                                                "a pin without contact to its body"))
+        elif len(groups) == 1 and "VSS" in names:
             segment.group = groups[0]
         else:
             findings.append(Finding("segments", f"the segment at ({segment.centre[0]:.3f}, {segment.centre[1]:.3f}) "
                                                 f"joins {names[0]} and {names[1]}, not an emitter net and VSS"))
     return nets, findings
+
+
+def check_congruence(drawn):
+    """Every emitter window and every segment body the same as the most common one, because the centroids, moments and
+    returns weigh each alike."""
+    findings = []
+    sizes = [(round(w[2] - w[0], 4), round(w[3] - w[1], 4)) for unit in drawn.units for w in unit.windows]
+    usual = max(set(sizes), key=lambda size: (sizes.count(size), size))
+    for unit in drawn.units:
+        odd = sorted({(round(w[2] - w[0], 4), round(w[3] - w[1], 4)) for w in unit.windows} - {usual})
+        if odd:
+            findings.append(Finding("windows", f"the unit at {unit.where()} has an emitter window of {odd[0][0]:g} by "
+                                               f"{odd[0][1]:g} um, the others {usual[0]:g} by {usual[1]:g} um"))
+    bodies = [segment.body for segment in drawn.segments]
+    if bodies:
+        usual = max(set(bodies), key=lambda body: (bodies.count(body), body))
+        for segment in drawn.segments:
+            if segment.body != usual:
+                findings.append(Finding("segments", f"the segment at ({segment.centre[0]:.3f}, {segment.centre[1]:.3f}) "
+                                                    f"has a body of {segment.body[0]:g} um2 in {segment.body[1]:g} by "
+                                                    f"{segment.body[2]:g} um, the others {usual[0]:g} um2 in "
+                                                    f"{usual[1]:g} by {usual[2]:g} um"))
+    return findings
 
 
 def place(drawn, plan):
@@ -394,8 +463,8 @@ def check_ring(drawn, plan, taken):
         unit = drawn.units[taken[site]]
         if unit.group != "D":
             terminals = ", ".join(f"{name} on {unit.terminals[name]}" for name in "CBE")
-            findings.append(Finding("ring", f"the ring site at {site_name(site)} holds a unit with {terminals}, not "
-                                            "all on VSS"))
+            findings.append(Finding("ring", f"the ring site at {site_name(site)} holds a unit with {terminals}, not a "
+                                            "dummy with every terminal contacted on VSS"))
         else:
             held += 1
     return held, findings
@@ -449,10 +518,12 @@ def check_guard(drawn):
     array = db.Region(drawn.guard["array"])
     for layer in ("Activ and pSD", "Metal1"):
         closed = False
-        for polygon in drawn.guard[layer].each():
+        # shrunk first, so that sides which meet at a corner point or a sliver don't count as joined
+        shrink = round(GUARD_NECK / 2 / drawn.dbu)
+        for polygon in drawn.guard[layer].sized(-shrink).each():
             for hole in range(polygon.holes()):
                 inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
-                if (array - inside).is_empty():
+                if (array - inside.sized(shrink)).is_empty():
                     closed = True
         if not closed:
             findings.append(Finding("guard", f"the guard ring is not closed on {layer} around the array"))
@@ -611,6 +682,8 @@ def estimate_returns(drawn, nets, sheets, vias, currents, segment_ohms):
             inject(network.cell_at((nets[group], 1), centre), currents[group] / len(windows))
     references = [segment for segment in drawn.segments if segment.group == "R"]
     for segment in drawn.segments:
+        if segment.group not in GROUPS:
+            continue  # already a finding
         boxes = {name: box for box, name in segment.pins}
         ground = network.terminal(("VSS", 1), boxes["VSS"])
         if segment.group in ("A", "B"):
@@ -640,7 +713,9 @@ def sensitivity(record):
             v_re, degeneration = float(values["v_re"]), float(values["degeneration"])
         except (KeyError, TypeError, ValueError) as error:
             raise GeometryError(f"the sizing's prediction at {corner} can't be read ({error!r})") from error
-        if v_re <= 0 or degeneration <= 1:
+        if not v_re > 0 or not degeneration > 1:
+            raise GeometryError(f"the sizing's prediction at {corner} has V_RE {v_re} and degeneration {degeneration}")
+        if not (math.isfinite(v_re) and math.isfinite(degeneration)):
             raise GeometryError(f"the sizing's prediction at {corner} has V_RE {v_re} and degeneration {degeneration}")
         found[corner] = 1 / (v_re + v_re / (degeneration - 1))
     if not found:
@@ -666,11 +741,14 @@ def read_sizing(path):
     try:
         record = json.loads(Path(path).read_text())
         mirror = record["mirror"]
-        return record, float(mirror["input_current"]), float(mirror["segment_ohms"])
+        current, ohms = float(mirror["input_current"]), float(mirror["segment_ohms"])
     except OSError as error:
         raise GeometryError(f"{path}: can't be read ({error.strerror or error})") from error
     except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
         raise GeometryError(f"{path}: not a sizing record ({error!r})") from error
+    if not (math.isfinite(current) and math.isfinite(ohms) and current > 0 and ohms > 0):
+        raise GeometryError(f"{path}: input current {current} A and segment {ohms} ohm are not both positive")
+    return record, current, ohms
 
 
 def check(gds, floorplan, sizing_path, pdk_root=None):
@@ -690,6 +768,10 @@ def check(gds, floorplan, sizing_path, pdk_root=None):
     counts = {group: sum(unit.group == group for unit in drawn.units) for group in GROUPS + ("D",)}
     lines.append(f"units       A {counts['A']}, B {counts['B']}, R {counts['R']}, dummies {counts['D']}; "
                  f"{len(drawn.segments)} segments")
+
+    found = check_congruence(drawn)
+    findings += found
+    lines.append(f"windows     {len(found)} emitter windows or segment bodies unlike the others")
 
     taken, found = place(drawn, plan)
     findings += found

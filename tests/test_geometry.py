@@ -133,6 +133,107 @@ def test_segments_moved_to_the_row_ends(unequal):
     assert "EA (A) and EB (B)" in returns.text
 
 
+def private_copy(layout, top, instance, name):
+    """The instance's cell copied, so that an edit reaches this instance alone."""
+    copy = layout.create_cell(name)
+    copy.copy_shapes(layout.cell(instance.cell_index))
+    instance.cell_index = copy.cell_index()
+    return copy
+
+
+def erase(cell, layer, near=None):
+    index = cell.layout().layer(*layer)
+    for shape in list(cell.shapes(index).each()):
+        if near is None or near(shape.bbox()):
+            cell.shapes(index).erase(shape)
+
+
+def test_a_dummy_collector_without_contact(intact):
+    def change(layout, top):
+        cell = private_copy(layout, top, instance_at(layout, top, 7 * floorplan.PITCH_X, 0), "no_contact")
+        erase(cell, (6, 0), lambda box: box.center().y > 0)  # the collector's Cont bar, above the emitter
+    _, findings = run(intact[0], edited(intact[0], "no_contact", change))
+    texts = [str(finding) for finding in findings]
+    assert "units: the unit at (40.600, 0.000): collector pin has no contact" in texts
+    assert any(text.startswith("ring: the ring site at row 0, column 7 holds a unit") for text in texts)
+
+
+def test_an_emitter_cut_from_its_plate(intact):
+    # the first of the four emitters of an R unit loses the Via1 cuts up to the emitter plate
+    def change(layout, top):
+        cell = private_copy(layout, top, instance_at(layout, top, 13.5 * floorplan.PITCH_X, floorplan.PITCH_Y), "cut")
+        erase(cell, (19, 0), lambda box: abs(box.center().x) < 400)
+    _, findings = run(intact[0], edited(intact[0], "cut", change))
+    assert "units: the unit at (78.300, 6.210): emitter windows lie on more than one net or off Metal1" in map(str, findings)
+
+
+def test_a_wider_emitter_window(intact):
+    def change(layout, top):
+        cell = private_copy(layout, top, instance_at(layout, top, 5 * floorplan.PITCH_X, 2 * floorplan.PITCH_Y), "wide")
+        index = layout.layer(33, 0)
+        for shape in list(cell.shapes(index).each()):
+            shape.box = shape.bbox().enlarged(35, 0)
+    _, findings = run(intact[0], edited(intact[0], "wide", change))
+    assert [str(finding) for finding in findings] == [
+        "windows: the unit at (29.000, 12.420) has an emitter window of 0.14 by 0.9 um, the others 0.07 by 0.9 um"]
+
+
+def test_a_segment_without_contact(intact):
+    def change(layout, top):
+        polyres = layout.layer(128, 0)
+        segments = [instance for instance in top.each_inst()
+                    if not db.Region(layout.cell(instance.cell_index).begin_shapes_rec(polyres)).is_empty()]
+        first = min(segments, key=lambda instance: instance.bbox().left)
+        erase(private_copy(layout, top, first, "open"), (6, 0))
+    _, findings = run(intact[0], edited(intact[0], "open", change))
+    assert "segments" in rules(findings) and "returns" in rules(findings)
+
+
+def test_guard_sides_that_meet_at_a_point(intact):
+    def change(layout, top):
+        index = layout.layer(1, 0)
+        shapes = list(top.shapes(index).each())
+        upper = max(shapes, key=lambda shape: shape.bbox().bottom)
+        left = min(shapes, key=lambda shape: shape.bbox().left if shape.bbox().height() > shape.bbox().width() else 1e12)
+        upper.box = db.Box(left.bbox().right, upper.bbox().bottom, upper.bbox().right, upper.bbox().top)
+    _, findings = run(intact[0], edited(intact[0], "point", change))
+    assert [str(finding) for finding in findings] == [
+        "guard: the guard ring is not closed on Activ and pSD around the array"]
+
+
+def test_slanted_metal_in_a_return_is_refused(intact):
+    def change(layout, top):
+        points = [db.DPoint(72.0, -1.0), db.DPoint(73.0, -1.0), db.DPoint(72.5, 0.0)]  # out of the bottom of B's Metal4 comb
+        top.shapes(layout.layer(50, 0)).insert(db.DPolygon(points))
+    with pytest.raises(geometry.GeometryError, match="slanted edges"):
+        run(intact[0], edited(intact[0], "slanted", change))
+
+
+def test_a_label_on_two_nets_is_refused(intact):
+    def change(layout, top):
+        top.shapes(layout.layer(8, 0)).insert(db.DBox(60.0, -30.0, 61.0, -29.0))
+        top.shapes(layout.layer(8, 25)).insert(db.DText("VSS", 60.5, -29.5))
+    with pytest.raises(geometry.GeometryError, match="the label VSS sits on two pieces"):
+        run(intact[0], edited(intact[0], "label", change))
+
+
+@pytest.mark.parametrize("name, change, message", [
+    ("sizing.json", lambda record: record["mirror"].update(input_current=float("nan")), "not both positive"),
+    ("sizing.json", lambda record: record["mirror"].update(segment_ohms=0.0), "not both positive"),
+    ("sizing.json", lambda record: record["prediction"]["fast_hot"].update(v_re=float("nan")), "V_RE nan"),
+    ("floorplan.json", lambda record: record["units"].append(record["units"][0]), "lists a site twice"),
+    ("floorplan.json", lambda record: record.update(pitch_x=float("nan")), "not a finite"),
+], ids=["current-nan", "ohms-zero", "v_re-nan", "site-twice", "pitch-nan"])
+def test_an_unusable_value(intact, tmp_path, name, change, message):
+    for other in ("mirror.gds", "floorplan.json", "sizing.json"):
+        (tmp_path / other).write_bytes((intact[0] / other).read_bytes())
+    record = json.loads((tmp_path / name).read_text())
+    change(record)
+    (tmp_path / name).write_text(json.dumps(record))
+    with pytest.raises(geometry.GeometryError, match=message):
+        run(tmp_path)
+
+
 def test_a_garbled_gds(intact, tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes((intact[0] / "mirror.gds").read_bytes()[:5000])
