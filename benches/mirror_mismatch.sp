@@ -9,8 +9,8 @@ Vfeed feed IIN 0
 Vca CA 0 0.75
 Vcb CB 0 0.75
 
-* a mismatch sample can lose its operating point where Newton starts from zero (fast_hot seed 48 of the schematic:
-* "timestep too small", IIN at nan); the base at 0.9 V, within 0.15 V of its level at every corner, mends it
+* a mismatch sample can fail to find its operating point (fast_hot seed 48 of the schematic:
+* "timestep too small", IIN at nan); a nodeset on the base at 0.9 V, within 0.15 V of its level at every corner, mends it
 .nodeset v(IIN)=0.9
 
 .control
