@@ -1,9 +1,13 @@
 PYTHON ?= python3
 CHIP ?= default
 JOBS ?= 2
+CORNER ?= fast_hot
+FIRST_SEED ?= 1
+SAMPLES ?= 40
+VIEW ?= schematic
 export PDK = ihp-sg13g2
 
-.PHONY: all size test signoff mc-proof check-geometry clean
+.PHONY: all size test signoff mc-proof mc extract op-loop check-geometry clean
 
 all: size
 	$(PYTHON) -m scadiv build configs/$(CHIP).toml
@@ -20,6 +24,23 @@ signoff: all
 mc-proof: all
 	$(PYTHON) -m scadiv mc configs/$(CHIP).toml --corner typical --corner fast_hot --first-seed 1 --samples 40 \
 		--jobs $(JOBS) --proof
+
+extract: all
+	signoff extract signoff/divider.toml mirror --out build/signoff/extract --to build/extracted
+
+ifeq ($(VIEW),extracted)
+mc: extract
+	$(PYTHON) -m scadiv mc configs/$(CHIP).toml --netlist build/extracted/mirror.spice --corner $(CORNER) \
+		--first-seed $(FIRST_SEED) --samples $(SAMPLES) --jobs $(JOBS)
+else
+mc: all
+	$(PYTHON) -m scadiv mc configs/$(CHIP).toml --corner $(CORNER) --first-seed $(FIRST_SEED) --samples $(SAMPLES) \
+		--jobs $(JOBS)
+endif
+
+op-loop: extract
+	$(PYTHON) -m scadiv mc configs/$(CHIP).toml --netlist build/extracted/mirror.spice --corner fast_hot \
+		--rndseed 20261221 --samples 300
 
 check-geometry: all
 	$(PYTHON) -m scadiv.geometry build/$(CHIP)/mirror.gds build/$(CHIP)/floorplan.json build/$(CHIP)/sizing.json

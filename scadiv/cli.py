@@ -96,15 +96,21 @@ def build(arguments):
 def monte_carlo(arguments):
     chip = config.load(arguments.config)
     folder = Path(arguments.build) / chip.name
+    netlist = Path(arguments.netlist) if arguments.netlist else folder / "mirror.spice"
     record = read_sizing(sizing_path(arguments.build, chip)) if arguments.proof else None
     seeds = range(arguments.first_seed, arguments.first_seed + arguments.samples)
     failed = []
-    print(f"{'corner':<10}  {'seeds':>9}  {'ran':>4}  {'mean D':>9}  {'sigma(D)':>9}  {'predicted':>9}  {'ratio':>6}")
+    print(f"{netlist}, " + (f"one process with rndseed {arguments.rndseed}" if arguments.rndseed is not None
+                             else "one process a seed"))
+    print(f"{'corner':<10}  {'samples':>9}  {'ran':>4}  {'mean D':>9}  {'sigma(D)':>9}  {'predicted':>9}  {'ratio':>6}")
     for corner in arguments.corner:
-        summary = mc.run(folder / "mirror.spice", corner, seeds, folder / "mc" / corner, arguments.jobs,
-                         chip.input_current)
-        line = (f"{corner:<10}  {seeds.start:>4}-{seeds.stop - 1:<4}  {summary.count:>4}  {summary.mean:>7.4f} %  "
-                f"{summary.sigma:>7.4f} %")
+        runs = folder / "mc" / netlist.stem / corner
+        if arguments.rndseed is not None:
+            summary = mc.loop(netlist, corner, arguments.rndseed, arguments.samples, runs, chip.input_current)
+        else:
+            summary = mc.run(netlist, corner, seeds, runs, arguments.jobs, chip.input_current)
+        line = (f"{corner:<10}  {summary.seeds.start:>4}-{summary.seeds.stop - 1:<4}  {summary.count:>4}  "
+                f"{summary.mean:>7.4f} %  {summary.sigma:>7.4f} %")
         if record is not None:
             predicted = (record.get("prediction") or {}).get(corner, {}).get("sigma_d_pct")
             if predicted is None:
@@ -146,6 +152,9 @@ def main(argv=None):
     command.add_argument("--samples", type=int, default=40)
     command.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each (default 2)")
     command.add_argument("--proof", action="store_true", help="compare sigma(D) with the sizing's prediction")
+    command.add_argument("--netlist", help="mirror netlist to run, such as an extracted one (default: the schematic)")
+    command.add_argument("--rndseed", type=int,
+                         help="run every sample in one ngspice process with this rndseed, reset between samples")
     command.add_argument("--build", default="build", help="output folder (default build)")
     command.set_defaults(run=monte_carlo)
 

@@ -11,6 +11,7 @@ from scadiv.corners import CORNERS
 
 BENCH = Path("benches/mirror_mismatch.sp")
 FIGURE = re.compile(r"^d_pct\s*=\s*(\S+)\s*$", re.M)
+LOOP_MARK = "scadiv-loop-sample"
 PROOF_TOLERANCE = 0.30
 
 # a sample that hangs is a failed sample, never a skipped one
@@ -71,6 +72,35 @@ def deck(bench_text, netlist, corner, seed, input_current):
     return "\n".join(lines + body) + "\n"
 
 
+def loop_deck(bench_text, netlist, corner, rndseed, samples, input_current):
+    """The bench run samples times in one ngspice process: the seed set once, then reset and the bench's own control
+    lines for each sample, every plot destroyed first so that a failed operating point leaves no figure behind."""
+    lines = deck(bench_text, netlist, corner, 0, input_current).splitlines()
+    lines = [line for line in lines if not line.startswith(".option seed=")]
+
+    # the MOS libraries hold no device of the mirror, but their draws come first in the loop's random sequence
+    models = kit_folder() / "models"
+    lines[1:1] = [f'.lib "{models / library}" mos_{corner.mos}_mismatch' for library in ("cornerMOSlv.lib", "cornerMOShv.lib")]
+    try:
+        start, end = lines.index(".control"), lines.index(".endc")
+    except ValueError as error:
+        raise MonteCarloError("the bench has no .control block") from error
+    body = lines[start + 1:end]
+    # setseed restarts the generator at once; set rndseed alone reaches only a generator not yet started
+    loop = [".control", f"set rndseed={rndseed}", f"setseed {rndseed}", f"repeat {samples}", "destroy all", "reset",
+            f"echo {LOOP_MARK}"]
+    return "\n".join(lines[:start] + loop + body + ["end", ".endc"] + lines[end + 1:]) + "\n"
+
+
+def loop_figures(output, samples):
+    """D of each sample in order, None for a sample that printed none; a count of samples other than the one asked for
+    can't be read."""
+    parts = output.split(LOOP_MARK)[1:]
+    if len(parts) != samples:
+        raise MonteCarloError(f"the loop printed {len(parts)} samples, not {samples}")
+    return [figure(part) for part in parts]
+
+
 def figure(output):
     """D in percent from one run's output; None where the run printed no single number."""
     found = FIGURE.findall(output)
@@ -101,6 +131,37 @@ def sample(bench_text, netlist, corner, seed, folder, input_current):
     if done.returncode != 0 or value is None:
         return None, f"ngspice exit {done.returncode}, d_pct {'missing' if value is None else value}"
     return value, ""
+
+
+def loop(netlist, corner_name, rndseed, samples, folder, input_current=200e-6, bench=BENCH):
+    """The loop form of the bench: one ngspice process, rndseed set once. Any failed sample fails the whole run."""
+    if corner_name not in CORNERS:
+        raise MonteCarloError(f"no corner {corner_name!r}")
+    if samples < 2:
+        raise MonteCarloError("a sigma needs two samples or more")
+    for path in (Path(netlist), Path(bench)):
+        if not path.is_file():
+            raise MonteCarloError(f"{path} does not exist")
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(kit_folder() / ".spiceinit", folder / ".spiceinit")
+    text = loop_deck(Path(bench).read_text(), netlist, CORNERS[corner_name], rndseed, samples, input_current)
+    (folder / "deck.sp").write_text(text)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True,
+                              timeout=SAMPLE_TIMEOUT * samples)
+    except subprocess.TimeoutExpired as error:
+        raise MonteCarloError(f"{corner_name}: the loop of {samples} samples timed out") from error
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    values = loop_figures(done.stdout, samples)
+    failed = [str(index) for index, value in enumerate(values, 1) if value is None]
+    if failed:
+        raise MonteCarloError(f"{corner_name}: {len(failed)} of {samples} samples of the loop failed, so no figure is "
+                              f"given (samples {', '.join(failed[:10])}; {folder / 'run.log'})")
+    return Summary(corner_name, range(1, samples + 1), tuple(values))
 
 
 def run(netlist, corner_name, seeds, folder, jobs=2, input_current=200e-6, bench=BENCH):

@@ -76,3 +76,59 @@ def test_a_failed_sample_gives_no_figure(tmp_path):
 def test_a_run_that_cannot_start(tmp_path, netlist, corner, seeds):
     with pytest.raises(mc.MonteCarloError):
         mc.run(tmp_path / netlist if netlist == "missing.spice" else netlist, corner, seeds, tmp_path, bench=BENCH)
+
+
+# the loop form: one process, rndseed set once, reset between samples
+def test_the_loop_draws_anew_for_each_sample(tmp_path):
+    summary = mc.loop(STANDIN, "typical", 20261221, 6, tmp_path / "loop", bench=BENCH)
+    assert summary.count == 6 and len(set(summary.values)) == 6
+    again = mc.loop(STANDIN, "typical", 20261221, 6, tmp_path / "again", bench=BENCH)
+    assert again.values == summary.values
+
+
+def test_the_loop_deck_sets_rndseed_once_and_no_seed():
+    text = mc.loop_deck(BENCH.read_text(), STANDIN, CORNERS["fast_hot"], 20261221, 300, 200e-6)
+    lines = text.splitlines()
+    assert lines.count("set rndseed=20261221") == 1 and "repeat 300" in lines
+    assert not any(line.startswith(".option seed") for line in lines)
+    assert lines.index("destroy all") < lines.index("op") < lines.index("end")
+    assert any(line.endswith("cornerMOShv.lib\" mos_ff_mismatch") for line in lines)
+
+
+@pytest.mark.parametrize("output, expected", [
+    (f"{mc.LOOP_MARK}\nd_pct = 0.1\n{mc.LOOP_MARK}\nd_pct = -0.2\n", [0.1, -0.2]),
+    (f"{mc.LOOP_MARK}\nd_pct = 0.1\n{mc.LOOP_MARK}\nError: no such vector ia\n", [0.1, None]),
+    (f"{mc.LOOP_MARK}\nd_pct = nan\n{mc.LOOP_MARK}\nd_pct = 0.3\n", [None, 0.3]),
+], ids=["both", "second-failed", "first-nan"])
+def test_loop_figures(output, expected):
+    assert mc.loop_figures(output, 2) == expected
+
+
+def test_a_loop_that_printed_fewer_samples_is_refused():
+    with pytest.raises(mc.MonteCarloError, match="printed 1 samples, not 2"):
+        mc.loop_figures(f"{mc.LOOP_MARK}\nd_pct = 0.1\n", 2)
+
+
+def test_a_failed_loop_sample_gives_no_figure(tmp_path):
+    broken = tmp_path / "broken.spice"
+    broken.write_text("* no mirror subcircuit in here\n")
+    with pytest.raises(mc.MonteCarloError):
+        mc.loop(broken, "typical", 20261221, 3, tmp_path / "runs", bench=BENCH)
+
+
+# the operating point that failed at review
+DEFAULT = ROOT / "tests" / "cases" / "mirror_default.spice"
+
+
+def test_fast_hot_seed_48_runs_with_the_nodeset(tmp_path):
+    """The schematic of the default chip lost its operating point at fast_hot seed 48 without the bench's nodeset
+    ('timestep too small', IIN at nan). With it, the sample runs and gives the value of its neighbours' draw."""
+    bench = BENCH.read_text()
+    assert ".nodeset v(IIN)=0.9" in bench.splitlines()
+    value, why = mc.sample(bench, DEFAULT, CORNERS["fast_hot"], 48, tmp_path / "with", 200e-6)
+    assert value is not None, why
+    assert abs(value) < 1.0
+
+    stripped = "\n".join(line for line in bench.splitlines() if not line.startswith(".nodeset"))
+    value, why = mc.sample(stripped, DEFAULT, CORNERS["fast_hot"], 48, tmp_path / "without", 200e-6)
+    assert value is None  # the case as it was seen, kept so that a change of ngspice or kit that mends it shows
