@@ -166,9 +166,11 @@ Review of the mirror as planned now
      - medium
      - The same deck was run with 900 seeds on the schematic and on the extracted netlist of the earlier leg length of
        17.46 um (0.245 % and 0.264 % at fast_hot, against 0.247 % predicted), by a script that is not in the repository.
-       Those figures are taken out of doc/mirror.rst. For the mirror as now sized, ``python3 -m scadiv mc`` gives
-       0.2454 % on the schematic over the seeds 301 to 900, and signoff gives 0.280 % on the extracted netlist over the
-       seeds 1 to 300, against 0.2473 % predicted. The gap between the two netlists is left unexplained.
+       Those figures are taken out of doc/mirror.rst. For the mirror as now sized, ``make mc CORNER=fast_hot
+       FIRST_SEED=301 SAMPLES=600`` gives 0.2454 % on the schematic over the seeds 301 to 900, ``make op-loop`` gives
+       0.2569 % on the extracted netlist over 300 samples of one seeded process, and signoff gives 0.280 % on the
+       extracted netlist over the seeds 1 to 300, against 0.2473 % predicted. The gap between the two netlists under
+       the same seeds is left unexplained.
      - The runs named in doc/mirror.rst ("Sizing").
    * - M4
      - The plan's conversion of a return difference into D (0.33 V) is 20 to 25 % short.
@@ -176,7 +178,8 @@ Review of the mirror as planned now
        the schematic), so a 0.1 mV threshold lets 0.038 % through against a budget of 0.03 %.
      - medium
      - The geometry check takes 0.08 mV for 0.03 % of D, from this sensitivity.
-     - Nothing yet. The geometry check is not built (signoff/pending: plan:check:geometry).
+     - Covered. The geometry check takes 1/(V_RE + n Vt) from the sizing's prediction at the steepest corner, 79 uV for
+       0.03 % of D at fast_hot (doc/geometry.rst), and tests/test_geometry.py holds the limit at 78 and 80 uV.
    * - M5
      - A VSS tap off the centre of the resistor row's bus leaves A's and B's returns unequal.
      - A single tap between the slots of the second and fifth segments gives four segment pitches of bus at 25 uA,

@@ -46,26 +46,37 @@ at fast_hot, sigma(D) is predicted and measured as follows.
 corner      predicted  schematic,       schematic, seeds 1-300   extracted, seeds 1-300   extracted, seeds
                        seeds 1-40                                                         1-60 (signoff)
 ==========  =========  ===============  =======================  =======================  ================
-typical     0.1887 %   0.1888 %         0.185 %                  0.210 %                  0.226 %,
+typical     0.1887 %   0.1888 %         0.185 %, mean 0.007 %    0.210 %, mean 0.007 %    0.226 %,
                                                                                           mean 0.022 %
-fast_hot    0.2473 %   0.2419 %         299 of 300 ran, sample   0.280 %                  0.305 %,
-                                        48 failed (no figure)                             mean 0.032 %
+fast_hot    0.2473 %   0.2419 %         0.242 %, mean 0.009 %    0.280 %, mean 0.010 %    0.305 %,
+                                                                                          mean 0.032 %
+slow_cold                               0.149 %, mean 0.006 %    0.166 %, mean 0.005 %
 ==========  =========  ===============  =======================  =======================  ================
 
 The 40-seed figures come from ``make mc-proof`` (doc/sizing.rst). The 300-seed figures come from ``signoff sim
-signoff/divider.toml mirror_mismatch --samples 300`` at each corner, with ``--schematic`` for the schematic, and the
-60-seed figures from ``signoff run signoff/divider.toml`` and, at typical, ``signoff sim signoff/divider.toml
-mirror_mismatch --corner typical --samples 60``. On the schematic at fast_hot the operating point of sample 48 failed
-("Transient op failed, timestep too small"), so signoff gave no figure for that run. ``python3 -m scadiv mc
-configs/default.toml --corner fast_hot --first-seed 301 --samples 600`` ran every one of the seeds 301 to 900 on the
-schematic and gave 0.2454 %, mean -0.0035 %.
+signoff/divider.toml mirror_mismatch --corner CORNER --samples 300``, with ``--schematic`` for the schematic, run with
+the bench's nodeset on the base, and every sample ran. The 60-seed figures come from ``signoff run
+signoff/divider.toml`` and, at typical, ``signoff sim signoff/divider.toml mirror_mismatch --corner typical --samples
+60``. The sizing predicts no figure at slow_cold, where the degeneration is largest in units of the thermal voltage.
+
+Two more runs at fast_hot come from make targets. ``make mc CORNER=fast_hot FIRST_SEED=301 SAMPLES=600`` runs the seeds
+301 to 900 on the schematic, one ngspice process each, and gave 0.2454 %, mean -0.0035 %. ``make op-loop`` runs the
+extracted netlist (``signoff extract``) 300 times in one ngspice process, seeded once with ``setseed 20261221`` and
+reset between samples, as the review's deck did. It gave 0.2569 %, mean -0.0084 %, with all 300 samples run. Both
+targets refuse to give a figure when any sample fails.
+
+The bench holds the base at 0.9 V as a nodeset. Without it the schematic lost the operating point of fast_hot seed 48
+("Transient op failed, timestep too small", IIN at nan), and tests/test_mc.py keeps that case on a copy of the default
+chip's schematic, with the nodeset and without. The sample at the review that failed, the 41st of the loop on the
+extracted netlist of an earlier layout, could not be seen again on the present one, where the loop without the nodeset
+also ran all 300 samples and gave the same figures.
 
 The extracted netlist holds the same devices and values as the schematic in another order, and the order decides which
-value each seed draws for each device. The extracted figures over seeds 1 to 300 lie 13 % above the schematic's at
-both corners, which share their seeds and so their draws. Over 300 samples a sigma scatters by about 4 %, so the gap
-is about three standard errors, and no mechanism for it has been found. Sets of 60 consecutive seeds spread by about
-25 % either way, and the seeds 1 to 60 on the extracted mirror are a high draw, on which mirror_d is met at fast_hot
-with 5 % of margin.
+value each seed draws for each device. The extracted figures over seeds 1 to 300 lie 11 to 16 % above the schematic's at
+the three corners, which share their seeds but not the order of their draws. Over 300 samples a sigma scatters by about
+4 %, so the gap is three to four standard errors, and no mechanism for it has been found. Sets of 60 consecutive seeds
+spread by about 25 % either way, and the seeds 1 to 60 on the extracted mirror are a high draw, on which mirror_d is met
+at fast_hot with 5 % of margin.
 
 Floorplan
 ---------

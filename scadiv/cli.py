@@ -104,7 +104,7 @@ def monte_carlo(arguments):
                              else "one process a seed"))
     print(f"{'corner':<10}  {'samples':>9}  {'ran':>4}  {'mean D':>9}  {'sigma(D)':>9}  {'predicted':>9}  {'ratio':>6}")
     for corner in arguments.corner:
-        runs = folder / "mc" / netlist.stem / corner
+        runs = folder / "mc" / f"{netlist.parent.name}_{netlist.stem}" / corner
         if arguments.rndseed is not None:
             summary = mc.loop(netlist, corner, arguments.rndseed, arguments.samples, runs, chip.input_current)
         else:

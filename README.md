@@ -59,6 +59,9 @@ that names the field, and nothing is written.
 | `make all` | `make size`, then `python3 -m scadiv build configs/default.toml`: PCells, mirror layout and netlist from sizing.json |
 | `make test` | the tests (pytest) |
 | `make mc-proof` | 40-sample fixed-seed Monte Carlo of the mirror schematic at typical and fast_hot against the predicted sigma(D) |
+| `make mc CORNER=fast_hot FIRST_SEED=301 SAMPLES=600` | Monte Carlo of the mirror over a seed range at one corner, one ngspice run a seed; `VIEW=extracted` runs the extracted netlist. Prints mean and sigma(D) and the samples that ran, and gives no figure when any failed |
+| `make extract` | `signoff extract` of the mirror into build/extracted/ |
+| `make op-loop` | the extracted mirror at fast_hot, 300 samples in one ngspice run seeded once with 20261221, as the review ran it |
 | `make check-geometry` | `make all`, then the geometry check of the mirror's GDS against its floorplan (doc/geometry.rst) |
 | `make signoff` | `signoff run signoff/divider.toml` |
 
