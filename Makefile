@@ -7,7 +7,7 @@ SAMPLES ?= 40
 VIEW ?= schematic
 export PDK = ihp-sg13g2
 
-.PHONY: all size test signoff mc-proof mc extract op-loop check-geometry clean
+.PHONY: all size test signoff mc-proof mc extract op-loop crossings check-geometry clean
 
 all: size
 	$(PYTHON) -m scadiv build configs/$(CHIP).toml
@@ -41,6 +41,9 @@ endif
 op-loop: extract
 	$(PYTHON) -m scadiv mc configs/$(CHIP).toml --netlist build/extracted/mirror.spice --corner fast_hot \
 		--rndseed 20261221 --samples 300
+
+crossings: all
+	$(PYTHON) -m scadiv.crossings build/$(CHIP)/core.spice
 
 check-geometry: all
 	$(PYTHON) -m scadiv.geometry build/$(CHIP)/mirror.gds build/$(CHIP)/floorplan.json build/$(CHIP)/sizing.json

@@ -27,7 +27,10 @@ Findings of the plan's review
      - high
      - Lower cascodes of 400 um2 or more with L of 2 um or more, overlap held to 0.1 to 0.5 ns, and a commutating
        staircase in the compliance bench.
-     - Nothing yet. The steering subcell and the compliance bench are not built (signoff/pending: divider:spec:compliance).
+     - In part, and missed. The core's schematic has lower cascodes of 640 um2 with L of 2 um, and core_compliance
+       steps OUT3 while commutating at 0.3 ns of overlap (doc/core.rst). Held it stays below 7 ppm/V, commutating it
+       gives 120, 165 and 90 ppm/V at typical, slow_cold and fast_hot, set by the step from 1.0 to 1.1 V
+       (signoff/pending: divider:spec:core_compliance/schematic). The layout and the divider's bench are not built.
    * - DR2
      - An input current far from 200 uA breaks compliance, and sign-off only sees 200 uA.
      - 2I = 1 mA with switches and cascodes left at their 200 uA size: switch drop 87 to 100 mV, VCE 0.30 V at fast_hot,
@@ -36,14 +39,18 @@ Findings of the plan's review
      - Sizing scales every device at constant current density, and the configuration accepts only the band that has a
        recorded variant run, the binding point alone at first.
      - In part. tests/test_config.py refuses an input current or commutation rate 1 ppm outside the binding point and
-       accepts it exactly there. The scaling of switches and cascodes is not built, and no variant run exists.
+       accepts it exactly there. ``scadiv.sizing`` scales the finger counts of the switches, cascodes and bias
+       transistors, the replica count and the widths of the bias resistors with the input current, and refuses a
+       current at which a count is not whole (tests/test_sizing.py). No variant run exists.
    * - DR3
      - The ratio budget missed the two ways in which a lower-cascode offset becomes ratio error.
      - 1 mV on one lower cascode gives 5.5, 18.5 and 38.5 ppm at 0, 1 and 2 ns of overlap.
      - medium
      - Both terms in the budget, lower cascodes sized for 0.5 mV sigma, overlap bounded.
-     - Nothing yet. The ratio bench and the 3 mV offset run are not built (signoff/pending: divider:spec:ratio,
-       divider:spec:ratio_mismatch).
+     - In part. On the core's schematic, ``make crossings`` gives 59.1 ppm for 3 mV on the gate of one lower cascode at
+       0.3 ns, against 54.0 ppm from the two budget terms (doc/core.rst). core_ratio is below 1e-5 ppm at 0.1, 0.3 and
+       0.5 ns at the three corners and core_ratio_mismatch at most 11.1 ppm over 6 samples at typical and slow_cold.
+       The layout and the divider's ratio bench are not built.
    * - DR4
      - Mismatch rows were sampled only at typical, where the margin is widest.
      - At fast_hot, V_RE of 0.276 V and n Vt of 35 mV give a three-sigma D of 0.88 % with k = 32 at 0.30 V.
@@ -59,14 +66,18 @@ Findings of the plan's review
      - fast_hot: VCE 0.406 V, and 0.391 V at ff with bcs at -40 C.
      - medium
      - V_RE of 0.25 V with VCE near 0.5 V, and the locked row vce_min.
-     - Nothing yet. The compliance bench and its runs outside CI are not built (signoff/pending: divider:spec:vce_min).
+     - In part. On the core's schematic the smallest HBT VCE is 0.414 V at fast_hot (core_vce_min, edges included),
+       0.413 V at ff with bcs at -40 C and 0.510 V at ss with wcs at 125 C and 3.0 V (``make crossings``, doc/core.rst).
+       The layout and the divider's bench are not built.
    * - DR6
      - The start-up VCE row could not fail with the outputs at 1.75 V.
      - S3 can't rise above OUT, so VCE stays at 1.42 to 1.48 V whatever G1 does.
      - medium
      - Start-up bench with the outputs at 2.5 V, IIN 10 us late, and a power-down.
-     - Nothing yet. The bias subcell, the start-up bench and the strong start-up fault are not built (signoff/pending:
-       divider:spec:vce_startup, plan:fault:startup_strong).
+     - In part. core_startup on the core's schematic, with the outputs at 2.5 V, IIN 10 us late and the supplies ramped
+       down 40 us after it, gives a largest VCE of 1.484 V at fast_hot, and the fault startup_strong (the injector three
+       times as strong) raises it to 2.11 V and fails core_vce_startup in ``signoff run`` (doc/core.rst). The layout
+       and the divider's bench are not built.
    * - DR7
      - The geometry check missed a removed corner dummy.
      - The corner sites touch active units only diagonally, and LVS drops dummies.

@@ -14,8 +14,9 @@ Subcells
 subcell    state      contents
 =========  =========  =================================================================================
 mirror     built      reference group R, groups A and B, rppd degeneration, dummy ring, guard ring
-steering   not built  switches SA3, SA4, SB3, SB4 and the stacked cascodes of OUT3 and OUT4
-bias       not built  replica leg, PMOS mirror, rppd level resistors, start-up path
+steering   schematic  switches SA3, SA4, SB3, SB4 and the stacked cascodes of OUT3 and OUT4 (doc/core.rst)
+bias       schematic  replica leg, PMOS mirror, rppd level resistors, start-up path (doc/core.rst)
+core       schematic  mirror, steering and bias with the switch gates SWA and SWB as pins (doc/core.rst)
 clock      not built  toggle flip-flop, non-overlap generator, level shifters to VDD, switch drivers
 divider    not built  the top cell
 =========  =========  =================================================================================

@@ -86,7 +86,14 @@ def build(arguments):
 
     folder = Path(arguments.build) / chip.name
     layout = mirror.write(mirror_sizing, PCells(Path(arguments.build) / "pcells"), folder / "mirror.gds")
-    (folder / "mirror.spice").write_text(netlist.mirror(mirror_sizing, layout.plan, arguments.config))
+    mirror_text = netlist.mirror(mirror_sizing, layout.plan, arguments.config)
+    (folder / "mirror.spice").write_text(mirror_text)
+    steering_sizes, bias_sizes = sizing.steering_and_bias(mirror_sizing.input_current)
+    steering_text = netlist.steering(steering_sizes, arguments.config)
+    bias_text = netlist.bias(bias_sizes, arguments.config)
+    (folder / "steering.spice").write_text(steering_text)
+    (folder / "bias.spice").write_text(bias_text)
+    (folder / "core.spice").write_text(netlist.core(mirror_text, steering_text, bias_text, arguments.config))
     (folder / "floorplan.json").write_text(json.dumps(layout.plan.as_dict(), indent=1) + "\n")
     (x0, y0), (x1, y1) = layout.cell.bounding_box()
     print(f"{chip.name}: mirror {x1 - x0:.2f} x {y1 - y0:.2f} um in {folder}")

@@ -15,3 +15,21 @@ def mirror(sizing, floorplan, source):
         source=source, units=sizing.units, references=len(floorplan.group("R")), reference_nx=sizing.reference_nx,
         dummies=len(floorplan.group("D")), segments=sizing.segments, segment_ohms=sizing.segment_ohms,
         segment_w=sizing.segment_w, segment_l=f"{sizing.segment_l:g}", segment_bends=sizing.segment_bends)
+
+
+def _width(fet):
+    return f"{fet.w * fet.ng:g}"
+
+
+def steering(sizes, source):
+    return environment().get_template("steering.spice.j2").render(
+        source=source, width=_width, switch=sizes.switch, lower=sizes.lower, upper=sizes.upper)
+
+
+def bias(sizes, source):
+    return environment().get_template("bias.spice.j2").render(source=source, width=_width, bias=sizes)
+
+
+def core(mirror_text, steering_text, bias_text, source):
+    return environment().get_template("core.spice.j2").render(source=source, mirror=mirror_text,
+                                                             steering=steering_text, bias=bias_text)

@@ -1,5 +1,5 @@
 import math
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass, field, replace
 
 from scipy import constants
 
@@ -97,6 +97,8 @@ class Result:
     area_um2: float
     lowest_output: float
     fails: list = field(default_factory=list)
+    steering: object = None
+    bias: object = None
 
     @property
     def three_sigma_pct(self):
@@ -116,7 +118,9 @@ class Result:
                 "worst_corner": self.worst_corner, "target_3sigma_pct": self.target_3sigma_pct,
                 "three_sigma_pct": self.three_sigma_pct, "d_margin_pct": self.d_margin_pct,
                 "area_um2": self.area_um2, "lowest_output": self.lowest_output,
-                "compliance_margin": self.compliance_margin, "fails": list(self.fails)}
+                "compliance_margin": self.compliance_margin, "fails": list(self.fails),
+                "steering": asdict(self.steering) if self.steering else None,
+                "bias": asdict(self.bias) if self.bias else None}
 
 
 def thermal_voltage(celsius):
@@ -254,7 +258,7 @@ def size(kit, input_current, target_3sigma_pct=TARGET_3SIGMA_PCT, v_re=0.25, sta
     mirror = MirrorSizing(input_current, v_re, units, REFERENCE_NX, w, leg, bends, SEGMENTS,
                           round(kit.rppd.resistance(w, leg, bends), 3))
     result = Result(mirror, target, predictions, worst_corner(predictions), area,
-                    lowest_output(kit, v_re, w, leg, bends, stack))
+                    lowest_output(kit, v_re, w, leg, bends, stack), [], *steering_and_bias(input_current))
     if result.three_sigma_pct > target:
         result.fails.append("static_d")
     if result.compliance_margin < 0:
@@ -267,3 +271,92 @@ def trade(kit, input_current, target_3sigma_pct=TARGET_3SIGMA_PCT, step=0.05, st
     low, high = V_RE_BAND
     count = int(round((high - low) / step))
     return [size(kit, input_current, target_3sigma_pct, round(low + index * step, 6), stack) for index in range(count + 1)]
+
+
+# steering and bias, scaled from their sizes at the binding point at constant current density
+BINDING_CURRENT = 200e-6
+GRID = 0.005  # um
+
+
+@dataclass(frozen=True)
+class Fet:
+    """One sg13_hv transistor: finger width and length in um, and its finger count."""
+
+    w: float
+    l: float
+    ng: int
+
+    @property
+    def width(self):
+        return round(self.w * self.ng, 6)
+
+
+@dataclass(frozen=True)
+class SteeringSizing:
+    switch: Fet
+    lower: Fet
+    upper: Fet
+
+
+@dataclass(frozen=True)
+class Rppd:
+    """One rppd with its legs bent, width and leg length in um."""
+
+    w: float
+    l: float
+    b: int
+
+
+@dataclass(frozen=True)
+class BiasSizing:
+    replicas: int  # npn13G2 of Nx = 1 at the group's current density
+    replica_resistor: Rppd  # the replicas' degeneration
+    replica_cascode: Fet
+    mirror_pmos: Fet  # each of the diode, the leg source and the start-up copy
+    leg_diode: Fet
+    top_resistor: Rppd  # G2 to G1
+    bottom_resistor: Rppd  # the diode's source to VSS
+    pulldown: Rppd  # the start-up pull-down, an rhigh
+    injector: Fet
+    injector_resistor: Rppd
+
+
+BINDING_STEERING = SteeringSizing(switch=Fet(5.0, 0.45, 2), lower=Fet(10.0, 2.0, 32), upper=Fet(10.0, 0.5, 8))
+BINDING_BIAS = BiasSizing(replicas=4, replica_resistor=Rppd(0.5, 19.08, 3), replica_cascode=Fet(10.0, 2.0, 2),
+                          mirror_pmos=Fet(4.0, 2.0, 2), leg_diode=Fet(10.0, 2.0, 2), top_resistor=Rppd(0.5, 19.85, 9),
+                          bottom_resistor=Rppd(0.5, 23.54, 9), pulldown=Rppd(0.5, 55.0, 9), injector=Fet(1.0, 1.0, 1),
+                          injector_resistor=Rppd(0.5, 70.0, 5))
+
+
+def _whole(name, value):
+    if abs(value - round(value)) > 1e-9 or round(value) < 1:
+        raise SizingError(f"{name} comes to {value:g} at this input current; the steering and bias scale in whole "
+                          "fingers, units and segments")
+    return int(round(value))
+
+
+def steering_and_bias(input_current):
+    """Fingers and replica units grow with the input current, and so do the widths of the bias resistors, so every
+    device keeps the current density it has at the binding point."""
+    scale = _positive("input_current", input_current) / BINDING_CURRENT
+
+    def fet(name, device):
+        return Fet(device.w, device.l, _whole(name, device.ng * scale))
+
+    steering = SteeringSizing(*(fet(name, getattr(BINDING_STEERING, name)) for name in ("switch", "lower", "upper")))
+    base = BINDING_BIAS
+
+    def resistor(name, device):
+        width = round(device.w * scale / GRID) * GRID
+        if abs(width - device.w * scale) > 1e-9:
+            raise SizingError(f"{name} comes to {device.w * scale:g} um wide at this input current, off the {GRID:g} um "
+                              "grid")
+        return Rppd(round(width, 6), device.l, device.b)
+
+    bias = replace(base, replicas=_whole("replicas", base.replicas * scale),
+                   replica_resistor=resistor("replica_resistor", base.replica_resistor),
+                   replica_cascode=fet("replica_cascode", base.replica_cascode),
+                   mirror_pmos=fet("mirror_pmos", base.mirror_pmos), leg_diode=fet("leg_diode", base.leg_diode),
+                   top_resistor=resistor("top_resistor", base.top_resistor),
+                   bottom_resistor=resistor("bottom_resistor", base.bottom_resistor))
+    return steering, bias

@@ -227,3 +227,33 @@ def test_least_area_and_least_sigma_in_either_order(facts, monkeypatch, order):
     assert (chosen.units, chosen.segment_w, chosen.segment_bends) == (64, 2.0, 3)
     units, segment, _, _ = sizing.closest(facts, 200e-6, 0.25)
     assert (units, segment) == (64, (2.0, 17.515, 3))
+
+
+# steering and bias at constant current density
+def test_steering_and_bias_at_the_binding_point():
+    steering, bias = sizing.steering_and_bias(200e-6)
+    assert steering == sizing.BINDING_STEERING and bias == sizing.BINDING_BIAS
+    assert steering.lower.width * steering.lower.l >= 400  # the lower cascodes' gate area
+    assert steering.lower.l >= 2
+
+
+def test_steering_and_bias_scale_with_the_input_current():
+    steering, bias = sizing.steering_and_bias(400e-6)
+    assert steering.switch.ng == 2 * sizing.BINDING_STEERING.switch.ng
+    assert steering.lower.w == sizing.BINDING_STEERING.lower.w  # fingers are added, not widened
+    assert bias.replicas == 2 * sizing.BINDING_BIAS.replicas
+    assert bias.top_resistor.w == 2 * sizing.BINDING_BIAS.top_resistor.w  # half the resistance at the same density
+    assert bias.top_resistor.l == sizing.BINDING_BIAS.top_resistor.l
+    assert bias.injector_resistor == sizing.BINDING_BIAS.injector_resistor  # the start-up is not scaled
+
+
+@pytest.mark.parametrize("current", [250e-6, 0.0, -200e-6])
+def test_a_current_that_does_not_scale_in_whole_parts(current):
+    with pytest.raises(sizing.SizingError):
+        sizing.steering_and_bias(current)
+
+
+def test_the_record_carries_steering_and_bias():
+    record = sizing.size(kit.load(), 200e-6).as_dict()
+    assert record["steering"]["lower"] == {"w": 10.0, "l": 2.0, "ng": 32}
+    assert record["bias"]["replicas"] == 4

@@ -1,0 +1,41 @@
+* ratio: |I3/I4 - 1| of the core commutating with ideal gate pulses, averaged over whole periods
+
+Xcore SWA SWB IIN OUT3 OUT4 VDD VSS core
+
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Iin VDD IIN {iin}
+V3 OUT3 0 {vout}
+V4 OUT4 0 {vout}
+
+* SWA and SWB each lead for half a period and stay on for the overlap into the other's half, counted between the
+* 50 % points of the edges; SWA starts high, as with EN low
+.param overlap=0.3n
+.param period={1/fchop} edge=100p settle=1 periods=2
+Vswa SWA 0 PULSE({vdd} 0 {period/2 + overlap} {edge} {edge} {period/2 - overlap - edge} {period})
+Vswb SWB 0 PULSE(0 {vdd} {period/2} {edge} {edge} {period/2 + overlap - edge} {period})
+
+* a mismatch sample or a corner can lose the operating point that starts a transient where a plain op converges;
+* nodesets at the core's typical levels keep Newton near it, the start-up node SU at the supply
+.nodeset v(IIN)=0.9 v(xcore.g1)=1.65 v(xcore.g2)=2.35 v(xcore.xbias.cr)=0.78 v(xcore.xbias.x)=0.77
+.nodeset v(xcore.xbias.su)={vdd}
+
+.option reltol=1e-6
+.csparam t_start={settle * period} t_stop={(settle + periods) * period} span={periods * period}
+
+.control
+tran 1n $&t_stop
+let i3 = -i(v3)
+let i4 = -i(v4)
+let i_supply = -i(vdd)
+* the error is formed from the integral of I3 - I4 itself, because a meas result keeps about seven digits
+let i_diff = i3 - i4
+meas tran charge_diff integ i_diff from=$&t_start to=$&t_stop
+meas tran charge_4 integ i4 from=$&t_start to=$&t_stop
+meas tran charge_supply integ i_supply from=$&t_start to=$&t_stop
+let error_ppm = abs(charge_diff / charge_4) * 1e6
+let supply_ua = charge_supply / span * 1e6
+print error_ppm supply_ua
+.endc
+
+.end

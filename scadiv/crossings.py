@@ -1,0 +1,144 @@
+"""Runs of the core outside CI: the compliance bench at the corners that cross the rppd and transistor corners
+(finding DR5), and the ratio bench with an offset on one lower cascode against the plan's budget (finding DR3)."""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from scadiv.mc import kit_folder
+
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
+TIMEOUT = 3600
+
+
+class CrossingError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Crossing:
+    name: str
+    mos: str  # tt, ss or ff
+    library: str  # typ, bcs or wcs for the HBT and rppd
+    temperature: float
+    vdd: float
+
+
+CROSSINGS = {crossing.name: crossing for crossing in (
+    Crossing("typical", "tt", "typ", 27.0, 3.3),
+    Crossing("slow_cold", "ss", "wcs", -40.0, 3.0),
+    Crossing("fast_hot", "ff", "bcs", 125.0, 3.6),
+    Crossing("ff_cold", "ff", "bcs", -40.0, 3.6),
+    Crossing("ss_hot", "ss", "wcs", 125.0, 3.0),
+)}
+
+# the plan's budget terms for an S3 to S4 offset, per volt of offset: collector charge 4 C_C f / I, overlap
+# 4 t_ov f / (R_b I), with C_C about 0.3 pF for 64 units and R_b about 2 kohm
+COLLECTOR_CAPACITANCE = 0.3e-12
+BRIDGE_OHMS = 2e3
+
+
+def budget_ppm(offset, overlap, fchop=1e6, current=100e-6):
+    """The two budget terms of an offset between S3 and S4, in ppm."""
+    charge = 4 * COLLECTOR_CAPACITANCE * offset * fchop / current * 1e6
+    bridge = 4 * offset * overlap * fchop / (BRIDGE_OHMS * current) * 1e6
+    return charge, bridge
+
+
+def offset_core(text, offset):
+    """The core with a source of offset volts in series with the gate of the lower cascode of OUT3."""
+    old = "XL3 M3 G1 S3 VSS"
+    if text.count(old) != 1:
+        raise CrossingError("the core holds no single lower cascode XL3 of OUT3")
+    return text.replace(old, "XL3 M3 G1X S3 VSS").replace(".ends steering",
+                                                          f"VOFFSET G1X G1 {offset:g}\n.ends steering")
+
+
+def deck(bench_text, netlist, crossing, parameters):
+    models = kit_folder() / "models"
+    title, *body = bench_text.splitlines()
+    values = {"vdd": crossing.vdd, "vddl": 1.2, "iin": 200e-6, "fchop": 1e6, "vout": 1.75, **parameters}
+    lines = [title]
+    lines += [f'.lib "{models / library}" mos_{crossing.mos}' for library in ("cornerMOSlv.lib", "cornerMOShv.lib")]
+    lines += [f'.lib "{models}/cornerHBT.lib" hbt_{crossing.library}', f'.lib "{models}/cornerRES.lib" res_{crossing.library}']
+    lines += [f".temp {crossing.temperature}", ".param " + " ".join(f"{key}={value}" for key, value in values.items()),
+              f'.include "{Path(netlist).resolve()}"']
+    return "\n".join(lines + body) + "\n"
+
+
+def figures(output):
+    found = {}
+    for name, value in FIGURE.findall(output):
+        try:
+            number = float(value)
+        except ValueError:
+            continue
+        if math.isfinite(number):
+            found[name] = number
+    return found
+
+
+def run(bench, netlist, crossing, folder, parameters=None, wanted=()):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(kit_folder() / ".spiceinit", folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck(Path(bench).read_text(), netlist, crossing, parameters or {}))
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True,
+                              timeout=TIMEOUT)
+    except subprocess.TimeoutExpired as error:
+        raise CrossingError(f"{folder}: timed out") from error
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    found = figures(done.stdout)
+    missing = [name for name in wanted if name not in found]
+    if done.returncode != 0 or missing or re.search(r"^Error", done.stdout + done.stderr, re.M):
+        raise CrossingError(f"{folder}: the run failed or printed no {', '.join(missing) or 'figure'} "
+                            f"(ngspice exit {done.returncode}; {folder / 'run.log'})")
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m scadiv.crossings")
+    parser.add_argument("core", help="the core's netlist")
+    parser.add_argument("--folder", default="build/crossings")
+    parser.add_argument("--offset", type=float, default=3e-3, help="offset on one lower cascode's gate, V")
+    arguments = parser.parse_args(argv)
+    folder = Path(arguments.folder)
+    compliance = ("ppm_per_v", "slope_held", "slope_commutating", "vce_max_v", "vce_min_v")
+    try:
+        print(f"{'crossing':<10}  {'held':>10}  {'commutating':>12}  {'VCE min':>8}  {'VCE max':>8}")
+        for name in ("ff_cold", "ss_hot"):
+            found = run("benches/compliance.sp", arguments.core, CROSSINGS[name], folder / f"compliance_{name}",
+                        wanted=compliance)
+            print(f"{name:<10}  {found['slope_held']:>6.1f} ppm/V  {found['slope_commutating']:>8.1f} ppm/V  "
+                  f"{found['vce_min_v']:>6.3f} V  {found['vce_max_v']:>6.3f} V", flush=True)
+
+        shifted = folder / "core_offset.spice"
+        shifted.parent.mkdir(parents=True, exist_ok=True)
+        shifted.write_text(offset_core(Path(arguments.core).read_text(), arguments.offset))
+        overlap = 0.3e-9
+        plain = run("benches/ratio.sp", arguments.core, CROSSINGS["typical"], folder / "ratio_plain",
+                    {"overlap": overlap}, ("error_ppm",))["error_ppm"]
+        offset = run("benches/ratio.sp", shifted, CROSSINGS["typical"], folder / "ratio_offset", {"overlap": overlap},
+                     ("error_ppm",))["error_ppm"]
+        charge, bridge = budget_ppm(arguments.offset, overlap)
+        print(f"\nratio at typical, 0.3 ns overlap: {plain:.3f} ppm plain, {offset:.3f} ppm with "
+              f"{1000 * arguments.offset:g} mV on the gate of XL3; budget {charge:.1f} ppm collector charge + "
+              f"{bridge:.1f} ppm overlap = {charge + bridge:.1f} ppm")
+    except CrossingError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

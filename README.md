@@ -10,7 +10,9 @@ The first subcell is the mirror: a reference group R and two matched groups A an
 degeneration, inside a ring of dummy units and a p+ guard ring. doc/mirror.rst describes it. Its sizes come from the
 sizing mode (doc/sizing.rst), which reads the kit's mismatch coefficients from the model files under PDK_ROOT and
 chooses the unit count and the resistor segments from a three-sigma target of D. doc/theory.rst holds the equations of
-the reference as code. The steering, bias and clock subcells and the assembled divider follow.
+the reference as code. doc/geometry.rst describes the geometry check of the drawn mirror. The steering and bias
+subcells and the core that joins them to the mirror exist as schematics (doc/core.rst), and their layouts, the clock
+subcell and the assembled divider follow.
 
 ## Setting up
 
@@ -62,6 +64,7 @@ that names the field, and nothing is written.
 | `make mc CORNER=fast_hot FIRST_SEED=301 SAMPLES=600` | Monte Carlo of the mirror over a seed range at one corner, one ngspice run a seed; `VIEW=extracted` runs the extracted netlist. Prints mean and sigma(D) and the samples that ran, and gives no figure when any failed |
 | `make extract` | `signoff extract` of the mirror into build/extracted/ |
 | `make op-loop` | the extracted mirror at fast_hot, 300 samples in one ngspice run seeded once with 20261221, as the review ran it |
+| `make crossings` | the core's compliance bench at ff with bcs at -40 C and at ss with wcs at 125 C and 3.0 V, and its ratio bench with 3 mV on one lower cascode's gate against the plan's budget (doc/core.rst) |
 | `make check-geometry` | `make all`, then the geometry check of the mirror's GDS against its floorplan (doc/geometry.rst) |
 | `make signoff` | `signoff run signoff/divider.toml` |
 
