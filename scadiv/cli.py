@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from scadiv import config, kit, mc, netlist, sizing
-from scadiv.layout import mirror
+from scadiv.layout import mirror, steering
 from scadiv.layout.pcell import PCellError, PCells
 
 
@@ -92,6 +92,7 @@ def build(arguments):
     steering_text = netlist.steering(steering_sizes, arguments.config)
     bias_text = netlist.bias(bias_sizes, arguments.config)
     (folder / "steering.spice").write_text(steering_text)
+    steering.write(steering_sizes, PCells(Path(arguments.build) / "pcells"), folder / "steering.gds")
     (folder / "bias.spice").write_text(bias_text)
     (folder / "core.spice").write_text(netlist.core(mirror_text, steering_text, bias_text, arguments.config))
     (folder / "floorplan.json").write_text(json.dumps(layout.plan.as_dict(), indent=1) + "\n")
