@@ -97,3 +97,27 @@ def contacts(cell, box):
         raise ValueError(f"no contact fits in {box}")
     for x, y in centres:
         rect(cell, CONT, box_around(x, y, CONT_SIZE, CONT_SIZE))
+
+
+def ring(cell, inner, width):
+    """A p+ ring of width around inner, on Activ, pSD and Metal1, with contacts kept clear of the corners where its
+    sides meet. Returns its sides, top, bottom, left and right."""
+    outer = inner.grown(width)
+    sides = [Box(outer.x0, inner.y1, outer.x1, outer.y1), Box(outer.x0, outer.y0, outer.x1, inner.y0),
+             Box(outer.x0, inner.y0, inner.x0, inner.y1), Box(inner.x1, inner.y0, outer.x1, inner.y1)]
+    for side in sides:
+        rect(cell, ACTIV, side)
+        rect(cell, METAL[1], side)
+    for side in sides:
+        rect(cell, PSD, side.grown(PSD_OVER_ACTIV))
+    for side in sides[:2]:
+        contacts(cell, side)
+    for side in sides[2:]:
+        contacts(cell, side.grown(0, -0.2))
+    return sides
+
+
+def write_gds(cell, path):
+    library = gdstk.Library("scadiv", unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    library.write_gds(str(path))

@@ -201,21 +201,7 @@ class MirrorLayout:
 
     # guard ring
     def draw_guard(self):
-        inner = self.guard_box
-        width = GUARD_WIDTH
-        outer = inner.grown(width)
-        sides = [Box(outer.x0, inner.y1, outer.x1, outer.y1), Box(outer.x0, outer.y0, outer.x1, inner.y0),
-                 Box(outer.x0, inner.y0, inner.x0, inner.y1), Box(inner.x1, inner.y0, outer.x1, inner.y1)]
-        for side in sides:
-            rect(self.cell, draw.ACTIV, side)
-            rect(self.cell, METAL[1], side)
-        for side in sides:
-            rect(self.cell, draw.PSD, side.grown(draw.PSD_OVER_ACTIV))
-        # contacts kept clear of the corners where the sides meet
-        for side in sides[:2]:
-            draw.contacts(self.cell, side)
-        for side in sides[2:]:
-            draw.contacts(self.cell, side.grown(0, -0.2))
+        draw.ring(self.cell, self.guard_box, GUARD_WIDTH)
 
     # resistor row
     def segment_pitch(self):
@@ -322,8 +308,5 @@ class MirrorLayout:
 
 def write(sizing, pcells, path):
     layout = MirrorLayout(sizing, pcells)
-    cell = layout.build()
-    library = gdstk.Library("scadiv", unit=1e-6, precision=1e-9)
-    library.add(cell, *cell.dependencies(True))
-    library.write_gds(str(path))
+    draw.write_gds(layout.build(), path)
     return layout

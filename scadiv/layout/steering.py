@@ -108,18 +108,8 @@ class SteeringLayout:
     def draw_ring(self):
         (x0, y0), (x1, y1) = self.cell.bounding_box()
         inner = Box(x0 - RING_MARGIN, y0 - RING_MARGIN, x1 + RING_MARGIN, y1 + RING_MARGIN)
-        outer = inner.grown(RING_WIDTH)
-        sides = [Box(outer.x0, inner.y1, outer.x1, outer.y1), Box(outer.x0, outer.y0, outer.x1, inner.y0),
-                 Box(outer.x0, inner.y0, inner.x0, inner.y1), Box(inner.x1, inner.y0, outer.x1, inner.y1)]
-        for side in sides:
-            rect(self.cell, draw.ACTIV, side)
-            rect(self.cell, METAL[1], side)
-            rect(self.cell, draw.PSD, side.grown(draw.PSD_OVER_ACTIV))
-        for side in sides[:2]:
-            draw.contacts(self.cell, side)
-        for side in sides[2:]:
-            draw.contacts(self.cell, side.grown(0, -0.2))
-        self.ring = outer
+        draw.ring(self.cell, inner, RING_WIDTH)
+        self.ring = inner.grown(RING_WIDTH)
 
     def label(self):
         for name, (level, box) in self.pins.items():
@@ -131,8 +121,5 @@ class SteeringLayout:
 
 def write(sizes, pcells, path):
     layout = SteeringLayout(sizes, pcells)
-    cell = layout.build()
-    library = gdstk.Library("scadiv", unit=1e-6, precision=1e-9)
-    library.add(cell, *cell.dependencies(True))
-    library.write_gds(str(path))
+    draw.write_gds(layout.build(), path)
     return layout
