@@ -159,3 +159,12 @@ fast_hot    1-40   0.0003 %   0.2419 %  0.2473 %   0.978
 ==========  =====  =========  ========  =========  =====
 
 The proof runs in every CI run after the tests.
+
+Steering and bias
+-----------------
+
+The steering and the bias keep the sizes of doc/core.rst at 2I = 200 uA, and ``scadiv size`` writes them into
+sizing.json under ``steering`` and ``bias``. At another input current every finger count of the switches, cascodes and
+bias transistors, the replica count and the width of the replica and level resistors grow in proportion to it, so each
+device keeps its current density (finding DR2). The start-up pull-down and injector are left as they are. A current at
+which a count is not whole, or a width falls off the 5 nm grid, stops ``scadiv size`` with the name of the device.

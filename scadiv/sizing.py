@@ -331,7 +331,7 @@ BINDING_BIAS = BiasSizing(replicas=4, replica_resistor=Rppd(0.5, 19.08, 3), repl
 def _whole(name, value):
     if abs(value - round(value)) > 1e-9 or round(value) < 1:
         raise SizingError(f"{name} comes to {value:g} at this input current; the steering and bias scale in whole "
-                          "fingers, units and segments")
+                          "fingers and units")
     return int(round(value))
 
 
