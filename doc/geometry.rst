@@ -110,7 +110,7 @@ compared with a hand calculation from the drawn squares in tests/test_geometry.p
 (test_returns_against_the_drawn_squares).
 
 =========================================  ============  ============  =======================================
-share                                      by hand       check         drawn squares
+share                                      hand formula  check         drawn squares
 =========================================  ============  ============  =======================================
 Metal4 resistor buses (combs)              153.0 uV      153.3 uV      1 um wide, fed from the Metal5 bus at
                                                                        1.7 um (A) and 143.3 um (B), 25 uA a tap
@@ -149,8 +149,9 @@ The tests add a unit moved by 20 nm and by 3 nm (both fail) and by 2 nm (passes)
 Probe of the check
 ------------------
 
-A helper, given the check's rules and its sources, edited copies of the built mirror with klayout.db and ran the check on
-each. Eight faults were shown, and each is now caught and has a case in tests/test_geometry.py.
+Copies of the built mirror were edited with klayout.db by a probe that was given only the check's rules and its
+sources, and the check was run on each. Eight faults were shown, and each is now caught and has a case in
+tests/test_geometry.py.
 
 ==========================================================  ===============================  =========================
 case that passed or crashed                                 now                              test

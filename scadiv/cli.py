@@ -85,14 +85,15 @@ def build(arguments):
         raise sizing.SizingError(f"the sizing fails {', '.join(record['fails'])}; nothing is drawn")
 
     folder = Path(arguments.build) / chip.name
-    layout = mirror.write(mirror_sizing, PCells(Path(arguments.build) / "pcells"), folder / "mirror.gds")
+    pcells = PCells(Path(arguments.build) / "pcells")
+    layout = mirror.write(mirror_sizing, pcells, folder / "mirror.gds")
     mirror_text = netlist.mirror(mirror_sizing, layout.plan, arguments.config)
     (folder / "mirror.spice").write_text(mirror_text)
     steering_sizes, bias_sizes = sizing.steering_and_bias(mirror_sizing.input_current)
     steering_text = netlist.steering(steering_sizes, arguments.config)
     bias_text = netlist.bias(bias_sizes, arguments.config)
     (folder / "steering.spice").write_text(steering_text)
-    steering.write(steering_sizes, PCells(Path(arguments.build) / "pcells"), folder / "steering.gds")
+    steering.write(steering_sizes, pcells, folder / "steering.gds")
     (folder / "bias.spice").write_text(bias_text)
     (folder / "core.spice").write_text(netlist.core(mirror_text, steering_text, bias_text, arguments.config))
     (folder / "floorplan.json").write_text(json.dumps(layout.plan.as_dict(), indent=1) + "\n")

@@ -2,18 +2,12 @@
 (finding DR5), and the ratio bench with an offset on one lower cascode against the plan's budget (finding DR3)."""
 
 import argparse
-import math
-import os
-import re
-import shutil
-import subprocess
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
-from scadiv.mc import kit_folder
+from scadiv import spice
+from scadiv.corners import CORNERS, Corner
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
 TIMEOUT = 3600
 
 
@@ -21,22 +15,11 @@ class CrossingError(RuntimeError):
     pass
 
 
-@dataclass(frozen=True)
-class Crossing:
-    name: str
-    mos: str  # tt, ss or ff
-    library: str  # typ, bcs or wcs for the HBT and rppd
-    temperature: float
-    vdd: float
-
-
-CROSSINGS = {crossing.name: crossing for crossing in (
-    Crossing("typical", "tt", "typ", 27.0, 3.3),
-    Crossing("slow_cold", "ss", "wcs", -40.0, 3.0),
-    Crossing("fast_hot", "ff", "bcs", 125.0, 3.6),
-    Crossing("ff_cold", "ff", "bcs", -40.0, 3.6),
-    Crossing("ss_hot", "ss", "wcs", 125.0, 3.0),
-)}
+# the locked corners and the two that cross the rppd and transistor corners
+CROSSINGS = {**CORNERS, **{corner.name: corner for corner in (
+    Corner("ff_cold", "ff", "bcs", -40.0, 3.6, 1.32),
+    Corner("ss_hot", "ss", "wcs", 125.0, 3.0, 1.08),
+)}}
 
 # the plan's budget terms for an S3 to S4 offset, per volt of offset: collector charge 4 C_C f / I, overlap
 # 4 t_ov f / (R_b I), with C_C about 0.3 pF for 64 units and R_b about 2 kohm
@@ -61,9 +44,9 @@ def offset_core(text, offset):
 
 
 def deck(bench_text, netlist, crossing, parameters):
-    models = kit_folder() / "models"
+    models = spice.kit_folder() / "models"
     title, *body = bench_text.splitlines()
-    values = {"vdd": crossing.vdd, "vddl": 1.2, "iin": 200e-6, "fchop": 1e6, "vout": 1.75, **parameters}
+    values = {"vdd": crossing.vdd, "vddl": crossing.vddl, "iin": 200e-6, "fchop": 1e6, "vout": 1.75, **parameters}
     lines = [title]
     lines += [f'.lib "{models / library}" mos_{crossing.mos}' for library in ("cornerMOSlv.lib", "cornerMOShv.lib")]
     lines += [f'.lib "{models}/cornerHBT.lib" hbt_{crossing.library}', f'.lib "{models}/cornerRES.lib" res_{crossing.library}']
@@ -72,37 +55,16 @@ def deck(bench_text, netlist, crossing, parameters):
     return "\n".join(lines + body) + "\n"
 
 
-def figures(output):
-    found = {}
-    for name, value in FIGURE.findall(output):
-        try:
-            number = float(value)
-        except ValueError:
-            continue
-        if math.isfinite(number):
-            found[name] = number
-    return found
-
-
 def run(bench, netlist, crossing, folder, parameters=None, wanted=()):
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(kit_folder() / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck(Path(bench).read_text(), netlist, crossing, parameters or {}))
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True,
-                              timeout=TIMEOUT)
-    except subprocess.TimeoutExpired as error:
-        raise CrossingError(f"{folder}: timed out") from error
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    found = figures(done.stdout)
+        done = spice.run(folder, deck(Path(bench).read_text(), netlist, crossing, parameters or {}), TIMEOUT)
+    except spice.SpiceError as error:
+        raise CrossingError(str(error)) from error
+    found = spice.figures(done.output)
     missing = [name for name in wanted if name not in found]
-    if done.returncode != 0 or missing or re.search(r"^Error", done.stdout + done.stderr, re.M):
+    if done.failed or missing:
         raise CrossingError(f"{folder}: the run failed or printed no {', '.join(missing) or 'figure'} "
-                            f"(ngspice exit {done.returncode}; {folder / 'run.log'})")
+                            f"(ngspice exit {done.returncode}; {Path(folder) / 'run.log'})")
     return found
 
 

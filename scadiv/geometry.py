@@ -236,19 +236,21 @@ class Drawn:
             raise GeometryError(f"{self.path}: layer {marker} drawn in the mirror itself, outside any device")
         return found
 
-    def _boxes(self, region, trans, what=None):
-        """Boxes that tile region; a polygon with a slanted edge can't be tiled, and is refused where what names it."""
+    def _boxes(self, region, trans, what):
+        """Boxes that tile region; a polygon with a slanted edge can't be tiled into boxes, and is refused."""
         boxes = []
         for polygon in region.transformed(db.ICplxTrans(trans, self.dbu)).merged().each():
             if polygon.is_box():
                 boxes.append(polygon.bbox())
                 continue
             if not polygon.is_rectilinear():
-                if what:
-                    raise GeometryError(f"{what} holds a polygon with slanted edges near "
-                                        f"{polygon.bbox().center().to_dtype(self.dbu)}, which the check can't mesh")
+                raise GeometryError(f"{what} holds a polygon with slanted edges near "
+                                    f"{polygon.bbox().center().to_dtype(self.dbu)}, which the check can't read")
             boxes += [piece.bbox() for piece in db.Region(polygon).decompose_trapezoids_to_region().each()]
         return [(box.left * self.dbu, box.bottom * self.dbu, box.right * self.dbu, box.top * self.dbu) for box in boxes]
+
+    def _cell_boxes(self, cell, trans, name):
+        return self._boxes(db.Region(cell.begin_shapes_rec(self.layer(name))), trans, f"{name} of {cell.name}")
 
     def _labels(self, cell, trans):
         found = {}
@@ -262,11 +264,11 @@ class Drawn:
         return found
 
     def _unit(self, cell, trans):
-        windows = self._boxes(db.Region(cell.begin_shapes_rec(self.layer("EmWind.drawing"))), trans)
+        windows = self._cell_boxes(cell, trans, "EmWind.drawing")
         unit = Unit(cell.name, sorted(windows))
         labels = self._labels(cell, trans)
-        pins = self._boxes(db.Region(cell.begin_shapes_rec(self.layer("Metal1.pin"))), trans)
-        contacts = self._boxes(db.Region(cell.begin_shapes_rec(self.layer("Cont.drawing"))), trans)
+        pins = self._cell_boxes(cell, trans, "Metal1.pin")
+        contacts = self._cell_boxes(cell, trans, "Cont.drawing")
         for terminal in "CB":
             if len(labels.get(terminal, [])) != 1:
                 raise GeometryError(f"{self.path}: {cell.name} holds {len(labels.get(terminal, []))} labels {terminal}, "
@@ -282,14 +284,14 @@ class Drawn:
         return unit
 
     def _segment(self, cell, trans):
-        body = self._boxes(db.Region(cell.begin_shapes_rec(self.layer("PolyRes.drawing"))), trans)
+        body = self._cell_boxes(cell, trans, "PolyRes.drawing")
         area = sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in body)
         centre = (sum((x0 + x1) / 2 * (x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in body) / area,
                   sum((y0 + y1) / 2 * (x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in body) / area)
-        pins = self._boxes(db.Region(cell.begin_shapes_rec(self.layer("Metal1.pin"))), trans)
+        pins = self._cell_boxes(cell, trans, "Metal1.pin")
         if len(pins) != 2:
             raise GeometryError(f"{self.path}: {cell.name} has {len(pins)} Metal1 pins, not two")
-        contacts = self._boxes(db.Region(cell.begin_shapes_rec(self.layer("Cont.drawing"))), trans)
+        contacts = self._cell_boxes(cell, trans, "Cont.drawing")
         outline = db.Region(cell.begin_shapes_rec(self.layer("PolyRes.drawing"))).bbox()
         size = sorted((round(outline.width() * self.dbu, 3), round(outline.height() * self.dbu, 3)))
         return Segment(cell.name, centre, [[pin, None] for pin in sorted(pins)],
@@ -374,7 +376,7 @@ def classify(drawn):
             findings.append(Finding("units", f"the unit at {unit.where()}: {' and '.join(what)}"))
         elif collector == base == emitter == "VSS":
             unit.group = "D"
-        elif collector in COLLECTOR_NETS and base == "IIN" and emitter not in (None, "VSS", "IIN", "CA", "CB"):
+        elif collector in COLLECTOR_NETS and base == "IIN" and emitter not in ("VSS", "IIN", "CA", "CB"):
             unit.group = COLLECTOR_NETS[collector]
             emitters.setdefault(unit.group, set()).add(emitter)
         else:
@@ -546,9 +548,7 @@ class Network:
         return self.count - 1
 
     def join(self, first, second, conductance):
-        self.rows += [first, second, first, second]
-        self.columns += [first, second, second, first]
-        self.values += [conductance, conductance, -conductance, -conductance]
+        self._join_many([first], [second], [conductance])
 
     def add_metal(self, key, boxes, extra, sheet):
         """boxes and extra (cut or pin boxes that need grid lines) in um; sheet in ohm per square."""
@@ -577,6 +577,7 @@ class Network:
         self.layers[key] = (xs, ys, index)
 
     def _join_many(self, first, second, conductance):
+        first, second, conductance = (np.asarray(values) for values in (first, second, conductance))
         self.rows += list(first) + list(second) + list(first) + list(second)
         self.columns += list(first) + list(second) + list(second) + list(first)
         self.values += list(conductance) + list(conductance) + list(-conductance) + list(-conductance)
@@ -713,9 +714,7 @@ def sensitivity(record):
             v_re, degeneration = float(values["v_re"]), float(values["degeneration"])
         except (KeyError, TypeError, ValueError) as error:
             raise GeometryError(f"the sizing's prediction at {corner} can't be read ({error!r})") from error
-        if not v_re > 0 or not degeneration > 1:
-            raise GeometryError(f"the sizing's prediction at {corner} has V_RE {v_re} and degeneration {degeneration}")
-        if not (math.isfinite(v_re) and math.isfinite(degeneration)):
+        if not (math.isfinite(v_re) and math.isfinite(degeneration) and v_re > 0 and degeneration > 1):
             raise GeometryError(f"the sizing's prediction at {corner} has V_RE {v_re} and degeneration {degeneration}")
         found[corner] = 1 / (v_re + v_re / (degeneration - 1))
     if not found:

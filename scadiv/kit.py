@@ -118,12 +118,7 @@ class Kit:
 
 
 def load(name=KIT, pdk_root=None):
-    if name != KIT:
-        raise KitError(f"kit {name!r} is not supported; scadiv sizes for {KIT} only")
-    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise KitError("PDK_ROOT is not set")
-    root = Path(pdk_root) / name
+    root = _root(name, pdk_root)
     models = root / "libs.tech" / "ngspice" / "models"
     tech = root / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
     return Kit(name, root, _rppd(models, tech), _npn(models))

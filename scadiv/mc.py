@@ -1,12 +1,10 @@
 import math
-import os
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from scadiv import spice
 from scadiv.corners import CORNERS
 
 BENCH = Path("benches/mirror_mismatch.sp")
@@ -53,30 +51,28 @@ def proof(measured, predicted):
 
 
 def kit_folder():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise MonteCarloError("PDK_ROOT is not set")
-    folder = Path(root, "ihp-sg13g2", "libs.tech", "ngspice")
-    if not (folder / ".spiceinit").is_file():
-        raise MonteCarloError(f"no .spiceinit in {folder}")
-    return folder
+    try:
+        return spice.kit_folder()
+    except spice.SpiceError as error:
+        raise MonteCarloError(str(error)) from error
 
 
 def deck(bench_text, netlist, corner, seed, input_current):
-    """The bench with the corner's mismatch libraries, its temperature and supply, and the seed, ahead of its body."""
+    """The bench with the corner's mismatch libraries, its temperature and supply, and the seed where one is given,
+    ahead of its body."""
     models = kit_folder() / "models"
     title, *body = bench_text.splitlines()
     lines = [title, f".param vdd={corner.vdd} iin={input_current}"]
     lines += [f'.lib "{models / library}" {section}' for library, section in corner.libraries()]
-    lines += [f".temp {corner.temperature}", f".option seed={seed}", f'.include "{Path(netlist).resolve()}"']
+    lines += [f".temp {corner.temperature}"] + ([f".option seed={seed}"] if seed is not None else [])
+    lines += [f'.include "{Path(netlist).resolve()}"']
     return "\n".join(lines + body) + "\n"
 
 
 def loop_deck(bench_text, netlist, corner, rndseed, samples, input_current):
     """The bench run samples times in one ngspice process: the seed set once, then reset and the bench's own control
     lines for each sample, every plot destroyed first so that a failed operating point leaves no figure behind."""
-    lines = deck(bench_text, netlist, corner, 0, input_current).splitlines()
-    lines = [line for line in lines if not line.startswith(".option seed=")]
+    lines = deck(bench_text, netlist, corner, None, input_current).splitlines()
 
     # the MOS libraries hold no device of the mirror, but their draws come first in the loop's random sequence
     models = kit_folder() / "models"
@@ -115,19 +111,11 @@ def figure(output):
 
 def sample(bench_text, netlist, corner, seed, folder, input_current):
     folder = Path(folder) / f"seed{seed}"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(kit_folder() / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck(bench_text, netlist, corner, seed, input_current))
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True,
-                              timeout=SAMPLE_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        return None, "timed out"
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    value = figure(done.stdout)
+        done = spice.run(folder, deck(bench_text, netlist, corner, seed, input_current), SAMPLE_TIMEOUT)
+    except spice.SpiceError as error:
+        return None, str(error)
+    value = figure(done.output)
     if done.returncode != 0 or value is None:
         return None, f"ngspice exit {done.returncode}, d_pct {'missing' if value is None else value}"
     return value, ""
@@ -142,21 +130,12 @@ def loop(netlist, corner_name, rndseed, samples, folder, input_current=200e-6, b
     for path in (Path(netlist), Path(bench)):
         if not path.is_file():
             raise MonteCarloError(f"{path} does not exist")
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(kit_folder() / ".spiceinit", folder / ".spiceinit")
     text = loop_deck(Path(bench).read_text(), netlist, CORNERS[corner_name], rndseed, samples, input_current)
-    (folder / "deck.sp").write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True,
-                              timeout=SAMPLE_TIMEOUT * samples)
-    except subprocess.TimeoutExpired as error:
+        done = spice.run(folder, text, SAMPLE_TIMEOUT * samples)
+    except spice.SpiceError as error:
         raise MonteCarloError(f"{corner_name}: the loop of {samples} samples timed out") from error
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    values = loop_figures(done.stdout, samples)
+    values = loop_figures(done.output, samples)
     failed = [str(index) for index, value in enumerate(values, 1) if value is None]
     if failed:
         raise MonteCarloError(f"{corner_name}: {len(failed)} of {samples} samples of the loop failed, so no figure is "

@@ -18,7 +18,7 @@ def mirror(sizing, floorplan, source):
 
 
 def _width(fet):
-    return f"{fet.w * fet.ng:g}"
+    return f"{fet.width:g}"
 
 
 def steering(sizes, source):

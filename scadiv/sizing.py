@@ -5,6 +5,7 @@ from scipy import constants
 
 from scadiv.corners import CORNERS
 from scadiv.layout import floorplan
+from scadiv.layout.draw import GRID
 from scadiv.layout.mirror import SEGMENT_ORDER, SEGMENT_SPACE
 
 TARGET_3SIGMA_PCT = 0.75
@@ -275,7 +276,6 @@ def trade(kit, input_current, target_3sigma_pct=TARGET_3SIGMA_PCT, step=0.05, st
 
 # steering and bias, scaled from their sizes at the binding point at constant current density
 BINDING_CURRENT = 200e-6
-GRID = 0.005  # um
 
 
 @dataclass(frozen=True)

@@ -1,15 +1,10 @@
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from scadiv import config, kit, mc, netlist, sizing
+from scadiv import config, kit, netlist, sizing, spice
 from scadiv.layout import floorplan
 from tests.conftest import ROOT
-
-MODELS = "libs.tech/ngspice/models"
-
 
 @pytest.fixture(scope="module")
 def core(tmp_path_factory):
@@ -26,7 +21,7 @@ def core(tmp_path_factory):
 
 def header(seed):
     """Typical models with mismatch, the corner's parameters, and the seed."""
-    models = mc.kit_folder() / "models"
+    models = spice.kit_folder() / "models"
     lines = [f'.lib "{models / library}" {section}' for library, section in (
         ("cornerMOShv.lib", "mos_tt_mismatch"), ("cornerHBT.lib", "hbt_typ_mismatch"),
         ("cornerRES.lib", "res_typ_mismatch"))]
@@ -34,12 +29,7 @@ def header(seed):
 
 
 def run(folder, name, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(mc.kit_folder() / ".spiceinit", folder / ".spiceinit")
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
-                          env={**__import__("os").environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
-    return done.stdout + done.stderr
+    return spice.run(folder / name, text, 600).output
 
 
 def figure(output, name):
@@ -56,13 +46,13 @@ def test_held_ratio_equals_the_operating_point(core, tmp_path):
     title, body = bench[0], bench[1:]
     held = [line for line in body if not line.startswith(("Vswa ", "Vswb "))] + ["Vswa SWA 0 {vdd}", "Vswb SWB 0 0"]
     text = "\n".join([title, *header(5), f'.include "{core}"', *held]) + "\n"
-    averaged = figure(run(tmp_path / "held", "held", text), "error_ppm")
+    averaged = figure(run(tmp_path, "held", text), "error_ppm")
 
     op = [title, *header(5), f'.include "{core}"', "Xcore SWA SWB IIN OUT3 OUT4 VDD VSS core",
           "Vdd VDD 0 {vdd}", "Vss VSS 0 0", "Iin VDD IIN {iin}", "V3 OUT3 0 {vout}", "V4 OUT4 0 {vout}",
           "Vswa SWA 0 {vdd}", "Vswb SWB 0 0", ".nodeset v(IIN)=0.9", ".control", "op",
           "let op_ppm = abs(i(v3) / i(v4) - 1) * 1e6", "print op_ppm", ".endc", ".end"]
-    static = figure(run(tmp_path / "op", "op", "\n".join(op) + "\n"), "op_ppm")
+    static = figure(run(tmp_path, "op", "\n".join(op) + "\n"), "op_ppm")
     print(f"held ratio: transient {averaged:.3f} ppm, operating point {static:.3f} ppm")
     assert static > 300  # a real D, not a null
     assert averaged == pytest.approx(static, abs=5.0)

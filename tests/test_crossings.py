@@ -35,15 +35,6 @@ def test_the_deck_carries_the_crossing():
     assert any(line.startswith(".param vdd=3.0 ") and "overlap=0.3n" in line for line in lines)
 
 
-@pytest.mark.parametrize("output, expected", [
-    ("ppm_per_v = 12.5\nvce_min_v = 0.45\n", {"ppm_per_v": 12.5, "vce_min_v": 0.45}),
-    ("ppm_per_v = nan\n", {}),
-    ("ppm_per_v = twelve\n", {}),
-])
-def test_figures(output, expected):
-    assert crossings.figures(output) == expected
-
-
 def test_a_missing_figure_fails(tmp_path):
     bench = tmp_path / "bench.sp"
     bench.write_text("* prints nothing\n.control\necho done\n.endc\n.end\n")

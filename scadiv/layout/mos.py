@@ -27,11 +27,6 @@ class Mos:
     gate: Box  # metal3 pad over the gate's via stack
     active: Box
 
-    @property
-    def outline(self):
-        return Box(min(self.source.x0, self.drain.x0), self.source.y0, max(self.source.x1, self.drain.x1),
-                   self.drain.y1)
-
 
 def _boxes(cell, layer):
     found = sorted((polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer),

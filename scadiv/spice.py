@@ -1,0 +1,66 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Run:
+    returncode: int
+    output: str  # stdout, then stderr
+
+    @property
+    def failed(self):
+        return self.returncode != 0 or re.search(r"^Error", self.output, re.M) is not None
+
+
+def kit_folder():
+    """The kit's ngspice folder, whose .spiceinit loads the OSDI models."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    folder = Path(root, "ihp-sg13g2", "libs.tech", "ngspice")
+    if not (folder / ".spiceinit").is_file():
+        raise SpiceError(f"no .spiceinit in {folder}")
+    return folder
+
+
+def run(folder, text, timeout):
+    """text as deck.sp in a fresh folder beside the kit's .spiceinit, run by batch ngspice on one thread; the output is
+    kept in run.log. A run that passes timeout seconds raises SpiceError."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(kit_folder() / ".spiceinit", folder / ".spiceinit")
+    (folder / "deck.sp").write_text(text)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True,
+                              timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SpiceError(f"{folder}: timed out after {timeout} s") from error
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    return Run(done.returncode, done.stdout + done.stderr)
+
+
+def figures(output):
+    """Every finite 'name = number' line of a run; a later line of the same name wins."""
+    found = {}
+    for name, value in FIGURE.findall(output):
+        try:
+            number = float(value)
+        except ValueError:
+            continue
+        if math.isfinite(number):
+            found[name] = number
+    return found
