@@ -5,78 +5,126 @@ Xcore SWA SWB IIN OUT3 OUT4 VDD VSS core
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Iin VDD IIN {iin}
-V4 OUT4 0 {vout}
 
-* the staircase, from the top down because an operating point at 1.0 V is hard to find at slow_cold: each level
-* held for hold periods, the last two of them averaged
+* from zero the core starts up with SWA high and SWB low and settles, OUT3 and then OUT4 step down from 2.5 to
+* 1.0 V in 0.1 V steps with the other output at vout, each level held for dwell and its last half averaged, and then
+* the gates commutate while OUT3 steps down the staircase, each level held for hold periods and its last two
+* averaged
 .param overlap=0.3n
-.param period={1/fchop} edge=100p hold=3 ramp=1n
-.param step={hold * period}
-V3 OUT3 0 DC {vout} PWL(0 2.5 {step} 2.5 {step + ramp} 2.4 {2 * step} 2.4 {2 * step + ramp} 2.3
-+ {3 * step} 2.3 {3 * step + ramp} 2.2 {4 * step} 2.2 {4 * step + ramp} 1.75 {5 * step} 1.75 {5 * step + ramp} 1.3
-+ {6 * step} 1.3 {6 * step + ramp} 1.2 {7 * step} 1.2 {7 * step + ramp} 1.1 {8 * step} 1.1 {8 * step + ramp} 1.0)
-Vswa SWA 0 PULSE({vdd} 0 {period/2 + overlap} {edge} {edge} {period/2 - overlap - edge} {period})
-Vswb SWB 0 PULSE(0 {vdd} {period/2} {edge} {edge} {period/2 + overlap - edge} {period})
+.param period={1/fchop} edge=100p hold=3 ramp=1n settle=6u dwell=4u
+.param step={hold * period} t_sweep_4={2*settle + 16*dwell} t_held={2*settle + 32*dwell}
+V3 OUT3 0 PWL(0 2.5 {settle + 1*dwell} 2.5 {settle + 1*dwell + ramp} 2.4 {settle + 2*dwell} 2.4
++ {settle + 2*dwell + ramp} 2.3 {settle + 3*dwell} 2.3 {settle + 3*dwell + ramp} 2.2 {settle + 4*dwell} 2.2
++ {settle + 4*dwell + ramp} 2.1 {settle + 5*dwell} 2.1 {settle + 5*dwell + ramp} 2 {settle + 6*dwell} 2
++ {settle + 6*dwell + ramp} 1.9 {settle + 7*dwell} 1.9 {settle + 7*dwell + ramp} 1.8 {settle + 8*dwell} 1.8
++ {settle + 8*dwell + ramp} 1.7 {settle + 9*dwell} 1.7 {settle + 9*dwell + ramp} 1.6 {settle + 10*dwell} 1.6
++ {settle + 10*dwell + ramp} 1.5 {settle + 11*dwell} 1.5 {settle + 11*dwell + ramp} 1.4 {settle + 12*dwell} 1.4
++ {settle + 12*dwell + ramp} 1.3 {settle + 13*dwell} 1.3 {settle + 13*dwell + ramp} 1.2 {settle + 14*dwell} 1.2
++ {settle + 14*dwell + ramp} 1.1 {settle + 15*dwell} 1.1 {settle + 15*dwell + ramp} 1 {settle + 16*dwell} 1
++ {settle + 16*dwell + ramp} {vout} {t_held} {vout} {t_held + ramp} 2.5 {t_held + 1*step} 2.5
++ {t_held + 1*step + ramp} 2.4 {t_held + 2*step} 2.4 {t_held + 2*step + ramp} 2.3 {t_held + 3*step} 2.3
++ {t_held + 3*step + ramp} 2.2 {t_held + 4*step} 2.2 {t_held + 4*step + ramp} 1.75 {t_held + 5*step} 1.75
++ {t_held + 5*step + ramp} 1.3 {t_held + 6*step} 1.3 {t_held + 6*step + ramp} 1.2 {t_held + 7*step} 1.2
++ {t_held + 7*step + ramp} 1.1 {t_held + 8*step} 1.1 {t_held + 8*step + ramp} 1 {t_held + 9*step} 1)
+V4 OUT4 0 PWL(0 {vout} {settle + 16*dwell} {vout} {settle + 16*dwell + ramp} 2.5 {t_sweep_4 + 1*dwell} 2.5
++ {t_sweep_4 + 1*dwell + ramp} 2.4 {t_sweep_4 + 2*dwell} 2.4 {t_sweep_4 + 2*dwell + ramp} 2.3
++ {t_sweep_4 + 3*dwell} 2.3 {t_sweep_4 + 3*dwell + ramp} 2.2 {t_sweep_4 + 4*dwell} 2.2
++ {t_sweep_4 + 4*dwell + ramp} 2.1 {t_sweep_4 + 5*dwell} 2.1 {t_sweep_4 + 5*dwell + ramp} 2
++ {t_sweep_4 + 6*dwell} 2 {t_sweep_4 + 6*dwell + ramp} 1.9 {t_sweep_4 + 7*dwell} 1.9
++ {t_sweep_4 + 7*dwell + ramp} 1.8 {t_sweep_4 + 8*dwell} 1.8 {t_sweep_4 + 8*dwell + ramp} 1.7
++ {t_sweep_4 + 9*dwell} 1.7 {t_sweep_4 + 9*dwell + ramp} 1.6 {t_sweep_4 + 10*dwell} 1.6
++ {t_sweep_4 + 10*dwell + ramp} 1.5 {t_sweep_4 + 11*dwell} 1.5 {t_sweep_4 + 11*dwell + ramp} 1.4
++ {t_sweep_4 + 12*dwell} 1.4 {t_sweep_4 + 12*dwell + ramp} 1.3 {t_sweep_4 + 13*dwell} 1.3
++ {t_sweep_4 + 13*dwell + ramp} 1.2 {t_sweep_4 + 14*dwell} 1.2 {t_sweep_4 + 14*dwell + ramp} 1.1
++ {t_sweep_4 + 15*dwell} 1.1 {t_sweep_4 + 15*dwell + ramp} 1 {t_sweep_4 + 16*dwell} 1 {t_held + ramp} {vout})
+Vswa SWA 0 PULSE({vdd} 0 {t_held + period/2 + overlap} {edge} {edge} {period/2 - overlap - edge} {period})
+Vswb SWB 0 PULSE(0 {vdd} {t_held + period/2} {edge} {edge} {period/2 + overlap - edge} {period})
 
-* a mismatch sample or a corner can lose the operating point that starts a transient where a plain op converges;
-* nodesets at the core's typical levels keep Newton near it, the start-up node SU at the supply
-.nodeset v(IIN)=0.9 v(xcore.g1)=1.65 v(xcore.g2)=2.35 v(xcore.xbias.cr)=0.78 v(xcore.xbias.x)=0.77
-.nodeset v(xcore.xbias.su)={vdd}
-
-.option reltol=1e-6
-.csparam period={period} hold={hold} t_stop={9 * hold * period}
+.option reltol=1e-5
+.csparam period={period} hold={hold} settle={settle} dwell={dwell} t_sweep_4={t_sweep_4} t_held={t_held}
+.csparam t_stop={t_held + 9 * step}
 
 .control
+* no operating point: its Newton start failed on the extracted core, where the resistors' bend heads are floating
+* nets tied by 1e15 ohm, so each run starts from zero with uic and the start-up path brings the bias up
 let slope_held = 0
 let slope_commutating = 0
 let vce_max = 0
 let vce_min = 10
+let first = 0
+let last = 0
+let now = 0
+let k = 0
+let t_from = 0
+let t_to = 0
 
-* held: SWA high and SWB low (their values at t = 0), each output swept down from 2.5 V with the other at vout,
-* because a sweep that starts at 1.0 V loses its first point at slow_cold; the sweeps run at the default reltol,
-* because 1e-6 stalls their first operating point
-option reltol=1e-3
-foreach output v3 v4
-  dc $output 2.5 1.0 -0.1
-  let current = -i($output)
-  if length(current) < 16
-    echo "Error: the sweep of $output stopped before 2.5 V"
-    quit 1
+* held: the run up to the first commutation, with Gear integration at reltol 1e-6, because the levels lie a few
+* ppm apart and trapezoidal steps left 1 ppm of noise; each level's average less the first level's, so that those
+* ppm keep their digits. A level needs its 4 us: on the schematic at typical this gives 5.69 ppm/V against 5.68 ppm/V
+* from operating points, where levels of 1 us gave 18.3 ppm/V
+option reltol=1e-6 method=gear
+tran 10n $&t_held 0 uic
+let current_3 = -i(v3)
+let current_4 = -i(v4)
+foreach output 3 4
+  let first = settle
+  if $output = 4
+    let first = t_sweep_4
   end
-  let k = 0
-  while k < length(current) - 1
-    let slope = abs(current[k + 1] - current[k]) / (0.1 * current[k + 1]) * 1e6
+  let t_from = first + dwell / 2
+  let t_to = first + dwell
+  meas tran reference avg current_$output from=$&t_from to=$&t_to
+  let offset = current_$output - reference
+  let last = 0
+  let k = 1
+  while k < 16
+    let t_from = first + (k + 0.5) * dwell
+    let t_to = first + (k + 1) * dwell
+    meas tran charge integ offset from=$&t_from to=$&t_to
+    let now = charge / (t_to - t_from)
+    let slope = abs(now - last) / (0.1 * reference) * 1e6
     if slope > slope_held
       let slope_held = slope
     end
+    let last = now
     let k = k + 1
-  end
-  let vce_a = v(xcore.ca) - v(xcore.xmirror.ea)
-  let vce_b = v(xcore.cb) - v(xcore.xmirror.eb)
-  let vce_r = v(iin) - v(xcore.xmirror.er)
-  let vce_replica = v(xcore.xbias.cr) - v(xcore.xbias.er)
-  foreach vce vce_a vce_b vce_r vce_replica
-    if vecmax($vce) > vce_max
-      let vce_max = vecmax($vce)
-    end
-    if vecmin($vce) < vce_min
-      let vce_min = vecmin($vce)
-    end
   end
 end
 
-* commutating: OUT3 on the staircase, each level's current averaged over its last two periods; reltol 1e-5 gives the
-* slopes of 1e-6 to five digits in a tenth of the time
-option reltol=1e-5
-tran 1n $&t_stop
-let current = -i(v3)
+* VCE of every group and of the replicas over the held levels
+let t_from = settle
+let t_to = t_held
+let vce_a = v(xcore.ca) - v(xcore.xmirror.ea)
+let vce_b = v(xcore.cb) - v(xcore.xmirror.eb)
+let vce_r = v(iin) - v(xcore.xmirror.er)
+let vce_replica = v(xcore.xbias.cr) - v(xcore.xbias.er)
+foreach vce vce_a vce_b vce_r vce_replica
+  meas tran highest max $vce from=$&t_from to=$&t_to
+  meas tran lowest min $vce from=$&t_from to=$&t_to
+  if highest > vce_max
+    let vce_max = highest
+  end
+  if lowest < vce_min
+    let vce_min = lowest
+  end
+end
+
+* commutating: the run again with trapezoidal steps at reltol 1e-5 and the held levels shortened to 10 ns, which it
+* does not use
+alterparam dwell=10n
+reset
+let t_held = 2 * settle + 32 * 10e-9
+let t_stop = t_held + 9 * hold * period
+option reltol=1e-5 method=trap
+tran 1n $&t_stop 0 uic
+let current_3 = -i(v3)
 compose levels values 2.5 2.4 2.3 2.2 1.75 1.3 1.2 1.1 1.0
 let average = vector(9)
 let k = 0
 while k < 9
-  let t_from = (k * hold + hold - 2) * period
-  let t_to = (k * hold + hold) * period
-  meas tran charge integ current from=$&t_from to=$&t_to
+  let t_from = t_held + (k * hold + hold - 2) * period
+  let t_to = t_held + (k * hold + hold) * period
+  meas tran charge integ current_3 from=$&t_from to=$&t_to
   let average[k] = charge / (t_to - t_from)
   let k = k + 1
 end
@@ -88,16 +136,23 @@ while k < 8
   end
   let k = k + 1
 end
+
+* and over the commutating staircase from its second period, the switch edges included; the first period still
+* carries the step from the shortened levels
+let t_from = t_held + period
+let t_to = t_stop
 let vce_a = v(xcore.ca) - v(xcore.xmirror.ea)
 let vce_b = v(xcore.cb) - v(xcore.xmirror.eb)
 let vce_r = v(iin) - v(xcore.xmirror.er)
 let vce_replica = v(xcore.xbias.cr) - v(xcore.xbias.er)
 foreach vce vce_a vce_b vce_r vce_replica
-  if vecmax($vce) > vce_max
-    let vce_max = vecmax($vce)
+  meas tran highest max $vce from=$&t_from to=$&t_to
+  meas tran lowest min $vce from=$&t_from to=$&t_to
+  if highest > vce_max
+    let vce_max = highest
   end
-  if vecmin($vce) < vce_min
-    let vce_min = vecmin($vce)
+  if lowest < vce_min
+    let vce_min = lowest
   end
 end
 

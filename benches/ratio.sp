@@ -11,20 +11,19 @@ V4 OUT4 0 {vout}
 * SWA and SWB each lead for half a period and stay on for the overlap into the other's half, counted between the
 * 50 % points of the edges; SWA starts high, as with EN low
 .param overlap=0.3n
-.param period={1/fchop} edge=100p settle=1 periods=2
+.param period={1/fchop} edge=100p settle=6 periods=2
 Vswa SWA 0 PULSE({vdd} 0 {period/2 + overlap} {edge} {edge} {period/2 - overlap - edge} {period})
 Vswb SWB 0 PULSE(0 {vdd} {period/2} {edge} {edge} {period/2 + overlap - edge} {period})
 
-* a mismatch sample or a corner can lose the operating point that starts a transient where a plain op converges;
-* nodesets at the core's typical levels keep Newton near it, the start-up node SU at the supply
-.nodeset v(IIN)=0.9 v(xcore.g1)=1.65 v(xcore.g2)=2.35 v(xcore.xbias.cr)=0.78 v(xcore.xbias.x)=0.77
-.nodeset v(xcore.xbias.su)={vdd}
-
-.option reltol=1e-6
+* reltol 1e-5 leaves the schematic's error at typical and 0.3 ns at 1.3e-7 ppm, against under 1e-5 ppm at 1e-6
+.option reltol=1e-5
 .csparam t_start={settle * period} t_stop={(settle + periods) * period} span={periods * period}
 
 .control
-tran 1n $&t_stop
+* no operating point: its Newton start failed on the extracted core, where the resistors' bend heads are floating
+* nets tied by 1e15 ohm, so the run starts from zero with uic, and the start-up path brings the bias up within the
+* settling periods
+tran 1n $&t_stop 0 uic
 let i3 = -i(v3)
 let i4 = -i(v4)
 let i_supply = -i(vdd)

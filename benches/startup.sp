@@ -2,35 +2,43 @@
 
 Xcore SWA SWB IIN OUT3 OUT4 VDD VSS core
 
-* VDD up in t_ramp, IIN 10 us after that, VDD down a tail after the IIN step
+* VDD up in t_ramp, IIN 10 us after that, VDD down a tail after the IIN step; held = 1 gives the held run of the
+* final value instead, with VDD and IIN on from the start and the gates held
+.param held=0
 .param period={1/fchop} edge=100p overlap=0.3n
-.param t_ramp=1u t_iin={t_ramp + 10u} tail=40u t_down={t_iin + tail} t_stop={t_down + t_ramp}
-Vdd VDD 0 DC {vdd} PWL(0 0 {t_ramp} {vdd} {t_down} {vdd} {t_stop} 0)
+.param t_ramp=1u t_iin={t_ramp + 10u} tail=40u t_down={t_iin + tail} t_stop={t_down + t_ramp} t_hold=12u
+Vdd VDD 0 PWL(0 {held * vdd} {t_ramp} {vdd} {t_down} {vdd} {t_stop} 0)
 Vss VSS 0 0
-Iin VDD IIN DC {iin} PWL(0 0 {t_iin} 0 {t_iin + 10n} {iin} {t_down} {iin} {t_stop} 0)
+Iin VDD IIN PWL(0 {held * iin} {t_iin} {held * iin} {t_iin + 10n} {iin} {t_down} {iin} {t_stop} 0)
 V3 OUT3 0 2.5
 V4 OUT4 0 2.5
 
-* ideal gate pulses at the full supply from the start; SWA high and SWB low at the operating point
-Vswa SWA 0 PULSE({vdd} 0 {period/2 + overlap} {edge} {edge} {period/2 - overlap - edge} {period})
-Vswb SWB 0 PULSE(0 {vdd} {period/2} {edge} {edge} {period/2 + overlap - edge} {period})
-
-* a mismatch sample or a corner can lose the operating point that starts a transient where a plain op converges;
-* nodesets at the core's typical levels keep Newton near it, the start-up node SU at the supply
-.nodeset v(IIN)=0.9 v(xcore.g1)=1.65 v(xcore.g2)=2.35 v(xcore.xbias.cr)=0.78 v(xcore.xbias.x)=0.77
-.nodeset v(xcore.xbias.su)={vdd}
+* ideal gate pulses at the full supply from the start, SWA high and SWB low until the first edge
+Vswa SWA 0 PULSE({vdd} 0 {period/2 + overlap + held} {edge} {edge} {period/2 - overlap - edge} {period})
+Vswb SWB 0 PULSE(0 {vdd} {period/2 + held} {edge} {edge} {period/2 + overlap - edge} {period})
 
 .option reltol=1e-5 method=gear
-.csparam period={period} t_iin={t_iin} t_down={t_down} t_stop={t_stop}
+.csparam period={period} t_iin={t_iin} t_down={t_down} t_stop={t_stop} t_hold={t_hold}
 
 .control
-* the final value comes from a held operating point of the same deck, (I_A + I_B)/2
-op
-let final = -(i(v3) + i(v4)) / 2
-setplot const
-let final = op1.final
+let final = 0
+let settle_us = 0
+let vce_max_v = 0
 
-tran 2n $&t_stop
+* the final value, (I_A + I_B)/2 with the gates held, from the end of a held run: the operating point itself has no
+* Newton start on the extracted core, where the resistors' bend heads are floating nets tied by 1e15 ohm, so both
+* runs start from zero with uic
+alterparam held=1
+reset
+tran 2n $&t_hold 0 uic
+let both = -(i(v3) + i(v4)) / 2
+let t_from = t_hold - 2e-6
+meas tran held_current avg both from=$&t_from to=$&t_hold
+let final = held_current
+alterparam held=0
+reset
+
+tran 2n $&t_stop 0 uic
 let current = -i(v3)
 
 * I3 averaged over each whole period from the IIN step to the power-down
@@ -64,7 +72,6 @@ while k < periods
 end
 
 * every HBT over the whole run, replicas included
-let vce_max_v = 0
 let vce_a = v(xcore.ca) - v(xcore.xmirror.ea)
 let vce_b = v(xcore.cb) - v(xcore.xmirror.eb)
 let vce_r = v(iin) - v(xcore.xmirror.er)

@@ -125,7 +125,9 @@ none was simulated. The rule of each is written into doc/divider.rst ("Rules for
      - high
      - Size the shifters at that point, and give the clock bench a row of the project's own there that needs both gates
        to toggle.
-     - Nothing yet. The clock subcell is not built (signoff/pending: plan:rule:shifter_supplies).
+     - Covered. The clock's shifters have 10 um pull-downs, and clock_toggle needs eight commutations of both gates in
+       eight CLK periods at ss and at sf, both at -40 C, VDD 3.6 V and VDDL 1.08 V, on the extracted cell (doc/clock.rst).
+       The fault shifter_weak, pull-downs of 3.09 um, must fail it in ``signoff run``.
    * - S2
      - The start-up run ends too soon after the IIN step for the settling row to fail.
      - Supplies ramped in 1 us, IIN at about 11 us and a run of 25 us leave 14 us, so the printed settling time stays
@@ -133,7 +135,9 @@ none was simulated. The rule of each is written into doc/divider.rst ("Rules for
      - medium
      - Power-down 40 us or more after the IIN step, final value from the last periods before it, and a failed run
        when I3 still drifts there.
-     - Nothing yet. The start-up bench is not built (signoff/pending: plan:rule:startup_window).
+     - Covered on the core. core_startup powers down 40 us after the IIN step, and a run whose last 10 us before the
+       power-down lie outside 0.1 % of the final value reports the whole window as its settling time (doc/core.rst).
+       The divider's bench is not built.
    * - S3
      - The test mux uses up the output headroom at 1.0 V, and no pin row measures it.
      - 500 ohm at 100 uA drops 50 mV, so the divider output sits at 0.95 V with the pad at 1.0 V, the lowest usable
@@ -162,15 +166,20 @@ Review of the mirror as planned now
        4.52 um at sf. A 4.0 um pull-down flips at ss and sticks at sf, also at VDD 3.3 V.
      - high
      - The rule in doc/divider.rst now sizes the shifters at sf and asks for toggle rows at ss and sf.
-     - Nothing yet. The clock subcell is not built (signoff/pending: plan:rule:shifter_supplies).
+     - Covered, with other widths. Schematic runs of the whole clock at that point stick at sf with 2.8 to 3.1 um of
+       pull-down, flip a phase late with 3.2 to 3.3 um and on time from 3.4 um, and flip on time at ss from 3.1 um. A
+       lone shifter with ideal inputs flipped at sf from 3.6 to 3.8 um, so the 4.52 um of the finding did not come out.
+       The pull-downs are 10 um, clock_toggle runs at ss and sf, and the fault shifter_weak (3.09 um) must fail it
+       (doc/clock.rst).
    * - M2
      - The start-up rule took its final value from the end of its own window, so a slow tail passed.
      - I3 = I(1 + 0.5 exp(-t/2 us) + 0.01 exp(-t/200 us)) drifts 0.016 % over the last five periods before 40 us, is
        0.83 % high there, and settles to 0.1 % only after 461 us, yet the rule reports 17 us.
      - medium
      - The final value comes from a held-switch operating point of the same deck, (I_A + I_B)/2.
-     - Nothing yet. The start-up bench is not built (signoff/pending: plan:rule:startup_window). Its tests must feed this
-       waveform to the figure and require a failure.
+     - In part. core_startup takes its final value as (I_A + I_B)/2 from a held run of the same deck, which reaches the
+       operating point from zero because the extracted core has no Newton start (doc/core.rst). No test feeds this
+       waveform to the figure yet (signoff/pending: plan:rule:startup_window).
    * - M3
      - doc/mirror.rst called the high 60-sample sigma a draw of the seeds without showing it.
      - The extracted sigma was 24 % above the prediction at fast_hot. For 60 Gaussian samples that is a 0.6 % tail.

@@ -14,14 +14,31 @@ Subcells
 subcell    state      contents
 =========  =========  =================================================================================
 mirror     built      reference group R, groups A and B, rppd degeneration, dummy ring, guard ring
-steering   schematic  switches SA3, SA4, SB3, SB4 and the stacked cascodes of OUT3 and OUT4 (doc/core.rst)
-bias       schematic  replica leg, PMOS mirror, rppd level resistors, start-up path (doc/core.rst)
-core       schematic  mirror, steering and bias with the switch gates SWA and SWB as pins (doc/core.rst)
-clock      not built  toggle flip-flop, non-overlap generator, level shifters to VDD, switch drivers
+steering   built      switches SA3, SA4, SB3, SB4 and the stacked cascodes of OUT3 and OUT4 (doc/core.rst)
+bias       built      replica leg, PMOS mirror, rppd level resistors, start-up path (doc/core.rst)
+core       built      mirror, steering and bias with the switch gates SWA and SWB as pins (doc/core.rst)
+clock      built      toggle flip-flop, non-overlap generator, level shifters to VDD, switch drivers
+                      (doc/clock.rst)
 divider    not built  the top cell
 =========  =========  =================================================================================
 
 Every subcell that is not built stands in signoff/pending, and so does every locked row that needs it.
+
+Area
+----
+
+The locked limit on the divider is 20 000 um2. The drawn parts already pass it, so the area row stands in
+signoff/pending with the figures below from ``signoff run signoff/divider.toml``.
+
+=========  ===========  ============================================================
+cell       area, um2    note
+=========  ===========  ============================================================
+mirror     13 630       unit grid with its dummy ring, guard ring and resistor row
+steering   6 551        the lower cascodes in one row of 32 fingers each
+bias       4 349
+core       31 563       the three above, placed with room beside the steering
+clock      1 868        about 1 000 planned
+=========  ===========  ============================================================
 
 Rules for the parts not built yet
 ---------------------------------

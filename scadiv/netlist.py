@@ -30,6 +30,10 @@ def bias(sizes, source):
     return environment().get_template("bias.spice.j2").render(source=source, width=_width, bias=sizes)
 
 
+def clock(sizes, source):
+    return environment().get_template("clock.spice.j2").render(source=source, width=_width, clock=sizes)
+
+
 def core(mirror_text, steering_text, bias_text, source):
     return environment().get_template("core.spice.j2").render(source=source, mirror=mirror_text,
                                                              steering=steering_text, bias=bias_text)

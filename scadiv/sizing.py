@@ -324,8 +324,33 @@ class BiasSizing:
 BINDING_STEERING = SteeringSizing(switch=Fet(5.0, 0.45, 2), lower=Fet(10.0, 2.0, 32), upper=Fet(10.0, 0.5, 8))
 BINDING_BIAS = BiasSizing(replicas=4, replica_resistor=Rppd(0.5, 19.08, 3), replica_cascode=Fet(10.0, 2.0, 2),
                           mirror_pmos=Fet(4.0, 2.0, 2), leg_diode=Fet(10.0, 2.0, 2), top_resistor=Rppd(0.5, 19.85, 9),
-                          bottom_resistor=Rppd(0.5, 23.54, 9), pulldown=Rppd(0.5, 55.0, 9), injector=Fet(1.0, 1.0, 1),
-                          injector_resistor=Rppd(0.5, 70.0, 5))
+                          bottom_resistor=Rppd(0.5, 23.54, 9), pulldown=Rppd(0.5, 20.735, 25),
+                          injector=Fet(1.0, 1.0, 1), injector_resistor=Rppd(0.5, 20.49, 19))
+
+
+@dataclass(frozen=True)
+class ClockSizing:
+    """Sizes of the clock subcell. The flip-flop, the non-overlap gates and the shifters' inputs are sg13_lv on VDDL,
+    the shifters, the overlap latch and the drivers sg13_hv on VDD."""
+
+    logic_nmos: Fet
+    logic_pmos: Fet
+    phase_pmos: Fet  # series pair of each non-overlap NOR
+    shifter_pulldown: Fet
+    shifter_load: Fet
+    latch_nmos: Fet
+    latch_pmos: Fet
+    driver_nmos: Fet
+    driver_pmos: Fet
+
+
+# a shifter pull-down of 3.1 um in six fingers sticks at sf, -40 C, VDD 3.6 V, VDDL 1.08 V and still flips at ss;
+# 10 um is 2.9 times the 3.4 um with which sf flips on time, and with the wider latch PMOS it keeps the extracted
+# overlap under 0.5 ns and the phase time error under 1e-3 at the shifter points
+BINDING_CLOCK = ClockSizing(logic_nmos=Fet(0.5, 0.13, 1), logic_pmos=Fet(1.0, 0.13, 1), phase_pmos=Fet(1.0, 0.13, 2),
+                            shifter_pulldown=Fet(1.0, 0.45, 10), shifter_load=Fet(1.0, 0.4, 1),
+                            latch_nmos=Fet(1.0, 0.45, 1), latch_pmos=Fet(1.0, 0.4, 6), driver_nmos=Fet(1.0, 0.45, 2),
+                            driver_pmos=Fet(1.0, 0.4, 4))
 
 
 def _whole(name, value):

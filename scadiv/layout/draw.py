@@ -75,7 +75,8 @@ def cuts(box, size, pitch, margin):
     for (low, high), margin in zip(((box.x0, box.x1), (box.y0, box.y1)), margins):
         room = high - low - 2 * margin
         count = max(0, int(math.floor((room - size) / pitch + 1e-9)) + 1) if room >= size - 1e-9 else 0
-        start = (low + high) / 2 - (count - 1) * pitch / 2
+        # on the grid, so that every cut stays square after its corners are snapped
+        start = snap((low + high) / 2 - (count - 1) * pitch / 2)
         spans.append([start + n * pitch for n in range(count)])
     return [(x, y) for x in spans[0] for y in spans[1]]
 

@@ -298,8 +298,20 @@ class MirrorLayout:
                 ys += [box.y0, box.y1]
             rect(self.cell, METAL[5], Box(x - BUS_WIDTH / 2, min(ys), x + BUS_WIDTH / 2, max(ys)))
 
+    def bus_top(self):
+        """Where the CA, CB and IIN buses all reach, the top of the lower of CA's and CB's last pads."""
+        return (self.plan.rows - 2) * PITCH_Y + min(CHANNEL["CA"][1], CHANNEL["CB"][1])
+
+    def iin_pad(self, row, side):
+        """The Metal4 pad of an IIN bus in the channel over row."""
+        if not 0 <= row <= self.plan.rows - 2:
+            raise ValueError(f"no IIN pad over row {row}")
+        x = self.bus_x("IIN", side)
+        low, high = CHANNEL["IIN"]
+        return Box(x - BUS_WIDTH / 2, row * PITCH_Y + low, x + BUS_WIDTH / 2, row * PITCH_Y + high)
+
     def label_ports(self):
-        top = (self.plan.rows - 2) * PITCH_Y + min(CHANNEL["CA"][1], CHANNEL["CB"][1])
+        top = self.bus_top()
         for net, side in (("CA", "left"), ("CB", "right"), ("IIN", "left")):
             draw.label(self.cell, 5, net, self.bus_x(net, side), top - 0.2)
         guard = self.guard_box

@@ -29,8 +29,12 @@ class Mos:
 
 
 def _boxes(cell, layer):
-    found = sorted((polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer),
-                   key=lambda box: box[0][0])
+    # the sg13_lv pmos PCell draws some of its strips and fingers twice
+    found = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == layer and polygon.bounding_box() not in found:
+            found.append(polygon.bounding_box())
+    found.sort(key=lambda box: box[0][0])
     return [Box(x0, y0, x1, y1) for (x0, y0), (x1, y1) in found]
 
 
@@ -53,8 +57,14 @@ def place(cell, pcells, device, w, l, ng, x, y, tap="left"):
     rect(cell, POLY, bar)
     strap = Box(bar.x0, bar.y0 + STRAP_INSET, bar.x1, bar.y1)
     rect(cell, METAL[1], strap)
-    for finger in fingers:
-        draw.contacts(cell, Box(finger.x0, strap.y0, finger.x1, strap.y1))
+    over = [Box(finger.x0, strap.y0, finger.x1, strap.y1) for finger in fingers]
+    if not all(draw.cuts(box, draw.CONT_SIZE, draw.CONT_PITCH, draw.CONT_IN_ACTIV) for box in over):
+        # fingers too narrow for a contact (sg13_lv): contact the bar on its run to the via stack instead
+        run = Box(bar.x0, strap.y0, fingers[0].x0, strap.y1) if tap == "left" else \
+            Box(fingers[-1].x1, strap.y0, bar.x1, strap.y1)
+        over = [run]
+    for box in over:
+        draw.contacts(cell, box)
     end = bar.x0 + 0.05 if tap == "left" else bar.x1 - 0.05 - STACK
     stack = Box(end, strap.y0, end + STACK, strap.y1)
     rect(cell, METAL[2], stack)

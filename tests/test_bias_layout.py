@@ -1,0 +1,64 @@
+from collections import Counter
+
+import gdstk
+import pytest
+
+from scadiv import sizing
+from scadiv.layout import bias, draw
+from scadiv.layout.draw import Box
+from scadiv.layout.pcell import PCells
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory, pcell_folder):
+    folder = tmp_path_factory.mktemp("bias")
+    _, sizes = sizing.steering_and_bias(200e-6)
+    layout = bias.write(sizes, PCells(pcell_folder / "bias"), folder / "bias.gds")
+    library = gdstk.read_gds(str(folder / "bias.gds"))
+    top = next(cell for cell in library.top_level() if cell.name == "bias")
+    return sizes, layout, top
+
+
+def test_every_port_is_labelled(built):
+    _, _, top = built
+    labels = {label.text: (label.layer, label.texttype) for label in top.labels}
+    assert labels == {"IIN": (50, 25), "G1": (50, 25), "G2": (50, 25), "VDD": (50, 25), "VSS": (8, 25)}
+
+
+def test_every_device_is_placed_once(built):
+    sizes, _, top = built
+    kinds = Counter(reference.cell.name.split("_")[0] for reference in top.references)
+    assert kinds == {"npn13G2": sizes.replicas, "nmosHV": 2, "pmosHV": 4, "rppd": 4, "rhigh": 1, "ntap1": 1}
+
+
+def test_each_net_has_one_track_and_the_tracks_are_apart(built):
+    _, layout, _ = built
+    assert set(layout.tracks) == {"CR", "IIN", "PG", "VDD", "ER", "G1", "G2", "J", "SU", "X", "VSS"}
+    heights = sorted((track.y0, track.y1) for track in layout.tracks.values())
+    for (_, top), (bottom, _) in zip(heights, heights[1:]):
+        assert bottom - top >= 0.21
+
+
+def test_stubs_of_two_nets_closer_than_the_metal3_space_are_refused():
+    first = ("G1", Box(0, 0, 0.34, 5))
+    for apart in (0.2, 0.0):
+        with pytest.raises(ValueError, match="the G1 stub"):
+            bias.BiasLayout.check_stubs([first, ("G2", Box(0.34 + apart, 1, 0.68 + apart, 6))])
+        with pytest.raises(ValueError, match="the G2 stub"):
+            bias.BiasLayout.check_stubs([("G2", Box(0.34 + apart, 1, 0.68 + apart, 6)), first])
+
+
+def test_stubs_just_at_the_metal3_space_or_of_one_net_pass():
+    first = ("G1", Box(0, 0, 0.34, 5))
+    bias.BiasLayout.check_stubs([first, ("G2", Box(0.55, 1, 0.89, 6))])
+    bias.BiasLayout.check_stubs([first, ("G1", Box(0.2, 1, 0.54, 6))])
+    bias.BiasLayout.check_stubs([first, ("G2", Box(0, 5.21, 0.34, 9))])
+
+
+def test_cuts_stay_on_the_grid_when_their_box_is_centred_off_it():
+    cell = gdstk.Cell("cuts")
+    draw.contacts(cell, Box(0, 0.0, 0.6, 0.385))
+    for polygon in cell.polygons:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        assert x1 - x0 == pytest.approx(draw.CONT_SIZE) and y1 - y0 == pytest.approx(draw.CONT_SIZE)
+        assert round(y0 / draw.GRID, 6) == round(y0 / draw.GRID)

@@ -1,0 +1,86 @@
+from collections import Counter
+
+import gdstk
+import pytest
+
+from scadiv import netlist, sizing
+from scadiv.layout import channel, clock
+from scadiv.layout.channel import Terminal
+from scadiv.layout.draw import Box
+from scadiv.layout.pcell import PCells
+from tests.conftest import ROOT
+
+GROUPS = {"sg13_lv_pmos": (clock.THIN_PMOS, "VDDL"), "sg13_hv_pmos": (clock.THICK_PMOS, "VDD"),
+          "sg13_lv_nmos": (clock.THIN_NMOS, "VSS"), "sg13_hv_nmos": (clock.THICK_NMOS, "VSS")}
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory, pcell_folder):
+    folder = tmp_path_factory.mktemp("clock")
+    layout = clock.write(sizing.BINDING_CLOCK, PCells(pcell_folder / "clock"), folder / "clock.gds")
+    library = gdstk.read_gds(str(folder / "clock.gds"))
+    top = next(cell for cell in library.top_level() if cell.name == "clock")
+    return layout, top
+
+
+def test_every_port_is_labelled(built):
+    _, top = built
+    labels = {label.text: (label.layer, label.texttype) for label in top.labels}
+    assert labels == {"CLK": (50, 25), "EN": (50, 25), "SWA": (50, 25), "SWB": (50, 25), "VDDL": (50, 25),
+                      "VDD": (50, 25), "VSS": (8, 25)}
+
+
+def test_every_device_is_placed_once(built):
+    layout, top = built
+    kinds = Counter(reference.cell.name.split("_")[0] for reference in top.references)
+    assert kinds == {"nmos": 19, "pmos": 19, "nmosHV": 10, "pmosHV": 10, "ntap1": 3}
+    assert len(layout.devices) == 58
+
+
+def test_the_device_tables_follow_the_schematic():
+    text = netlist.clock(sizing.BINDING_CLOCK, str(ROOT / "configs/default.toml"))
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("X"):
+            name, drain, gate, source, bulk, model = line.split()[:6]
+            found[name] = (drain, gate, source, bulk, model)
+    drawn = {}
+    for model, (entries, bulk) in GROUPS.items():
+        for entry in entries:
+            if entry is not clock.TIE:
+                name, _, drain, gate, source = entry
+                drawn[name] = (drain, gate, source, bulk, model)
+    assert drawn == found
+
+
+def test_the_tracks_are_apart(built):
+    layout, _ = built
+    tracks = sorted(layout.tracks.values(), key=lambda track: (track.y0, track.x0))
+    for index, track in enumerate(tracks):
+        for other in tracks[index + 1:]:
+            apart_x = max(other.x0 - track.x1, track.x0 - other.x1)
+            apart_y = max(other.y0 - track.y1, track.y0 - other.y1)
+            assert apart_x >= 0.21 - 1e-6 or apart_y >= 0.21 - 1e-6
+
+
+def test_a_top_stub_over_a_bottom_stub_puts_its_net_higher():
+    pad = Box(0, 0, 0.5, 0.5)
+    terminals = {"top": [Terminal("A", 3, pad, 0.0), Terminal("A", 3, pad, 3.0)],
+                 "bottom": [Terminal("B", 3, pad, 0.3), Terminal("B", 3, pad, 2.0)]}
+    assert channel.pack(terminals, 0.3, 0.3) == [["A"], ["B"]]
+
+
+def test_stubs_that_block_each_other_are_refused():
+    pad = Box(0, 0, 0.5, 0.5)
+    terminals = {"top": [Terminal("A", 3, pad, 0.0), Terminal("B", 3, pad, 5.0)],
+                 "bottom": [Terminal("B", 3, pad, 0.2), Terminal("A", 3, pad, 5.2)]}
+    assert channel.blocked(terminals)
+    with pytest.raises(ValueError, match="the stubs of A, B block each other"):
+        channel.pack(terminals, 0.3, 0.3)
+
+
+def test_a_row_with_no_room_to_move_is_refused(pcell_folder, monkeypatch):
+    monkeypatch.setattr(clock, "MOVES", 0)
+    layout = clock.ClockLayout(sizing.BINDING_CLOCK, PCells(pcell_folder / "clock"))
+    with pytest.raises(ValueError, match="no place for XRIN"):
+        layout.build()

@@ -1,0 +1,66 @@
+from collections import Counter
+
+import gdstk
+import pytest
+
+from scadiv import config, kit, sizing
+from scadiv.layout import bias, core, mirror, steering
+from scadiv.layout.pcell import PCells
+from tests.conftest import ROOT
+
+
+@pytest.fixture(scope="module")
+def parts(pcell_folder):
+    first = sizing.size(kit.load(), config.load(ROOT / "configs" / "default.toml").input_current).mirror
+    pcells = PCells(pcell_folder / "core")
+    steering_sizes, bias_sizes = sizing.steering_and_bias(first.input_current)
+    mirror_layout = mirror.MirrorLayout(first, pcells)
+    mirror_layout.build()
+    steering_layout = steering.SteeringLayout(steering_sizes, pcells)
+    steering_layout.build()
+    bias_layout = bias.BiasLayout(bias_sizes, pcells)
+    bias_layout.build()
+    return mirror_layout, steering_layout, bias_layout
+
+
+@pytest.fixture(scope="module")
+def built(parts, tmp_path_factory):
+    path = tmp_path_factory.mktemp("core") / "core.gds"
+    layout = core.write(*parts, path)
+    top = next(cell for cell in gdstk.read_gds(str(path)).top_level() if cell.name == "core")
+    return layout, top
+
+
+def test_every_port_is_labelled_in_the_top_cell(built):
+    _, top = built
+    labels = {label.text: (label.layer, label.texttype) for label in top.labels}
+    assert labels == {"SWA": (50, 25), "SWB": (30, 25), "OUT3": (10, 25), "OUT4": (10, 25), "IIN": (67, 25),
+                      "VDD": (50, 25), "VSS": (8, 25)}
+
+
+def test_the_three_subcells_are_placed_once_each(built):
+    _, top = built
+    assert Counter(reference.cell.name for reference in top.references) == {"mirror": 1, "steering": 1, "bias": 1}
+
+
+def test_the_collector_risers_mirror_each_other_about_the_centre_line(built):
+    layout, top = built
+    guard = layout.mirror.guard_box
+    centre = (guard.x0 + guard.x1) / 2
+    risers = sorted(round(((x0 + x1) / 2 - centre), 3) for (x0, y0), (x1, y1) in
+                    (polygon.bounding_box() for polygon in top.get_polygons(layer=67, datatype=0, depth=0))
+                    if y1 > layout.steering_at[1] + layout.steering.ring.y0)
+    # CA and CB risers into the steering, and the G1 and G2 risers either side of the centre line
+    assert len(risers) == 4
+    assert risers[0] == -risers[-1]
+    assert risers[1] == -risers[2] == -core.G_OFFSET
+
+
+def test_a_bias_taller_than_the_guard_is_refused(parts, tmp_path):
+    mirror_layout, steering_layout, bias_layout = parts
+    tall = bias.BiasLayout(bias_layout.sizes, bias_layout.pcells)
+    tall.build()
+    guard = mirror_layout.guard_box.grown(mirror.GUARD_WIDTH)
+    tall.ring = tall.ring.grown(0, guard.height / 2)
+    with pytest.raises(ValueError, match="below the mirror's guard ring"):
+        core.CoreLayout(mirror_layout, steering_layout, tall).build()

@@ -11,8 +11,9 @@ degeneration, inside a ring of dummy units and a p+ guard ring. doc/mirror.rst d
 sizing mode (doc/sizing.rst), which reads the kit's mismatch coefficients from the model files under PDK_ROOT and
 chooses the unit count and the resistor segments from a three-sigma target of D. doc/theory.rst holds the equations of
 the reference as code. doc/geometry.rst describes the geometry check of the drawn mirror. The steering and bias
-subcells and the core that joins them to the mirror exist as schematics (doc/core.rst), and their layouts, the clock
-subcell and the assembled divider follow.
+subcells and the core that joins them to the mirror are drawn and extracted, and the core's benches run on its
+extracted netlist (doc/core.rst). The clock subcell makes the switch gates from CLK and is drawn, extracted and
+characterised on its own bench (doc/clock.rst). The assembled divider follows.
 
 ## Setting up
 
