@@ -25,9 +25,9 @@ Ven EN 0 PWL(0 {vddl} {t_enable} {vddl} {t_enable + edge} 0)
 .csparam t_stop={t_stop}
 
 .control
-* the figures come from scadiv.clock_figures, which reads clock.data; a 10 ps step keeps the interpolated level
-* crossings within a picosecond of the edges
-tran 10p $&t_stop 0 10p
+* the figures come from scadiv.clock_figures, which reads clock.data; steps of at most 50 ps moved the overlap at
+* typical by 3.2 ps and the phase time error by 4e-6 against steps of 10 ps
+tran 10p $&t_stop 0 50p
 let ivddl = -i(vddl)
 let ivdd = -i(vdd)
 set wr_singlescale

@@ -2,9 +2,10 @@
 
 Xcore SWA SWB IIN OUT3 OUT4 VDD VSS core
 
-Vdd VDD 0 {vdd}
+* supplies and IIN ramped in 1 us, because a step from zero stalled the Gear run of the extracted core at typical
+Vdd VDD 0 PWL(0 0 1u {vdd})
 Vss VSS 0 0
-Iin VDD IIN {iin}
+Iin VDD IIN PWL(0 0 1u {iin})
 
 * from zero the core starts up with SWA high and SWB low and settles, OUT3 and then OUT4 step down from 2.5 to
 * 1.0 V in 0.1 V steps with the other output at vout, each level held for dwell and its last half averaged, and then
@@ -64,6 +65,10 @@ let t_to = 0
 * from operating points, where levels of 1 us gave 18.3 ppm/V
 option reltol=1e-6 method=gear
 tran 10n $&t_held 0 uic
+if time[length(time) - 1] < t_held - 1e-9
+  echo "Error: the held run stopped before its last level"
+  quit 1
+end
 let current_3 = -i(v3)
 let current_4 = -i(v4)
 foreach output 3 4
@@ -117,6 +122,10 @@ let t_held = 2 * settle + 32 * 10e-9
 let t_stop = t_held + 9 * hold * period
 option reltol=1e-5 method=trap
 tran 1n $&t_stop 0 uic
+if time[length(time) - 1] < t_stop - 1e-9
+  echo "Error: the commutating run stopped before its last level"
+  quit 1
+end
 let current_3 = -i(v3)
 compose levels values 2.5 2.4 2.3 2.2 1.75 1.3 1.2 1.1 1.0
 let average = vector(9)

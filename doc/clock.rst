@@ -93,7 +93,7 @@ Bench
 benches/clock.sp runs the extracted cell from a CLK of 0 to VDDL at twice fchop with 100 ps edges. Each of SWA and SWB
 drives the gates of two sg13_hv_nmos switches of w 10 um, l 0.45 um and two fingers, with drain and source at 0.8 V,
 and 20 fF of wiring. EN is high for ten CLK periods and then low for three. The deck writes its waveforms at steps of
-10 ps, and ``python3 -m scadiv.clock_figures`` (the bench's post script) takes its figures over the eight whole CLK
+at most 50 ps, which moved the overlap at typical by 3.2 ps against steps of 10 ps, and ``python3 -m scadiv.clock_figures`` (the bench's post script) takes its figures over the eight whole CLK
 periods after the first two. A gate counts as on above 1.585 V, which is the 0.8 V of the switch source plus the
 0.785 V threshold that the kit's model gives the switch at that source level (an operating point at typical). The
 overlap of each commutation is the outgoing gate's fall through that level less the incoming gate's rise, so a gap

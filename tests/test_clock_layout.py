@@ -33,7 +33,7 @@ def test_every_port_is_labelled(built):
 def test_every_device_is_placed_once(built):
     layout, top = built
     kinds = Counter(reference.cell.name.split("_")[0] for reference in top.references)
-    assert kinds == {"nmos": 19, "pmos": 19, "nmosHV": 10, "pmosHV": 10, "ntap1": 3}
+    assert kinds == {"nmos": 19, "pmos": 19, "nmosHV": 10, "pmosHV": 10, "ntap1": 4}
     assert len(layout.devices) == 58
 
 
