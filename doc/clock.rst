@@ -114,7 +114,8 @@ VDD 3.6, VDDL 1.08
 limit              0.1          0.5          1e-3 either way
 =================  ===========  ===========  =====================  ===========  ======================
 
-The figures come from ``signoff sim signoff/divider.toml clock`` on the extracted cell. With EN low, SWA sits at VDD and
+The figures come from ``signoff sim signoff/divider.toml clock`` on the extracted cell with the deck's steps still at
+10 ps. With the present 50 ps the run at typical gives 0.211 and 0.217 ns and 1.3e-4. With EN low, SWA sits at VDD and
 SWB below 4 uV at every corner. Both gates commutate eight times in the eight periods at the two shifter points, which
 the row clock_toggle requires.
 

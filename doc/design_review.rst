@@ -27,10 +27,12 @@ Findings of the plan's review
      - high
      - Lower cascodes of 400 um2 or more with L of 2 um or more, overlap held to 0.1 to 0.5 ns, and a commutating
        staircase in the compliance bench.
-     - In part, and missed. The core's schematic has lower cascodes of 640 um2 with L of 2 um, and core_compliance
-       steps OUT3 while commutating at 0.3 ns of overlap (doc/core.rst). Held it stays below 7 ppm/V, commutating it
-       gives 120, 165 and 90 ppm/V at typical, slow_cold and fast_hot, set by the step from 1.0 to 1.1 V
-       (signoff/pending: divider:spec:core_compliance/schematic). The layout and the divider's bench are not built.
+     - In part, and missed. The core has lower cascodes of 640 um2 with L of 2 um, and core_compliance steps OUT3
+       while commutating at 0.3 ns of overlap on the extracted core in ``signoff run`` (doc/core.rst). Held it stays
+       below 7.1 ppm/V, commutating it gives 190.6, 270.8 and 150.4 ppm/V at typical, slow_cold and fast_hot (120.4 on
+       the schematic at typical), set by the step from 1.0 to 1.1 V (signoff/pending: divider:spec:core_compliance).
+       The clock's overlap is held to 0.195 to 0.244 ns by clock_overlap_min and clock_overlap_max. The divider's bench
+       is not built.
    * - DR2
      - An input current far from 200 uA breaks compliance, and sign-off only sees 200 uA.
      - 2I = 1 mA with switches and cascodes left at their 200 uA size: switch drop 87 to 100 mV, VCE 0.30 V at fast_hot,
@@ -48,9 +50,10 @@ Findings of the plan's review
      - medium
      - Both terms in the budget, lower cascodes sized for 0.5 mV sigma, overlap bounded.
      - In part. On the core's schematic, ``make crossings`` gives 59.1 ppm for 3 mV on the gate of one lower cascode at
-       0.3 ns, against 54.0 ppm from the two budget terms (doc/core.rst). core_ratio is below 1e-5 ppm at 0.1, 0.3 and
-       0.5 ns at the three corners and core_ratio_mismatch at most 11.1 ppm over 6 samples at typical and slow_cold.
-       The layout and the divider's ratio bench are not built.
+       0.3 ns, against 54.0 ppm from the two budget terms (doc/core.rst, run at ac56289). On the extracted core
+       core_ratio gives 4.2 to 6.5 ppm at 0.1, 0.3 and 0.5 ns at the three corners and core_ratio_mismatch at most
+       17.4 ppm over 6 samples at typical and slow_cold. The overlap is bounded by the clock's rows clock_overlap_min
+       and clock_overlap_max (doc/clock.rst). The divider's ratio bench is not built.
    * - DR4
      - Mismatch rows were sampled only at typical, where the margin is widest.
      - At fast_hot, V_RE of 0.276 V and n Vt of 35 mV give a three-sigma D of 0.88 % with k = 32 at 0.30 V.
@@ -66,18 +69,18 @@ Findings of the plan's review
      - fast_hot: VCE 0.406 V, and 0.391 V at ff with bcs at -40 C.
      - medium
      - V_RE of 0.25 V with VCE near 0.5 V, and the locked row vce_min.
-     - In part. On the core's schematic the smallest HBT VCE is 0.414 V at fast_hot (core_vce_min, edges included),
-       0.413 V at ff with bcs at -40 C and 0.510 V at ss with wcs at 125 C and 3.0 V (``make crossings``, doc/core.rst).
-       The layout and the divider's bench are not built.
+     - In part. On the extracted core the smallest HBT VCE is 0.445 V at fast_hot (core_vce_min, edges included). On
+       the core's schematic it is 0.413 V at ff with bcs at -40 C and 0.510 V at ss with wcs at 125 C and 3.0 V
+       (``make crossings`` at ac56289, doc/core.rst). The divider's bench is not built.
    * - DR6
      - The start-up VCE row could not fail with the outputs at 1.75 V.
      - S3 can't rise above OUT, so VCE stays at 1.42 to 1.48 V whatever G1 does.
      - medium
      - Start-up bench with the outputs at 2.5 V, IIN 10 us late, and a power-down.
-     - In part. core_startup on the core's schematic, with the outputs at 2.5 V, IIN 10 us late and the supplies ramped
-       down 40 us after it, gives a largest VCE of 1.484 V at fast_hot, and the fault startup_strong (the injector three
-       times as strong) raises it to 2.11 V and fails core_vce_startup in ``signoff run`` (doc/core.rst). The layout
-       and the divider's bench are not built.
+     - In part. core_startup on the extracted core, with the outputs at 2.5 V, IIN 10 us late and the supplies ramped
+       down 40 us after it, gives a largest VCE of 1.414 V at fast_hot, and the fault startup_strong (the injector three
+       times as strong) raises it to 2.04 V and fails core_vce_startup in ``signoff run`` (doc/core.rst). The
+       divider's bench is not built.
    * - DR7
      - The geometry check missed a removed corner dummy.
      - The corner sites touch active units only diagonally, and LVS drops dummies.
