@@ -1,6 +1,7 @@
 import os
 from pathlib import Path
 
+import gdstk
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,3 +15,8 @@ def kit_environment():
 @pytest.fixture(scope="session")
 def pcell_folder(tmp_path_factory):
     return tmp_path_factory.mktemp("pcells")
+
+
+def top_cell(path, name):
+    """The top cell called name of a written GDS."""
+    return next(cell for cell in gdstk.read_gds(str(path)).top_level() if cell.name == name)

@@ -7,6 +7,7 @@ from scadiv import sizing
 from scadiv.layout import bias, draw
 from scadiv.layout.draw import Box
 from scadiv.layout.pcell import PCells
+from tests.conftest import top_cell
 
 
 @pytest.fixture(scope="module")
@@ -14,8 +15,7 @@ def built(tmp_path_factory, pcell_folder):
     folder = tmp_path_factory.mktemp("bias")
     _, sizes = sizing.steering_and_bias(200e-6)
     layout = bias.write(sizes, PCells(pcell_folder / "bias"), folder / "bias.gds")
-    library = gdstk.read_gds(str(folder / "bias.gds"))
-    top = next(cell for cell in library.top_level() if cell.name == "bias")
+    top = top_cell(folder / "bias.gds", "bias")
     return sizes, layout, top
 
 

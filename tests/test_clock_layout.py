@@ -1,6 +1,5 @@
 from collections import Counter
 
-import gdstk
 import pytest
 
 from scadiv import netlist, sizing
@@ -8,7 +7,7 @@ from scadiv.layout import channel, clock
 from scadiv.layout.channel import Terminal
 from scadiv.layout.draw import Box
 from scadiv.layout.pcell import PCells
-from tests.conftest import ROOT
+from tests.conftest import ROOT, top_cell
 
 GROUPS = {"sg13_lv_pmos": (clock.THIN_PMOS, "VDDL"), "sg13_hv_pmos": (clock.THICK_PMOS, "VDD"),
           "sg13_lv_nmos": (clock.THIN_NMOS, "VSS"), "sg13_hv_nmos": (clock.THICK_NMOS, "VSS")}
@@ -18,8 +17,7 @@ GROUPS = {"sg13_lv_pmos": (clock.THIN_PMOS, "VDDL"), "sg13_hv_pmos": (clock.THIC
 def built(tmp_path_factory, pcell_folder):
     folder = tmp_path_factory.mktemp("clock")
     layout = clock.write(sizing.BINDING_CLOCK, PCells(pcell_folder / "clock"), folder / "clock.gds")
-    library = gdstk.read_gds(str(folder / "clock.gds"))
-    top = next(cell for cell in library.top_level() if cell.name == "clock")
+    top = top_cell(folder / "clock.gds", "clock")
     return layout, top
 
 

@@ -1,12 +1,11 @@
 from collections import Counter
 
-import gdstk
 import pytest
 
 from scadiv import config, kit, sizing
 from scadiv.layout import bias, core, mirror, steering
 from scadiv.layout.pcell import PCells
-from tests.conftest import ROOT
+from tests.conftest import ROOT, top_cell
 
 
 @pytest.fixture(scope="module")
@@ -27,7 +26,7 @@ def parts(pcell_folder):
 def built(parts, tmp_path_factory):
     path = tmp_path_factory.mktemp("core") / "core.gds"
     layout = core.write(*parts, path)
-    top = next(cell for cell in gdstk.read_gds(str(path)).top_level() if cell.name == "core")
+    top = top_cell(path, "core")
     return layout, top
 
 

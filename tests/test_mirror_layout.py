@@ -1,12 +1,11 @@
 from collections import Counter
 
-import gdstk
 import pytest
 
 from scadiv import config, kit, netlist, sizing
 from scadiv.layout import mirror
 from scadiv.layout.pcell import PCells
-from tests.conftest import ROOT
+from tests.conftest import ROOT, top_cell
 
 
 @pytest.fixture(scope="module")
@@ -14,8 +13,7 @@ def built(tmp_path_factory, pcell_folder):
     folder = tmp_path_factory.mktemp("mirror")
     first = sizing.size(kit.load(), config.load(ROOT / "configs" / "default.toml").input_current).mirror
     layout = mirror.write(first, PCells(pcell_folder / "mirror"), folder / "mirror.gds")
-    library = gdstk.read_gds(str(folder / "mirror.gds"))
-    top = next(cell for cell in library.top_level() if cell.name == "mirror")
+    top = top_cell(folder / "mirror.gds", "mirror")
     return first, layout, top
 
 

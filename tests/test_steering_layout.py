@@ -1,9 +1,9 @@
-import gdstk
 import pytest
 
 from scadiv import sizing
 from scadiv.layout import steering
 from scadiv.layout.pcell import PCells
+from tests.conftest import top_cell
 
 
 @pytest.fixture(scope="module")
@@ -11,8 +11,7 @@ def built(tmp_path_factory, pcell_folder):
     folder = tmp_path_factory.mktemp("steering")
     sizes, _ = sizing.steering_and_bias(200e-6)
     layout = steering.write(sizes, PCells(pcell_folder / "steering"), folder / "steering.gds")
-    library = gdstk.read_gds(str(folder / "steering.gds"))
-    top = next(cell for cell in library.top_level() if cell.name == "steering")
+    top = top_cell(folder / "steering.gds", "steering")
     return layout, top
 
 
