@@ -127,11 +127,13 @@ Not run
 -------
 
 No Monte Carlo of the clock, no fs corner, no power-up order of VDD against VDDL, and no EN edge that coincides with a
-CLK edge were run. The shifters' delay is not compared with a hand estimate, because their contention has no simple
-RC model.
+CLK edge were run. The shifters' rising edge is not compared with a hand estimate.
 
-tests/test_clock_delay.py compares the delay of one switch driver at typical, from its drawn widths and the bench's
-load, with a hand estimate. Each edge is estimated as C (VDD/2) / I, with C the 56.2 fF that the load and the driver's
+tests/test_clock_delay.py compares two delays at typical, from the drawn widths, with hand estimates. The first is
+that of one switch driver with the bench's load. Each edge is estimated as C (VDD/2) / I, with C the 56.2 fF that the load and the driver's
 own drains take from 0 to VDD, and I the mean on-current at VDS of VDD and VDD/2. The simulation gives 217.1 ps for
 both edges together and the estimate 190.0 ps, inside the test's 30 %. The estimate puts the rising edge slower and the
-simulation the falling one, so the edges are compared only as a sum.
+simulation the falling one, so the edges are compared only as a sum. The second is the fall of a shifter's H1B after
+PH1 rises, estimated as C (VDD/2) / (I_down - I_up), with C the 18.9 fF of the node, I_down the pull-down's mean current
+at a gate of VDDL and I_up the load's against it. The simulation gives 81.3 ps and the estimate 63.8 ps, again inside
+30 %.

@@ -82,3 +82,74 @@ def test_driver_delay_against_a_hand_estimate(tmp_path):
     print(f"driver delays: simulated {simulated * 1e12:.1f} ps, hand estimate {hand * 1e12:.1f} ps, "
           f"load {value(run.output, 'load') * 1e15:.1f} fF")
     assert simulated / hand == pytest.approx(1.0, abs=0.3)
+
+
+def shifter_deck():
+    """One level shifter of the clock with the latch inputs on H1B: the fall of H1B after PH1 rises, the pull-down's
+    current at VGS = VDDL with VDS at VDD and VDD/2, the load's at VGS = VDD with VDS near 0 and at VDD/2, and the
+    charge that H1B takes from 0 to VDD."""
+    clock = sizing.BINDING_CLOCK
+    models = spice.kit_folder() / "models" / "cornerMOShv.lib"
+    down, load = fet(clock.shifter_pulldown), fet(clock.shifter_load)
+    latch_n, latch_p = fet(clock.latch_nmos), fet(clock.latch_pmos)
+    return f"""* clock shifter delay against a hand estimate
+.lib "{models}" mos_tt
+.temp 27
+.param vdd=3.3 vddl=1.2
+Vdd VDD 0 {{vdd}}
+Vin PH1 0 PWL(0 0 1n 0 1.02n {{vddl}} 20n {{vddl}})
+Vinb PH1B 0 PWL(0 {{vddl}} 1n {{vddl}} 1.02n 0 20n 0)
+XL1AN H1B PH1 0 0 sg13_hv_nmos {down}
+XL1BN H1 PH1B 0 0 sg13_hv_nmos {down}
+XL1AP H1B H1 VDD VDD sg13_hv_pmos {load}
+XL1BP H1 H1B VDD VDD sg13_hv_pmos {load}
+XKAN LB H1B 0 0 sg13_hv_nmos {latch_n}
+XKAP KB H1B VDD VDD sg13_hv_pmos {latch_p}
+Vlb LB 0 0
+Vkb KB 0 {{vdd}}
+
+VgN GN 0 {{vddl}}
+VdN DN 0 {{vdd}}
+XN1 DN GN 0 0 sg13_hv_nmos {down}
+VdNh DNH 0 {{vdd/2}}
+XN2 DNH GN 0 0 sg13_hv_nmos {down}
+VgP GP 0 0
+VdP DP 0 {{vdd - 0.01}}
+XP1 DP GP VDD VDD sg13_hv_pmos {load}
+VdPh DPH 0 {{vdd/2}}
+XP2 DPH GP VDD VDD sg13_hv_pmos {load}
+
+Vramp NODE 0 PWL(0 0 100n {{vdd}})
+XC1 NODE 0 0 0 sg13_hv_nmos {down}
+XC2 NODE VDD VDD VDD sg13_hv_pmos {load}
+XC3 0 NODE VDD VDD sg13_hv_pmos {load}
+XC4 0 NODE 0 0 sg13_hv_nmos {latch_n}
+XC5 VDD NODE VDD VDD sg13_hv_pmos {latch_p}
+
+.control
+tran 1p 15n
+meas tran fall trig v(ph1) val=0.6 rise=1 targ v(h1b) val=1.65 fall=1
+let simulated = fall
+tran 0.1n 100n
+meas tran charge integ i(vramp) from=0 to=100n
+let node = abs(charge) / 3.3
+op
+let down = (abs(i(vdn)) + abs(i(vdnh))) / 2
+let up = (abs(i(vdp)) + abs(i(vdph))) / 2
+let hand = tran2.node * 1.65 / (down - up)
+print tran1.simulated hand tran2.node
+.endc
+.end
+"""
+
+
+def test_shifter_fall_against_a_hand_estimate(tmp_path):
+    """H1B falls through VDD/2 in C (VDD/2) / (I_down - I_up): C from the node's charge, I_down the pull-down's mean
+    on-current at VGS = VDDL, I_up the load's mean current at VGS = VDD, both at VDS of VDD and VDD/2. Within 30 %, so
+    that a factor of 2 in either shows."""
+    run = spice.run(tmp_path / "shifter", shifter_deck(), 300)
+    assert not run.failed, run.output[-2000:]
+    simulated, hand = value(run.output, "simulated"), value(run.output, "hand")
+    print(f"shifter fall: simulated {simulated * 1e12:.1f} ps, hand estimate {hand * 1e12:.1f} ps, "
+          f"node {value(run.output, 'node') * 1e15:.1f} fF")
+    assert simulated / hand == pytest.approx(1.0, abs=0.3)
