@@ -98,7 +98,8 @@ periods after the first two. A gate counts as on above 1.585 V, which is the 0.8
 0.785 V threshold that the kit's model gives the switch at that source level (an operating point at typical). The
 overlap of each commutation is the outgoing gate's fall through that level less the incoming gate's rise, so a gap
 reads negative. The phase time error is the time for which SWA is on less the time for which SWB is, over their sum.
-A gate that does not cross the level as often as the periods require fails the run and prints no figure.
+A gate that does not cross the level as often as the periods require prints only the count of commutations, on which
+clock_toggle fails, and no overlap or phase figure, so those rows fail too.
 
 =================  ===========  ===========  =====================  ===========  ======================
 corner             overlap, ns  overlap, ns  phase time error       VDDL, uA     VDD, uA

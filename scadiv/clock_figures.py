@@ -19,6 +19,14 @@ class FigureError(RuntimeError):
     pass
 
 
+class Stuck(FigureError):
+    """A gate that does not commutate as often as the periods require: only the count of commutations is a figure."""
+
+    def __init__(self, message, commutations):
+        super().__init__(message)
+        self.commutations = commutations
+
+
 def read(path):
     """{column name: values} of a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
@@ -121,16 +129,19 @@ def figures(columns, level=LEVEL):
     start, stop = running[0], running[count]
     period = (stop - start) / count
 
-    found = {}
+    # each fall of a gate within the window is one commutation
+    found, falls, faults = {}, {}, []
     for name, values in gates.items():
         rising, falling = crossings(time, values, level)
-        falls = np.count_nonzero((falling >= start) & (falling < stop))
-        if not falls and not np.count_nonzero((rising >= start) & (rising < stop)):
-            raise FigureError(f"{name} never crosses {level:g} V in {count} whole CLK periods")
-        if falls != count // 2:
-            raise FigureError(f"{name} falls through {level:g} V {falls} times in {count} whole CLK periods, "
-                              f"{count // 2} expected")
+        falls[name] = np.count_nonzero((falling >= start) & (falling < stop))
+        if not falls[name] and not np.count_nonzero((rising >= start) & (rising < stop)):
+            faults.append(f"{name} never crosses {level:g} V in {count} whole CLK periods")
+        elif falls[name] != count // 2:
+            faults.append(f"{name} falls through {level:g} V {falls[name]} times in {count} whole CLK periods, "
+                          f"{count // 2} expected")
         found[name] = rising, falling
+    if faults:
+        raise Stuck("; ".join(faults), sum(falls.values()))
 
     commutations = (overlaps(found["SWA"][1], found["SWB"][0], start, stop, period)
                     + overlaps(found["SWB"][1], found["SWA"][0], start, stop, period))
@@ -163,6 +174,11 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         found = figures(read(arguments.file), arguments.level)
+    except Stuck as error:
+        # the toggle row fails on this count; the overlap and phase figures stay unprinted, so their rows fail too
+        print(f"clock_figures: {error}; only the commutations are printed", file=sys.stderr)
+        print(f"commutations = {error.commutations}")
+        return 0
     except FigureError as error:
         print(f"clock_figures: {error}", file=sys.stderr)
         return 1

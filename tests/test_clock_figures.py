@@ -102,10 +102,16 @@ def test_overlaps_outside_the_row_are_reported_outside(tmp_path):
     assert found["overlap_min_ns"] < 0.1 and found["overlap_max_ns"] > 0.5
 
 
-@pytest.mark.parametrize("held", [{"high_b": 0}, {"low_a": "{vdd}"}, {"high_a": 1.2, "low_a": 0}])
-def test_a_gate_that_never_toggles_fails(tmp_path, held):
+@pytest.mark.parametrize("held, commutations", [({"high_b": 0}, 4), ({"low_a": "{vdd}"}, 4),
+                                                 ({"high_a": 1.2, "low_a": 0}, 4)])
+def test_a_gate_that_never_toggles_prints_only_too_few_commutations(tmp_path, held, commutations):
+    """A stuck gate must fail the toggle row on a figure, so its count of commutations is printed, and no overlap or
+    phase figure, never a zero overlap."""
     path = bench(tmp_path / "run", **held)
-    assert "never crosses" in refused(path)
+    code, found, stdout, stderr = figures(path)
+    assert code == 0 and "never crosses" in stderr, stdout + stderr
+    assert found == {"commutations": commutations}
+    assert commutations < clock_figures.MIN_PERIODS
 
 
 def test_a_missing_output_node_fails(tmp_path):
