@@ -117,16 +117,15 @@ class BiasLayout:
 
         # the channel below the top row, then the resistors
         top_low = min(terminal.pad.y0 for terminal in self.terminals["top"]) - 0.2
-        nets = self.net_order()
+        resistors = ((sizes.replica_resistor, "rppd", "ER", "VSS"), (sizes.top_resistor, "rppd", "G2", "G1"),
+                     (sizes.bottom_resistor, "rppd", "X", "VSS"), (sizes.injector_resistor, "rppd", "J", "G1"),
+                     (sizes.pulldown, "rhigh", "SU", "VSS"))
+        nets = self.net_order({net for *_, first, second in resistors for net in (first, second)})
         channel_top = min(top_low, 0.0 - mos.BUS_GAP) - CHANNEL_MARGIN
         self.track_y = {net: channel_top - TRACK - index * TRACK_PITCH for index, net in enumerate(nets)}
         resistor_top = channel_top - (len(nets) - 1) * TRACK_PITCH - TRACK - CHANNEL_MARGIN - 0.5
         x = 0.0
-        for device, kind, first, second in ((sizes.replica_resistor, "rppd", "ER", "VSS"),
-                                            (sizes.top_resistor, "rppd", "G2", "G1"),
-                                            (sizes.bottom_resistor, "rppd", "X", "VSS"),
-                                            (sizes.injector_resistor, "rppd", "J", "G1"),
-                                            (sizes.pulldown, "rhigh", "SU", "VSS")):
+        for device, kind, first, second in resistors:
             x = self.place_resistor(device, kind, x, resistor_top, first, second) + RESISTOR_GAP
 
         self.route()
@@ -134,11 +133,10 @@ class BiasLayout:
         self.label()
         return self.cell
 
-    def net_order(self):
+    def net_order(self, bottom):
         """Nets of the bottom row alone lowest, of the top row alone highest, shared ones between, so that stubs from
         the two rows meet only on the shared tracks."""
         top = {terminal.net for terminal in self.terminals["top"]}
-        bottom = {"ER", "VSS", "G2", "G1", "X", "J", "SU"}
         order = sorted(top - bottom) + sorted(top & bottom) + sorted(bottom - top)
         return order
 
