@@ -24,6 +24,11 @@ def klayout_path():
     return folder
 
 
+def klayout_output(done):
+    text = "\n".join(part.strip() for part in (done.stdout, done.stderr) if part.strip())
+    return text[-4000:] if text else "no output"
+
+
 def cell_name(device, params):
     text = json.dumps([device, sorted(params.items())])
     return f"{device}_{hashlib.sha1(text.encode()).hexdigest()[:10]}"
@@ -62,18 +67,27 @@ class PCells:
 
     def _run(self, requests):
         environment = dict(os.environ, KLAYOUT_PATH=str(klayout_path()))
-        with tempfile.NamedTemporaryFile("w", suffix=".json", dir=self.folder, delete=False) as handle:
-            json.dump(requests, handle)
-        try:
-            done = subprocess.run(["klayout", "-zz", "-rd", f"jobs={handle.name}", "-r", str(SCRIPT)],
-                                  env=environment, capture_output=True, text=True)
-        finally:
-            os.unlink(handle.name)
-        if done.returncode != 0:
-            raise PCellError(f"klayout failed ({done.returncode}): {(done.stderr or done.stdout).strip()[-2000:]}")
-        for request in requests:
-            if not Path(request["out"]).exists():
-                raise PCellError(f"klayout wrote no {request['out']}")
+        with tempfile.TemporaryDirectory(prefix="run-", dir=self.folder) as scratch:
+            # the kit writes its preprocessed PCell modules to fixed names in the temporary folder and deletes
+            # them after loading, so concurrent klayout runs sharing /tmp lose SG13_dev; each run gets its own
+            environment["TMPDIR"] = scratch
+            jobs = Path(scratch, "jobs.json")
+            jobs.write_text(json.dumps([dict(request, out=str(Path(scratch, Path(request["out"]).name)))
+                                        for request in requests]))
+            try:
+                done = subprocess.run(["klayout", "-zz", "-rd", f"jobs={jobs}", "-r", str(SCRIPT)],
+                                      env=environment, capture_output=True, text=True)
+            except OSError as error:
+                raise PCellError(f"klayout can't be run: {error}") from error
+            if done.returncode != 0:
+                raise PCellError(f"klayout failed ({done.returncode}): {klayout_output(done)}")
+
+            # a GDS is moved in whole, so a failed or concurrent run never leaves a partial one in the folder
+            for request in requests:
+                made = Path(scratch, Path(request["out"]).name)
+                if not made.exists():
+                    raise PCellError(f"klayout wrote no {request['out']}: {klayout_output(done)}")
+                os.replace(made, request["out"])
 
     def cell(self, name):
         """The device as a gdstk cell, read once."""
