@@ -7,10 +7,17 @@ SAMPLES ?= 40
 VIEW ?= schematic
 export PDK = ihp-sg13g2
 
+# the targets that read the chip depend on its built files, so that after make all they don't build it again
+BUILT := build/$(CHIP)/core.gds
+SOURCES := $(shell find scadiv -type f -not -name '*.pyc') configs/$(CHIP).toml
+
 .PHONY: all size test signoff mc-proof mc extract op-loop crossings check-geometry clean
 
 all: size
 	$(PYTHON) -m scadiv build configs/$(CHIP).toml
+
+$(BUILT): $(SOURCES)
+	$(MAKE) all
 
 size:
 	$(PYTHON) -m scadiv size configs/$(CHIP).toml
@@ -18,14 +25,14 @@ size:
 test:
 	$(PYTHON) -m pytest -q
 
-signoff: all
+signoff: $(BUILT)
 	signoff run signoff/divider.toml
 
-mc-proof: all
+mc-proof: $(BUILT)
 	$(PYTHON) -m scadiv mc configs/$(CHIP).toml --corner typical --corner fast_hot --first-seed 1 --samples 40 \
 		--jobs $(JOBS) --proof
 
-extract: all
+extract: $(BUILT)
 	signoff extract signoff/divider.toml mirror --out build/signoff/extract --to build/extracted
 
 ifeq ($(VIEW),extracted)
@@ -33,7 +40,7 @@ mc: extract
 	$(PYTHON) -m scadiv mc configs/$(CHIP).toml --netlist build/extracted/mirror.spice --corner $(CORNER) \
 		--first-seed $(FIRST_SEED) --samples $(SAMPLES) --jobs $(JOBS)
 else
-mc: all
+mc: $(BUILT)
 	$(PYTHON) -m scadiv mc configs/$(CHIP).toml --corner $(CORNER) --first-seed $(FIRST_SEED) --samples $(SAMPLES) \
 		--jobs $(JOBS)
 endif
@@ -42,10 +49,10 @@ op-loop: extract
 	$(PYTHON) -m scadiv mc configs/$(CHIP).toml --netlist build/extracted/mirror.spice --corner fast_hot \
 		--rndseed 20261221 --samples 300
 
-crossings: all
+crossings: $(BUILT)
 	$(PYTHON) -m scadiv.crossings build/$(CHIP)/core.spice
 
-check-geometry: all
+check-geometry: $(BUILT)
 	$(PYTHON) -m scadiv.geometry build/$(CHIP)/mirror.gds build/$(CHIP)/floorplan.json build/$(CHIP)/sizing.json
 
 clean:

@@ -25,9 +25,10 @@ Ven EN 0 PWL(0 {vddl} {t_enable} {vddl} {t_enable + edge} 0)
 .csparam t_stop={t_stop}
 
 .control
-* the figures come from scadiv.clock_figures, which reads clock.data; steps of at most 50 ps moved the overlap at
-* typical by 3.2 ps and the phase time error by 4e-6 against steps of 10 ps
-tran 10p $&t_stop 0 50p
+* the figures come from scadiv.clock_figures, which reads clock.data; trtol 1 resolves the edges, so that steps of up
+* to 1 ns between them moved the overlap at typical by 1.2 ps against steps of at most 50 ps, in a sixteenth of the time
+option trtol=1
+tran 10p $&t_stop 0 1n
 let ivddl = -i(vddl)
 let ivdd = -i(vdd)
 set wr_singlescale

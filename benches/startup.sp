@@ -30,7 +30,7 @@ let vce_max_v = 0
 * runs start from zero with uic
 alterparam held=1
 reset
-tran 2n $&t_hold 0 uic
+tran 2n $&t_hold 0 10n uic
 let both = -(i(v3) + i(v4)) / 2
 let t_from = t_hold - 2e-6
 meas tran held_current avg both from=$&t_from to=$&t_hold
@@ -38,7 +38,9 @@ let final = held_current
 alterparam held=0
 reset
 
-tran 2n $&t_stop 0 uic
+* steps of up to 10 ns moved the largest VCE at typical by 0.15 mV against 2 ns and left the final value and the
+* settling time as they were
+tran 2n $&t_stop 0 10n uic
 let current = -i(v3)
 
 * I3 averaged over each whole period from the IIN step to the power-down

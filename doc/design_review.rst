@@ -248,3 +248,39 @@ Review of the mirror as planned now
      - The claim was corrected. The mirror-exchanged order is kept because it makes the returns congruent without
        trimming.
      - Not applicable.
+
+Review of the regulated cascodes
+--------------------------------
+
+The findings come from "Design review of the divider plan" ("Review of the regulated cascodes"). DR9 and DR12 bear on
+the benches of the core as they stand, and their rows are kept here. DR10, DR11 and DR13 concern the regulated lower
+cascodes, which are not built yet, and their rows come with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 26 8 20 22
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR9
+     - CI's time cannot take the change.
+     - CI took 74 minutes on two cores at commit e6c5d1b, with extraction of capacitance only.
+     - high
+     - The held part of the compliance bench is two DC sweeps in place of 128 us of Gear transient, the commutating
+       compliance transient starts from an operating point, the ratio bench settles three periods in place of six, the
+       clock bench takes steps of up to 1 ns with trtol 1, the start-up bench steps of up to 10 ns, and targets that
+       read the chip no longer build it again after ``make all`` (doc/core.rst, doc/clock.rst).
+     - The clean-clone CI run timed under ``taskset -c 0,1`` in the closing note of the issue that made these changes.
+   * - DR12
+     - A held sweep can land on the bias's collapsed equilibrium.
+     - Slow_cold with V_RE = 0.30 V and lower cascodes of 80/1 um: the DC sweep found I3 = 19 uA with the start-up
+       already off.
+     - medium
+     - Each held sweep starts from the levels of a power-up transient, the bias nodes included, and every held point
+       fails where I3 + I4 lies more than 2 % from IIN (scadiv/compliance.py).
+     - tests/test_compliance.py feeds the guard a sweep of the extracted core with one point at the collapsed state
+       and requires the failure. The compliance bench runs at slow_cold in ``signoff run``.

@@ -2,13 +2,15 @@
 (finding DR5), and the ratio bench with an offset on one lower cascode against the plan's budget (finding DR3)."""
 
 import argparse
+import shutil
 import sys
 from pathlib import Path
 
-from scadiv import spice
+from scadiv import compliance, spice
 from scadiv.corners import CORNERS, Corner
 
 TIMEOUT = 3600
+IIN = 200e-6
 
 
 class CrossingError(RuntimeError):
@@ -43,15 +45,18 @@ def offset_core(text, offset):
                                                           f"VOFFSET G1X G1 {offset:g}\n.ends steering")
 
 
-def deck(bench_text, netlist, crossing, parameters):
+def header(crossing, parameters):
+    """Models, temperature and parameters of a crossing."""
     models = spice.kit_folder() / "models"
-    title, *body = bench_text.splitlines()
-    values = {"vdd": crossing.vdd, "vddl": crossing.vddl, "iin": 200e-6, "fchop": 1e6, "vout": 1.75, **parameters}
-    lines = [title]
-    lines += [f'.lib "{models / library}" mos_{crossing.mos}' for library in ("cornerMOSlv.lib", "cornerMOShv.lib")]
+    values = {"vdd": crossing.vdd, "vddl": crossing.vddl, "iin": IIN, "fchop": 1e6, "vout": 1.75, **parameters}
+    lines = [f'.lib "{models / library}" mos_{crossing.mos}' for library in ("cornerMOSlv.lib", "cornerMOShv.lib")]
     lines += [f'.lib "{models}/cornerHBT.lib" hbt_{crossing.library}', f'.lib "{models}/cornerRES.lib" res_{crossing.library}']
-    lines += [f".temp {crossing.temperature}", ".param " + " ".join(f"{key}={value}" for key, value in values.items()),
-              f'.include "{Path(netlist).resolve()}"']
+    return lines + [f".temp {crossing.temperature}", ".param " + " ".join(f"{key}={value}" for key, value in values.items())]
+
+
+def deck(bench_text, netlist, crossing, parameters):
+    title, *body = bench_text.splitlines()
+    lines = [title, *header(crossing, parameters), f'.include "{Path(netlist).resolve()}"']
     return "\n".join(lines + body) + "\n"
 
 
@@ -68,6 +73,18 @@ def run(bench, netlist, crossing, folder, parameters=None, wanted=()):
     return found
 
 
+def run_compliance(netlist, crossing, folder):
+    """The compliance bench, which runs several decks (scadiv.compliance), at a crossing."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text("\n".join(header(crossing, {})) + "\n")
+    shutil.copy(spice.kit_folder() / ".spiceinit", folder / ".spiceinit")
+    try:
+        return compliance.measure(folder, folder / "header.spice", netlist, IIN)
+    except compliance.BenchError as error:
+        raise CrossingError(f"{folder}: {error}") from error
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m scadiv.crossings")
     parser.add_argument("core", help="the core's netlist")
@@ -75,12 +92,10 @@ def main(argv=None):
     parser.add_argument("--offset", type=float, default=3e-3, help="offset on one lower cascode's gate, V")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder)
-    compliance = ("ppm_per_v", "slope_held", "slope_commutating", "vce_max_v", "vce_min_v")
     try:
         print(f"{'crossing':<10}  {'held':>10}  {'commutating':>12}  {'VCE min':>8}  {'VCE max':>8}")
         for name in ("ff_cold", "ss_hot"):
-            found = run("benches/compliance.sp", arguments.core, CROSSINGS[name], folder / f"compliance_{name}",
-                        wanted=compliance)
+            found = run_compliance(arguments.core, CROSSINGS[name], folder / f"compliance_{name}")
             print(f"{name:<10}  {found['slope_held']:>6.1f} ppm/V  {found['slope_commutating']:>8.1f} ppm/V  "
                   f"{found['vce_min_v']:>6.3f} V  {found['vce_max_v']:>6.3f} V", flush=True)
 

@@ -1,0 +1,25 @@
+* compliance, power-up: supplies and IIN ramped with SWA high and the outputs at level3 and level4, the level of
+* every net written at the end
+
+Xcore SWA SWB IIN OUT3 OUT4 VDD VSS core
+
+Vdd VDD 0 PWL(0 0 1u {vdd})
+Vss VSS 0 0
+Iin VDD IIN PWL(0 0 1u {iin})
+V3 OUT3 0 {level3}
+V4 OUT4 0 {level4}
+Vswa SWA 0 {vdd}
+Vswb SWB 0 0
+
+.option reltol=1e-5 method=gear
+.csparam t_up=5u
+
+.control
+* only the last 10 ns are kept, and the step is capped at 10 ns, because the cap otherwise follows that window
+let t_from = t_up - 10e-9
+tran 10n $&t_up $&t_from 10n uic
+set filetype=ascii
+write powerup.raw
+.endc
+
+.end
