@@ -46,23 +46,26 @@ at fast_hot, sigma(D) is predicted and measured as follows.
 corner      predicted  schematic,       schematic, seeds 1-300   extracted, seeds 1-300   extracted, seeds
                        seeds 1-40                                                         1-60 (signoff)
 ==========  =========  ===============  =======================  =======================  ================
-typical     0.1887 %   0.1888 %         0.185 %, mean 0.007 %    0.210 %, mean 0.007 %    0.226 %,
+typical     0.1887 %   0.1888 %         0.185 %, mean 0.007 %    0.206 %, mean -0.017 %   0.226 %,
                                                                                           mean 0.022 %
-fast_hot    0.2473 %   0.2419 %         0.242 %, mean 0.009 %    0.280 %, mean 0.010 %    0.305 %,
+fast_hot    0.2473 %   0.2419 %         0.242 %, mean 0.009 %    0.273 %, mean -0.015 %   0.305 %,
                                                                                           mean 0.032 %
-slow_cold                               0.149 %, mean 0.006 %    0.166 %, mean 0.005 %
+slow_cold                               0.149 %, mean 0.006 %    0.163 %, mean -0.018 %
 ==========  =========  ===============  =======================  =======================  ================
 
 The 40-seed figures come from ``make mc-proof`` (doc/sizing.rst). The 300-seed figures come from ``signoff sim
 signoff/divider.toml mirror_mismatch --corner CORNER --samples 300``, with ``--schematic`` for the schematic, run with
-the bench's nodeset on the base, and every sample ran. The 60-seed figures come from ``signoff run
+the bench's nodeset on the base, and every sample ran. The extracted 300-seed column is the netlist of ``make extract``,
+which carries wire resistance as well as capacitance. ``make mc VIEW=extracted CORNER=CORNER FIRST_SEED=1 SAMPLES=300``
+gives every seed's D within 1e-6 % of signoff's at typical and fast_hot, and ``make mc CORNER=CORNER FIRST_SEED=1
+SAMPLES=300`` gives 0.1847 % and 0.2421 % on the schematic there. The 60-seed figures come from ``signoff run
 signoff/divider.toml`` and, at typical, ``signoff sim signoff/divider.toml mirror_mismatch --corner typical --samples
 60``. The sizing predicts no figure at slow_cold, where the degeneration is largest in units of the thermal voltage.
 
 Two more runs at fast_hot come from make targets. ``make mc CORNER=fast_hot FIRST_SEED=301 SAMPLES=600`` runs the seeds
 301 to 900 on the schematic, one ngspice process each, and gave 0.2454 %, mean -0.0035 %. ``make op-loop`` runs the
 extracted netlist (``signoff extract``) 300 times in one ngspice process, seeded once with ``setseed 20261221`` and
-reset between samples, as the review's deck did. It gave 0.2569 %, mean -0.0084 %, with all 300 samples run. Both
+reset between samples, as the review's deck did. It gave 0.2509 %, mean -0.0332 %, with all 300 samples run. Both
 targets refuse to give a figure when any sample fails.
 
 The bench holds the base at 0.9 V as a nodeset. Without it the schematic lost the operating point of fast_hot seed 48
@@ -71,12 +74,26 @@ chip's schematic, with the nodeset and without. The sample at the review that fa
 extracted netlist of an earlier layout, could not be seen again on the present one, where the loop without the nodeset
 also ran all 300 samples and gave the same figures.
 
-The extracted netlist holds the same devices and values as the schematic in another order, and the order decides which
-value each seed draws for each device. The extracted figures over seeds 1 to 300 lie 11 to 16 % above the schematic's at
-the three corners, which share their seeds but not the order of their draws. Over 300 samples a sigma scatters by about
-4 %, so the gap is three to four standard errors, and no mechanism for it has been found. Sets of 60 consecutive seeds
-spread by about 25 % either way, and the seeds 1 to 60 on the extracted mirror are a high draw, on which mirror_d is met
-at fast_hot with 5 % of margin.
+The extracted netlist holds the same 244 devices as the schematic, with the same w, l and b for every segment and the
+same Nx for every npn13G2. It adds postsim=1 to each segment, which lowers the model's end resistance and capacitance
+but not its mismatch. The devices come in another order (the segments, then A, the dummies, R and B, where the schematic
+lists R, A, B, the dummies and then the segments). ngspice draws every device's mismatch from one stream per seed in the
+order of the netlist, so the same seed gives each device another value in the two netlists.
+
+Over the seeds 1 to 300 the extracted sigma(D) lies 11 % above the schematic's at typical, 13 % at fast_hot and 9 % at
+slow_cold. The order of the draws makes all of it, and the wire resistance takes about 2 % off it. The schematic's
+device lines rewritten in the extraction's order and run with ``scadiv mc --netlist`` on the same seeds gave 0.2102 % at
+typical and 0.2798 % at fast_hot, and the extracted netlist with its wire resistors and capacitors left out gave the
+same D for every seed within 0.0003 %. Nearly all of sigma(D) comes from the difference of the mean HBT area of A and B.
+The areas of every device, read from ngspice's expanded listing for each seed, show that over the seeds 1 to 300 this
+difference spreads 0.93 times its expected 0.1 sqrt(2/64) in the schematic's order and 1.10 times in the extraction's.
+
+The gap is a property of these seeds, not of the extraction. ``make mc CORNER=fast_hot FIRST_SEED=301 SAMPLES=600`` and
+the same with VIEW=extracted put the extracted figure 2.7 % above the schematic's over the seeds 301 to 600 and 0.3 %
+below it over 601 to 900, and over 301 to 900 the extracted netlist gave 0.2485 %, mean -0.0131 %. Eight random orders
+of the schematic's devices gave 0.164 % to 0.196 % at typical over the seeds 1 to 300. The corners share their seeds,
+so the three corners make one comparison, not three. Sets of 60 consecutive seeds spread by about 25 % either way, and
+the seeds 1 to 60 on the extracted mirror are a high draw, on which mirror_d is met at fast_hot with 5 % of margin.
 
 Floorplan
 ---------
@@ -153,7 +170,7 @@ check             result
 geometry          passes; returns differ by 6 uV, 0.0023 % of D at fast_hot (``make check-geometry``)
 drc               clean in the kit's KLayout deck
 lvs               244 devices and 4 ports match
-pex               1624 fF of wiring capacitance; wires carry no resistance in this extraction
+pex               1624 fF of wiring and 600 wire resistors, none in the npn13G2 cells (``make extract``)
 mirror.area_um2   13 630 um2 (154.2 um by 88.4 um)
 mirror_d          0.95 % at fast_hot, 0.70 % at typical, limit 1 %
 mirror_d_mean     0.032 % at fast_hot, 0.022 % at typical, limit +-0.1 %
@@ -165,10 +182,21 @@ and seeds. The mirror_d figure is the larger end of the mean plus or minus three
 computes a three-sigma row, so it includes the mean. LVS drops the shorted dummies before the match: it passes with one
 dummy or with all of them left out of the schematic, so it can't see a missing dummy in the layout either.
 
-The extraction gives no resistance to any wire, so neither row sees an IR drop in the emitter or VSS returns. The
-geometry check (doc/geometry.rst, ``make check-geometry``) judges the array, the guard ring and the returns from the drawn
-GDS instead. It takes positions from the emitter windows (EmWind), because the origin of an Nx = 4 instance lies 2.775
-um from its emitter centroid, and on the resistor row it compares A with B only, because R's segments set only the gain
-and sit closer to the centre line (13.25 square pitches against 29.25). Its return threshold follows from the
-degeneration. A probe of the schematic gave 0.036 % of D at typical and 0.038 % at fast_hot for 0.1 mV in series with
-A's resistors, which is 1/(V_RE + n Vt), so 0.03 % of D is 79 uV at fast_hot. The mirror as drawn gives 6 uV (0.0023 %).
+The extraction gives resistance to every wire outside the npn13G2 cells. Of its 600 wire resistors, 546 lie on VSS, 22
+on EA, 10 on EB and 22 on ER, and 16 more resistors of 1e15 ohm tie floating pieces along the bottom edge of the cell to
+ground. It joins every terminal of a net at the transistors in one node, so the collector trunks, the base and the
+emitter tracks in the array carry no resistance, and each group's 64 emitters meet in one point. A DC solve of the
+extracted network with nominal segments gives 35.4 ohm from that point to the segments for A and 34.8 ohm for B, and
+1.5 ohm on the VSS side of each. The added 35 ohm in series lowers sigma(D) by about 2 %, and the 0.67 ohm more on A's
+side moves mean D by -0.024 % at typical and -0.025 % at fast_hot, both measured per seed against the extracted netlist
+with its wires left out. That shift, 67 uV between the emitters of A and B, doesn't come from the drawn returns. Magic
+puts A's joined node at the unit in row 5, column 13 and B's at the unit in row 5, column 14, which are not mirror
+images about the centre line, so A's current enters its comb at another place than B's.
+
+The geometry check (Geometry check, section Return estimate) lets each group's current in at every emitter window and
+remains the judge of the array, the guard ring and the returns. It takes positions from the emitter windows (EmWind),
+because the origin of an Nx = 4 instance lies 2.775 um from its emitter centroid, and on the resistor row it compares A
+with B only, because R's segments set only the gain and sit closer to the centre line (13.25 square pitches against
+29.25). Its return threshold follows from the degeneration. A probe of the schematic gave 0.036 % of D at typical and
+0.038 % at fast_hot for 0.1 mV in series with A's resistors, which is 1/(V_RE + n Vt), so 0.03 % of D is 79 uV at
+fast_hot. The mirror as drawn gives 6 uV (0.0023 %).
