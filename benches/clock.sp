@@ -26,7 +26,8 @@ Ven EN 0 PWL(0 {vddl} {t_enable} {vddl} {t_enable + edge} 0)
 
 .control
 * the figures come from scadiv.clock_figures, which reads clock.data; trtol 1 resolves the edges, so that steps of up
-* to 1 ns between them moved the overlap at typical by 1.2 ps against steps of at most 50 ps, in a sixteenth of the time
+* to 1 ns between them left the overlap at typical within 2.1 ps of steps of at most 10 ps, in a sixteenth of the time
+* that steps of at most 50 ps took
 option trtol=1
 tran 10p $&t_stop 0 1n
 let ivddl = -i(vddl)

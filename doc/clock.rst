@@ -80,7 +80,7 @@ check      clock                                 run
 =========  ====================================  ============================================
 drc        clean                                 ``signoff run signoff/divider.toml``
 lvs        58 devices, 7 ports
-pex        271 fF of wiring                      wires carry no resistance in this extraction
+pex        271 fF of wiring, 739 wire resistors
 area       1 868 um2
 =========  ====================================  ============================================
 
@@ -92,8 +92,12 @@ Bench
 
 benches/clock.sp runs the extracted cell from a CLK of 0 to VDDL at twice fchop with 100 ps edges. Each of SWA and SWB
 drives the gates of two sg13_hv_nmos switches of w 10 um, l 0.45 um and two fingers, with drain and source at 0.8 V,
-and 20 fF of wiring. EN is high for ten CLK periods and then low for three. The deck writes its waveforms at steps of
-at most 50 ps, which moved the overlap at typical by 3.2 ps against steps of 10 ps, and ``python3 -m scadiv.clock_figures`` (the bench's post script) takes its figures over the eight whole CLK
+and 20 fF of wiring. EN is high for ten CLK periods and then low for three. The deck runs at trtol 1, so that the
+truncation-error control resolves every edge, with steps of at most 1 ns between them. On the extracted cell at typical
+this gave overlaps of 0.2178 and 0.2243 ns and a phase time error of 1.56e-4 in 25 s, against 0.2182 and 0.2265 ns and
+1.40e-4 with steps of at most 10 ps (36 minutes) and 0.2166 and 0.2233 ns and 1.34e-4 with the earlier steps of at
+most 50 ps (399 s), wall times on a shared machine, each run by ngspice on the deck of ``signoff sim signoff/divider.toml clock --corner
+typical``. ``python3 -m scadiv.clock_figures`` (the bench's post script) takes the figures over the eight whole CLK
 periods after the first two. A gate counts as on above 1.585 V, which is the 0.8 V of the switch source plus the
 0.785 V threshold that the kit's model gives the switch at that source level (an operating point at typical). The
 overlap of each commutation is the outgoing gate's fall through that level less the incoming gate's rise, so a gap

@@ -190,10 +190,10 @@ Review of the mirror as planned now
      - The same deck was run with 900 seeds on the schematic and on the extracted netlist of the earlier leg length of
        17.46 um (0.245 % and 0.264 % at fast_hot, against 0.247 % predicted), by a script that is not in the repository.
        Those figures are taken out of doc/mirror.rst. For the mirror as now sized, ``make mc CORNER=fast_hot
-       FIRST_SEED=301 SAMPLES=600`` gives 0.2454 % on the schematic over the seeds 301 to 900, ``make op-loop`` gives
-       0.2569 % on the extracted netlist over 300 samples of one seeded process, and signoff gives 0.280 % on the
-       extracted netlist over the seeds 1 to 300, against 0.2473 % predicted. The gap between the two netlists under
-       the same seeds is left unexplained.
+       FIRST_SEED=301 SAMPLES=600`` gives 0.2454 % on the schematic over the seeds 301 to 900. On the netlist
+       extracted with wire resistance ``make op-loop`` gives 0.2509 % over 300 samples of one seeded process, and
+       signoff gives 0.2731 % over the seeds 1 to 300, against 0.2473 % predicted. The gap between the two netlists
+       under the same seeds comes from the order of the draws (doc/mirror.rst).
      - The runs named in doc/mirror.rst ("Sizing").
    * - M4
      - The plan's conversion of a return difference into D (0.33 V) is 20 to 25 % short.
@@ -270,7 +270,8 @@ cascodes, which are not built yet, and their rows come with them.
      - CI's time cannot take the change.
      - CI took 74 minutes on two cores at commit e6c5d1b, with extraction of capacitance only.
      - high
-     - The held part of the compliance bench is two DC sweeps in place of 128 us of Gear transient, the commutating
+     - The held part of the compliance bench is two DC sweeps, or where a sweep fails a transient with steps of up
+       to 200 ns, in place of 128 us of Gear transient at steps of 10 ns, the commutating
        compliance transient starts from an operating point, the ratio bench settles three periods in place of six, the
        clock bench takes steps of up to 1 ns with trtol 1, the start-up bench steps of up to 10 ns, and targets that
        read the chip no longer build it again after ``make all`` (doc/core.rst, doc/clock.rst).

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from scadiv import spice
+
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 FIRST = 2.5
 STEP = 0.1
@@ -27,7 +29,6 @@ GUARD = 0.02
 
 COLUMNS = ("v(out3)", "v(out4)", "i3", "i4", "vce_a", "vce_b", "vce_r", "vce_replica")
 VCE = COLUMNS[4:]
-FIGURE = re.compile(r"^\s*(?:\w+\.)?(\w+)\s*=\s*(\S+)\s*$", re.M)
 SPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|interrupted due to error|Timestep too small|"
                          r"no such vector|Unable to open|^Undefined parameter", re.M)
 
@@ -187,19 +188,6 @@ def figures(held_found, commutating, iin):
     }
 
 
-def printed(text):
-    """Every 'name = number' line of an ngspice log that is a finite number."""
-    found = {}
-    for name, value in FIGURE.findall(text):
-        try:
-            number = float(value)
-        except ValueError:
-            continue
-        if math.isfinite(number):
-            found[name.lower()] = number
-    return found
-
-
 def ngspice(folder, name, text):
     """Runs one deck in the folder; its output is kept beside it as NAME.log."""
     (folder / f"{name}.sp").write_text(text)
@@ -273,7 +261,7 @@ def measure(folder, header, netlist, iin):
 
     log = ngspice(folder, "commutating", deck("* compliance, commutating", header, netlist,
                                               body("compliance_commutating.sp", flattened), {}, nodesets[3]))
-    return figures(held_found, printed(log), iin)
+    return figures(held_found, spice.figures(log), iin)
 
 
 def main(argv=None):

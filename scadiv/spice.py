@@ -6,7 +6,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
+# ngspice puts the plot before a name printed from another plot (const.error_ppm)
+FIGURE = re.compile(r"^(?:\w+\.)?(\w+)\s*=\s*(\S+)\s*$", re.M)
 
 
 class SpiceError(RuntimeError):

@@ -8,6 +8,8 @@ from scadiv import spice
     ("ppm_per_v = nan\n", {}),
     ("ppm_per_v = twelve\n", {}),
     ("ppm_per_v = 1\nppm_per_v = 2\n", {"ppm_per_v": 2.0}),
+    ("const.slope_commutating = 1.6e+02\ntran1.total_commutating = 2.0e-04\n",
+     {"slope_commutating": 160.0, "total_commutating": 2e-4}),
 ])
 def test_figures(output, expected):
     assert spice.figures(output) == expected

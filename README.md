@@ -36,7 +36,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 | signoff/divider.limits.toml, signoff/pin.limits.toml | the locked specification, copied unchanged |
 | signoff/divider.toml | the cells, benches and project rows of the divider |
 | signoff/pending | every row, cell and fault not met or not built yet, with its reason |
-| benches/ | ngspice decks of the project's own benches |
+| benches/ | ngspice decks of the project's own benches; the compliance bench's decks are run by `python3 -m scadiv.compliance` |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy of the project |
 
 ## Configuration
@@ -66,8 +66,11 @@ that names the field, and nothing is written.
 | `make extract` | `signoff extract` of the mirror into build/extracted/ |
 | `make op-loop` | the extracted mirror at fast_hot, 300 samples in one ngspice run seeded once with 20261221, as the review ran it |
 | `make crossings` | the core's compliance bench at ff with bcs at -40 C and at ss with wcs at 125 C and 3.0 V, and its ratio bench with 3 mV on one lower cascode's gate against the plan's budget (doc/core.rst) |
-| `make check-geometry` | `make all`, then the geometry check of the mirror's GDS against its floorplan (doc/geometry.rst) |
+| `make check-geometry` | the geometry check of the mirror's GDS against its floorplan (doc/geometry.rst) |
 | `make signoff` | `signoff run signoff/divider.toml` |
 
 PCells are made by `klayout -zz` with KLAYOUT_PATH at the kit's klayout folder, one GDS each in build/pcells/, and reused
-while their parameters are unchanged. PDK must name ihp-sg13g2; the Makefile sets it.
+while their parameters are unchanged. Each klayout run has a temporary folder of its own, because the kit writes its
+preprocessed PCell code to fixed names there, and a failed PCell stops the build with klayout's reason. The targets
+that read the chip build it first where a source under scadiv/ or the configuration is newer than
+build/CHIP/core.gds, and not again after `make all`. PDK must name ihp-sg13g2; the Makefile sets it.
