@@ -3,13 +3,14 @@
 Xcore SWA SWB IIN OUT3 OUT4 VDD VSS core
 
 * VDD up in t_ramp, IIN 10 us after that, VDD down a tail after the IIN step; held = 1 gives the held run of the
-* final value instead, with VDD and IIN on from the start and the gates held
+* final value instead, with IIN ramped up together with VDD and the gates held. Both supplies switched on at once
+* stopped the held run of the extracted core at slow_cold in its first 20 ps
 .param held=0
 .param period={1/fchop} edge=100p overlap=0.3n
 .param t_ramp=1u t_iin={t_ramp + 10u} tail=40u t_down={t_iin + tail} t_stop={t_down + t_ramp} t_hold=12u
-Vdd VDD 0 PWL(0 {held * vdd} {t_ramp} {vdd} {t_down} {vdd} {t_stop} 0)
+Vdd VDD 0 PWL(0 0 {t_ramp} {vdd} {t_down} {vdd} {t_stop} 0)
 Vss VSS 0 0
-Iin VDD IIN PWL(0 {held * iin} {t_iin} {held * iin} {t_iin + 10n} {iin} {t_down} {iin} {t_stop} 0)
+Iin VDD IIN PWL(0 0 {t_ramp} {held * iin} {t_iin} {held * iin} {t_iin + 10n} {iin} {t_down} {iin} {t_stop} 0)
 V3 OUT3 0 2.5
 V4 OUT4 0 2.5
 
