@@ -18,7 +18,8 @@ V4 OUT4 0 2.5
 Vswa SWA 0 PULSE({vdd} 0 {period/2 + overlap + held} {edge} {edge} {period/2 - overlap - edge} {period})
 Vswb SWB 0 PULSE(0 {vdd} {period/2 + held} {edge} {edge} {period/2 + overlap - edge} {period})
 
-.option reltol=1e-5 method=gear
+* reltol 1e-4 moved the largest VCE by 3.4 mV at slow_cold and under 1 mV elsewhere against 1e-5, in 60 % of the time
+.option reltol=1e-4 method=gear
 .csparam period={period} t_iin={t_iin} t_down={t_down} t_stop={t_stop} t_hold={t_hold}
 
 .control
