@@ -91,38 +91,37 @@ Bench
 -----
 
 benches/clock.sp runs the extracted cell from a CLK of 0 to VDDL at twice fchop with 100 ps edges. Each of SWA and SWB
-drives the gates of two sg13_hv_nmos switches of w 10 um, l 0.45 um and two fingers, with drain and source at 0.8 V,
-and 20 fF of wiring. EN is high for ten CLK periods and then low for three. The deck runs at trtol 1, so that the
+drives the gates of two sg13_hv_nmos switches of w 10 um, l 0.45 um and two fingers, with drain and source at 0.8 V, and
+20 fF of wiring. EN is high for ten CLK periods and then low for three. The deck runs at trtol 1, so that the
 truncation-error control resolves every edge, with steps of at most 1 ns between them. On the extracted cell at typical
 this gave overlaps of 0.2178 and 0.2243 ns and a phase time error of 1.56e-4 in 25 s, against 0.2182 and 0.2265 ns and
-1.40e-4 with steps of at most 10 ps (36 minutes) and 0.2166 and 0.2233 ns and 1.34e-4 with the earlier steps of at
-most 50 ps (399 s), wall times on a shared machine, each run by ngspice on the deck of ``signoff sim signoff/divider.toml clock --corner
-typical``. ``python3 -m scadiv.clock_figures`` (the bench's post script) takes the figures over the eight whole CLK
-periods after the first two. A gate counts as on above 1.585 V, which is the 0.8 V of the switch source plus the
-0.785 V threshold that the kit's model gives the switch at that source level (an operating point at typical). The
-overlap of each commutation is the outgoing gate's fall through that level less the incoming gate's rise, so a gap
-reads negative. The phase time error is the time for which SWA is on less the time for which SWB is, over their sum.
-A gate that does not cross the level as often as the periods require prints only the count of commutations, on which
+1.40e-4 with steps of at most 10 ps (36 minutes) and 0.2166 and 0.2233 ns and 1.34e-4 with the earlier steps of at most
+50 ps (399 s), wall times on a shared machine, each run by ngspice on the deck of ``signoff sim signoff/divider.toml
+clock --corner typical``. ``python3 -m scadiv.clock_figures`` (the bench's post script) takes the figures over the eight
+whole CLK periods after the first two. A gate counts as on above 1.585 V, which is the 0.8 V of the switch source plus
+the 0.785 V threshold that the kit's model gives the switch at that source level (an operating point at typical). The
+overlap of each commutation is the outgoing gate's fall through that level less the incoming gate's rise, so a gap reads
+negative. The phase time error is the time for which SWA is on less the time for which SWB is, over their sum. A gate
+that does not cross the level as often as the periods require prints only the count of commutations, on which
 clock_toggle fails, and no overlap or phase figure, so those rows fail too.
 
 =================  ===========  ===========  =====================  ===========  ======================
 corner             overlap, ns  overlap, ns  phase time error       VDDL, uA     VDD, uA
                    smallest     largest
 =================  ===========  ===========  =====================  ===========  ======================
-typical            0.212        0.220        1.3e-4                 0.54         1.70
-slow_cold          0.213        0.223        2.0e-4                 0.48         1.56
-fast_hot           0.226        0.234        9.0e-5                 0.75         1.92
-ss, -40 C,         0.232        0.244        1.6e-4                 0.48         2.04
-VDD 3.6, VDDL 1.08
-sf, -40 C,         0.195        0.205        1.0e-4                 0.49         2.21
-VDD 3.6, VDDL 1.08
+typical            0.218        0.224        1.6e-4                 0.54         1.71
+slow_cold          0.218        0.229        1.8e-4                 0.48         1.56
+fast_hot           0.234        0.242        1.2e-4                 0.75         1.93
+ss_shifter         0.237        0.250        1.2e-4                 0.49         2.03
+sf_shifter         0.202        0.210        9.0e-5                 0.49         2.20
 limit              0.1          0.5          1e-3 either way
 =================  ===========  ===========  =====================  ===========  ======================
 
-The figures come from ``signoff sim signoff/divider.toml clock`` on the extracted cell with the deck's steps still at
-10 ps. With the present 50 ps the run at typical gives 0.211 and 0.217 ns and 1.3e-4. With EN low, SWA sits at VDD and
-SWB below 4 uV at every corner. Both gates commutate eight times in the eight periods at the two shifter points, which
-the row clock_toggle requires.
+The shifter points ss_shifter and sf_shifter run at -40 C with VDD at 3.6 V and VDDL at 1.08 V. The figures come from
+the CI run of ``signoff run signoff/divider.toml`` at commit 9565bf5, on the cell extracted with wire resistance, and
+are the bench's post script's output in each corner's post.log. With EN low, SWA sits at VDD and SWB below 0.1 mV at
+every corner. Both gates commutate eight times in the eight periods at the two shifter points, which the row
+clock_toggle requires.
 
 Two planted faults cover the cell. tests/faults/shifter_weak.patch cuts both shifter pull-downs to 3.09 um in six
 fingers and must fail clock_toggle, and tests/faults/overlap_latch_cut.patch feeds each latch NOR its own shifter
@@ -134,11 +133,11 @@ Not run
 No Monte Carlo of the clock, no fs corner, no power-up order of VDD against VDDL, and no EN edge that coincides with a
 CLK edge were run. The shifters' rising edge is not compared with a hand estimate.
 
-tests/test_clock_delay.py compares two delays at typical, from the drawn widths, with hand estimates. The first is
-that of one switch driver with the bench's load. Each edge is estimated as C (VDD/2) / I, with C the 56.2 fF that the load and the driver's
-own drains take from 0 to VDD, and I the mean on-current at VDS of VDD and VDD/2. The simulation gives 217.1 ps for
-both edges together and the estimate 190.0 ps, inside the test's 30 %. The estimate puts the rising edge slower and the
-simulation the falling one, so the edges are compared only as a sum. The second is the fall of a shifter's H1B after
-PH1 rises, estimated as C (VDD/2) / (I_down - I_up), with C the 18.9 fF of the node, I_down the pull-down's mean current
-at a gate of VDDL and I_up the load's against it. The simulation gives 81.3 ps and the estimate 63.8 ps, again inside
-30 %.
+tests/test_clock_delay.py compares two delays at typical, from the drawn widths, with hand estimates. The first is that
+of one switch driver with the bench's load. Each edge is estimated as C (VDD/2) / I, with C the 56.2 fF that the load
+and the driver's own drains take from 0 to VDD, and I the mean on-current at VDS of VDD and VDD/2. The simulation gives
+217.1 ps for both edges together and the estimate 190.0 ps, inside the test's 30 %. The estimate puts the rising edge
+slower and the simulation the falling one, so the edges are compared only as a sum. The second is the fall of a
+shifter's H1B after PH1 rises, estimated as C (VDD/2) / (I_down - I_up), with C the 18.9 fF of the node, I_down the
+pull-down's mean current at a gate of VDDL and I_up the load's against it. The simulation gives 81.3 ps and the estimate
+63.8 ps, again inside 30 %.

@@ -275,7 +275,8 @@ cascodes, which are not built yet, and their rows come with them.
        compliance transient starts from an operating point, the ratio bench settles three periods in place of six, the
        clock bench takes steps of up to 1 ns with trtol 1, the start-up bench steps of up to 10 ns, and targets that
        read the chip no longer build it again after ``make all`` (doc/core.rst, doc/clock.rst).
-     - The clean-clone CI run timed under ``taskset -c 0,1`` in the closing note of the issue that made these changes.
+     - A clean-clone CI run of commit 9565bf5 under ``taskset -c 0,1`` with R-C extraction took 34 min 30 s, each part's
+       time in the README ("CI").
    * - DR12
      - A held sweep can land on the bias's collapsed equilibrium.
      - Slow_cold with V_RE = 0.30 V and lower cascodes of 80/1 um: the DC sweep found I3 = 19 uA with the start-up

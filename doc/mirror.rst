@@ -46,10 +46,10 @@ at fast_hot, sigma(D) is predicted and measured as follows.
 corner      predicted  schematic,       schematic, seeds 1-300   extracted, seeds 1-300   extracted, seeds
                        seeds 1-40                                                         1-60 (signoff)
 ==========  =========  ===============  =======================  =======================  ================
-typical     0.1887 %   0.1888 %         0.185 %, mean 0.007 %    0.206 %, mean -0.017 %   0.226 %,
-                                                                                          mean 0.022 %
-fast_hot    0.2473 %   0.2419 %         0.242 %, mean 0.009 %    0.273 %, mean -0.015 %   0.305 %,
-                                                                                          mean 0.032 %
+typical     0.1887 %   0.1888 %         0.185 %, mean 0.007 %    0.206 %, mean -0.017 %   0.221 %,
+                                                                                          mean -0.002 %
+fast_hot    0.2473 %   0.2419 %         0.242 %, mean 0.009 %    0.273 %, mean -0.015 %   0.297 %,
+                                                                                          mean 0.006 %
 slow_cold                               0.149 %, mean 0.006 %    0.163 %, mean -0.018 %
 ==========  =========  ===============  =======================  =======================  ================
 
@@ -59,8 +59,8 @@ the bench's nodeset on the base, and every sample ran. The extracted 300-seed co
 which carries wire resistance as well as capacitance. ``make mc VIEW=extracted CORNER=CORNER FIRST_SEED=1 SAMPLES=300``
 gives every seed's D within 1e-6 % of signoff's at typical and fast_hot, and ``make mc CORNER=CORNER FIRST_SEED=1
 SAMPLES=300`` gives 0.1847 % and 0.2421 % on the schematic there. The 60-seed figures come from ``signoff run
-signoff/divider.toml`` and, at typical, ``signoff sim signoff/divider.toml mirror_mismatch --corner typical --samples
-60``. The sizing predicts no figure at slow_cold, where the degeneration is largest in units of the thermal voltage.
+signoff/divider.toml`` (the CI run of commit 9565bf5), which prints each
+corner's mean plus and minus three sigma. The sizing predicts no figure at slow_cold, where the degeneration is largest in units of the thermal voltage.
 
 Two more runs at fast_hot come from make targets. ``make mc CORNER=fast_hot FIRST_SEED=301 SAMPLES=600`` runs the seeds
 301 to 900 on the schematic, one ngspice process each, and gave 0.2454 %, mean -0.0035 %. ``make op-loop`` runs the
@@ -93,7 +93,7 @@ the same with VIEW=extracted put the extracted figure 2.7 % above the schematic'
 below it over 601 to 900, and over 301 to 900 the extracted netlist gave 0.2485 %, mean -0.0131 %. Eight random orders
 of the schematic's devices gave 0.164 % to 0.196 % at typical over the seeds 1 to 300. The corners share their seeds,
 so the three corners make one comparison, not three. Sets of 60 consecutive seeds spread by about 25 % either way, and
-the seeds 1 to 60 on the extracted mirror are a high draw, on which mirror_d is met at fast_hot with 5 % of margin.
+the seeds 1 to 60 on the extracted mirror are a high draw, on which mirror_d is met at fast_hot with 10 % of margin.
 
 Floorplan
 ---------
@@ -172,13 +172,12 @@ drc               clean in the kit's KLayout deck
 lvs               244 devices and 4 ports match
 pex               1624 fF of wiring and 600 wire resistors, none in the npn13G2 cells (``make extract``)
 mirror.area_um2   13 630 um2 (154.2 um by 88.4 um)
-mirror_d          0.95 % at fast_hot, 0.70 % at typical, limit 1 %
-mirror_d_mean     0.032 % at fast_hot, 0.022 % at typical, limit +-0.1 %
+mirror_d          0.898 % at fast_hot, 0.665 % at typical, limit 1 %
+mirror_d_mean     0.006 % at fast_hot, -0.002 % at typical, limit +-0.1 %
 ================  =========================================================================================
 
-All results come from ``signoff run signoff/divider.toml``, which reports the worse corner of each row. The typical
-figures come from ``signoff sim signoff/divider.toml mirror_mismatch --corner typical`` on the same extracted netlist
-and seeds. The mirror_d figure is the larger end of the mean plus or minus three sigma of the 60 samples, as signoff
+All results come from ``signoff run signoff/divider.toml``, which reports the worse corner of each row and writes
+every corner's figure into spec/values.csv, where the typical figures are read. The mirror_d figure is the larger end of the mean plus or minus three sigma of the 60 samples, as signoff
 computes a three-sigma row, so it includes the mean. LVS drops the shorted dummies before the match: it passes with one
 dummy or with all of them left out of the schematic, so it can't see a missing dummy in the layout either.
 

@@ -1,5 +1,5 @@
-"""The compliance bench of the core: a power-up transient whose levels start the held DC sweeps and the commutating
-transient (benches/compliance_powerup.sp, compliance_held.sp and compliance_commutating.sp)."""
+"""The compliance bench of the core: power-up transients whose levels start the held DC sweeps and the commutating
+transient, and a held transient where a sweep fails (benches/compliance_*.sp)."""
 
 import argparse
 import math
@@ -23,8 +23,9 @@ UP = 5e-6
 DWELL = 4e-6
 RAMP = 1e-8
 
-# I3 + I4 of a held point may lie this far from IIN. The groups' base currents take under 0.5 % at slow_cold, and the
-# extracted mirror's gain is about 1 % above its schematic's; a bias in its collapsed state gives a tenth of IIN or less
+# I3 + I4 of a held point may lie this far from IIN. It lies 0.3 % below on the schematic at typical, where the base
+# currents take their share, and about 1 % above on the extracted core at every corner; the collapsed bias gives a
+# tenth of IIN or less
 GUARD = 0.02
 
 COLUMNS = ("v(out3)", "v(out4)", "i3", "i4", "vce_a", "vce_b", "vce_r", "vce_replica")
@@ -119,7 +120,7 @@ def staircase_sources(output):
     points = [(0.0, FIRST + STEP)]
     for level in range(1, LEVELS + 1):
         end = UP + level * DWELL
-        points += [(end, FIRST + STEP * (1 - (level - 1))), (end + RAMP, FIRST + STEP * (1 - level))]
+        points += [(end, FIRST + STEP * (2 - level)), (end + RAMP, FIRST + STEP * (1 - level))]
     wave = " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
     other = 7 - output
     return f"V{output} OUT{output} 0 PWL({wave})\nV{other} OUT{other} 0 {{vout}}\n"

@@ -39,6 +39,23 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 | benches/ | ngspice decks of the project's own benches; the compliance bench's decks are run by `python3 -m scadiv.compliance` |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy of the project |
 
+## CI
+
+`.ci/run` installs the package, runs `make all`, `make test`, `make check-geometry` and `make mc-proof`, then `signoff
+run signoff/divider.toml`, and prints signoff/pending. It must end within 60 minutes on two cores. A planted fault
+reruns only the row that it names, at all of that row's corners, on one core, so each fault is aimed at the cheapest
+row that its part must fail. The times below are from a clean clone of commit 9565bf5 run with an empty HOME under
+`taskset -c 0,1`, which took 34 min 30 s.
+
+| part | runs | time |
+|---|---|---|
+| install, `make all` | PCells, layouts and netlists | 49 s |
+| `make test` | 413 tests | 373 s |
+| `make check-geometry`, `make mc-proof` | 80 mirror samples | about 55 s |
+| lock, DRC, LVS, extraction | five cells | 72 s |
+| spec | mirror 120 samples, compliance 3 corners, ratio 21 runs, start-up 3 corners, clock 5 points | 1 123 s |
+| faults | four geometry faults; resistor_short (mirror_d_mean, 120 samples); startup_strong (core_vce_startup, 3 corners); shifter_weak (clock_toggle, 2 points); overlap_latch_cut (clock_overlap_min, 5 points) | 422 s, of which startup_strong took 411 s |
+
 ## Configuration
 
 | field | meaning | accepted |
