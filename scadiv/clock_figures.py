@@ -2,9 +2,10 @@
 
 import argparse
 import sys
-from pathlib import Path
 
 import numpy as np
+
+from scadiv import spice
 
 # the switch source level of 0.8 V plus the 0.785 V threshold that the kit's PSP model gives sg13_hv_nmos at
 # VSB = 0.8 V (operating point at mos_tt and 27 C), so a gate above it has its switch on
@@ -29,33 +30,12 @@ class Stuck(FigureError):
 
 def read(path):
     """{column name: values} of a wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise FigureError(f"cannot read {path}: {error.strerror if isinstance(error, OSError) else error}") from None
-    if not lines:
-        raise FigureError(f"{path} is empty")
-
-    names = [name.lower() for name in lines[0].split()]
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise FigureError(f"{path} has no column {', '.join(missing)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise FigureError(f"{path}, line {number}: {len(fields)} fields where the header names {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise FigureError(f"{path}, line {number}: not a number in {line.strip()[:60]!r}") from None
-    data = np.array(rows, dtype=float).reshape(-1, len(names))
-    if len(data) < 2 or not np.isfinite(data).all():
-        raise FigureError(f"{path} holds fewer than two rows or a value that is not finite")
-    if not (np.diff(data[:, names.index("time")]) > 0).all():
+    columns = spice.read_columns(path, COLUMNS, FigureError)
+    if len(columns["time"]) < 2:
+        raise FigureError(f"{path} holds fewer than two rows")
+    if not (np.diff(columns["time"]) > 0).all():
         raise FigureError(f"{path}: the time column does not increase")
-    return {name: data[:, names.index(name)] for name in COLUMNS}
+    return columns
 
 
 def crossings(time, values, level):

@@ -88,30 +88,7 @@ def body(name, flattened):
 
 def read_held(path, wanted=COLUMNS):
     """The columns of a held sweep's wrdata file, one row a point; lines that start with # are notes."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    numbered = [(number, line) for number, line in enumerate(lines, start=1) if not line.startswith("#")]
-    if not numbered:
-        raise BenchError(f"{path} is empty")
-    names = [name.lower() for name in numbered[0][1].split()]
-    missing = [name for name in wanted if name not in names]
-    if missing:
-        raise BenchError(f"{path} has no column {', '.join(missing)}")
-    rows = []
-    for number, line in numbered[1:]:
-        fields = line.split()
-        if len(fields) != len(names):
-            raise BenchError(f"{path}, line {number}: {len(fields)} fields where the header names {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise BenchError(f"{path}, line {number}: not a number in {line.strip()[:60]!r}") from None
-    data = np.array(rows, dtype=float).reshape(-1, len(names))
-    if not np.isfinite(data).all():
-        raise BenchError(f"{path} holds a value that is not finite")
-    return {name: data[:, names.index(name)] for name in wanted}
+    return spice.read_columns(path, wanted, BenchError)
 
 
 def staircase_sources(output):

@@ -6,6 +6,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 # ngspice puts the plot before a name printed from another plot (const.error_ppm)
 FIGURE = re.compile(r"^(?:\w+\.)?(\w+)\s*=\s*(\S+)\s*$", re.M)
 
@@ -65,3 +67,32 @@ def figures(output):
         if math.isfinite(number):
             found[name] = number
     return found
+
+
+def read_columns(path, wanted, error=SpiceError):
+    """{column name: values} of a file that wrdata wrote with wr_vecnames, one row a point, the names lowered; lines
+    that start with # are notes. Any fault raises error."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as fault:
+        raise error(f"cannot read {path}: {fault.strerror if isinstance(fault, OSError) else fault}") from None
+    numbered = [(number, line) for number, line in enumerate(lines, start=1) if not line.startswith("#")]
+    if not numbered:
+        raise error(f"{path} is empty")
+    names = [name.lower() for name in numbered[0][1].split()]
+    missing = [name for name in wanted if name not in names]
+    if missing:
+        raise error(f"{path} has no column {', '.join(missing)}")
+    rows = []
+    for number, line in numbered[1:]:
+        fields = line.split()
+        if len(fields) != len(names):
+            raise error(f"{path}, line {number}: {len(fields)} fields where the header names {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise error(f"{path}, line {number}: not a number in {line.strip()[:60]!r}") from None
+    data = np.array(rows, dtype=float).reshape(-1, len(names))
+    if not np.isfinite(data).all():
+        raise error(f"{path} holds a value that is not finite")
+    return {name: data[:, names.index(name)] for name in wanted}
