@@ -5,7 +5,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -167,19 +166,17 @@ def figures(held_found, commutating, iin):
 
 
 def ngspice(folder, name, text):
-    """Runs one deck in the folder; its output is kept beside it as NAME.log."""
-    (folder / f"{name}.sp").write_text(text)
+    """Runs one deck in the folder; its output is kept beside it as NAME.log. Besides an error line, an aborted or
+    stalled analysis fails the run."""
     try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise BenchError(f"ngspice can't be run: {error}") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [match.group(0).strip() for match in SPICE_ERROR.finditer(log)]
-    if done.returncode or errors:
+        done = spice.batch(folder, name, text, f"{name}.log")
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
+    errors = [match.group(0).strip() for match in SPICE_ERROR.finditer(done.output)]
+    if done.failed or errors:
         raise BenchError(f"ngspice failed on {name}.sp ({'; '.join(errors[:2]) or f'exit {done.returncode}'}), "
                          f"see {folder / name}.log")
-    return log
+    return done.output
 
 
 def deck(title, header, netlist, text, parameters, nodesets=None):

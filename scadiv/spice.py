@@ -45,14 +45,23 @@ def run(folder, text, timeout):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(kit_folder() / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
+    return batch(folder, "deck", text, "run.log", timeout)
+
+
+def batch(folder, name, text, log, timeout=None):
+    """text as NAME.sp in the folder, run there by batch ngspice on one thread, its output kept in the folder as log.
+    ngspice can't be started, or a run that passes timeout seconds, raises SpiceError."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True,
-                              timeout=timeout)
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, capture_output=True,
+                              text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise SpiceError(f"{folder}: timed out after {timeout} s") from error
-    (folder / "run.log").write_text(done.stdout + done.stderr)
+    except OSError as error:
+        raise SpiceError(f"ngspice can't be run: {error}") from error
+    (folder / log).write_text(done.stdout + done.stderr)
     return Run(done.returncode, done.stdout + done.stderr)
 
 

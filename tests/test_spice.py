@@ -30,3 +30,9 @@ def test_no_pdk_root(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(spice.SpiceError, match="PDK_ROOT"):
         spice.run(tmp_path / "run", "* nothing\n.end\n", 60)
+
+
+def test_ngspice_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(spice.SpiceError, match="ngspice can't be run"):
+        spice.batch(tmp_path, "deck", "* empty\n.end\n", "deck.log")
