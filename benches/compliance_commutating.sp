@@ -1,6 +1,6 @@
 * compliance, commutating: the gates commutate at fchop while OUT3 steps down with OUT4 at vout
 
-Xcore SWA SWB IIN OUT3 OUT4 VDD VSS core
+Xcore SWA SWB IIN OUT3 OUT4 VDD VSS GL3 GL4 GL3 GL4 core
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0

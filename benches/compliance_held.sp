@@ -1,6 +1,6 @@
 * compliance, held: OUT3 or OUT4 (swept) stepped from 2.5 to 1.0 V with the other output at vout and SWA high
 
-Xcore SWA SWB IIN OUT3 OUT4 VDD VSS core
+Xcore SWA SWB IIN OUT3 OUT4 VDD VSS GL3 GL4 GL3 GL4 core
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0

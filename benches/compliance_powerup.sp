@@ -1,7 +1,7 @@
 * compliance, power-up: supplies and IIN ramped with SWA high and the outputs at level3 and level4, the level of
 * every net written at the end
 
-Xcore SWA SWB IIN OUT3 OUT4 VDD VSS core
+Xcore SWA SWB IIN OUT3 OUT4 VDD VSS GL3 GL4 GL3 GL4 core
 
 Vdd VDD 0 PWL(0 0 1u {vdd})
 Vss VSS 0 0

@@ -1,6 +1,6 @@
 * compliance, held in a transient: a power-up with SWA high, then the swept output stepped down a level every dwell
 
-Xcore SWA SWB IIN OUT3 OUT4 VDD VSS core
+Xcore SWA SWB IIN OUT3 OUT4 VDD VSS GL3 GL4 GL3 GL4 core
 
 Vdd VDD 0 PWL(0 0 1u {vdd})
 Vss VSS 0 0

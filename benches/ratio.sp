@@ -1,6 +1,6 @@
 * ratio: |I3/I4 - 1| of the core commutating with ideal gate pulses, averaged over whole periods
 
-Xcore SWA SWB IIN OUT3 OUT4 VDD VSS core
+Xcore SWA SWB IIN OUT3 OUT4 VDD VSS GL3 GL4 GL3 GL4 core
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0

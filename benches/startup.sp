@@ -1,6 +1,6 @@
 * startup: supplies ramped with IIN absent, IIN applied late, supplies ramped down, outputs at 2.5 V
 
-Xcore SWA SWB IIN OUT3 OUT4 VDD VSS core
+Xcore SWA SWB IIN OUT3 OUT4 VDD VSS GL3 GL4 GL3 GL4 core
 
 * VDD up in t_ramp, IIN 10 us after that, VDD down a tail after the IIN step; held = 1 gives the held run of the
 * final value instead, with IIN ramped up together with VDD and the gates held. Both supplies switched on at once

@@ -23,7 +23,8 @@ def _width(fet):
 
 def steering(sizes, source):
     return environment().get_template("steering.spice.j2").render(
-        source=source, width=_width, switch=sizes.switch, lower=sizes.lower, upper=sizes.upper)
+        source=source, width=_width, switch=sizes.switch, lower=sizes.lower, upper=sizes.upper,
+        regulator=sizes.regulator)
 
 
 def bias(sizes, source):

@@ -292,10 +292,28 @@ class Fet:
 
 
 @dataclass(frozen=True)
+class RegulatorSizing:
+    """One folded-cascode amplifier of a lower cascode: a PMOS pair in its own NWell, NMOS folding sinks and cascodes
+    on G1, a PMOS mirror load, a PMOS clamp of the output on G1 and an NMOS gate capacitor; the bias devices are shared
+    by both amplifiers and run from IB."""
+
+    tail: Fet  # four times IB
+    pair: Fet
+    sink: Fet  # three times IB
+    cascode: Fet
+    load: Fet
+    clamp: Fet
+    capacitor: Fet
+    bias_nmos: Fet  # the IB diode and the copy into the tail's diode
+    bias_pmos: Fet  # the tail's diode
+
+
+@dataclass(frozen=True)
 class SteeringSizing:
     switch: Fet
     lower: Fet
     upper: Fet
+    regulator: RegulatorSizing = None
 
 
 @dataclass(frozen=True)
@@ -313,6 +331,7 @@ class BiasSizing:
     replica_resistor: Rppd  # the replicas' degeneration
     replica_cascode: Fet
     mirror_pmos: Fet  # each of the diode, the leg source and the start-up copy
+    regulator_source: Fet  # the copy of the leg current that the regulators run from (IB)
     leg_diode: Fet
     top_resistor: Rppd  # G2 to G1
     bottom_resistor: Rppd  # the diode's source to VSS
@@ -321,9 +340,17 @@ class BiasSizing:
     injector_resistor: Rppd
 
 
-BINDING_STEERING = SteeringSizing(switch=Fet(5.0, 0.45, 2), lower=Fet(10.0, 2.0, 32), upper=Fet(10.0, 0.5, 8))
+# the regulators run from IB alone and keep their size at any input current; their pair and loads are sized for an
+# input offset sigma of 0.8 mV or less from the kit's delvto, and the gate capacitor for a unity-gain frequency of about
+# 6 MHz with 60 degrees of phase margin or more
+REGULATOR = RegulatorSizing(tail=Fet(2.0, 4.0, 4), pair=Fet(20.0, 2.0, 4), sink=Fet(2.0, 40.0, 3),
+                            cascode=Fet(4.0, 1.0, 1), load=Fet(1.0, 4.0, 1), clamp=Fet(1.0, 1.0, 1),
+                            capacitor=Fet(17.5, 4.0, 2), bias_nmos=Fet(2.0, 40.0, 1), bias_pmos=Fet(2.0, 4.0, 1))
+BINDING_STEERING = SteeringSizing(switch=Fet(5.0, 0.45, 2), lower=Fet(10.0, 1.0, 4), upper=Fet(10.0, 0.5, 8),
+                                  regulator=REGULATOR)
 BINDING_BIAS = BiasSizing(replicas=4, replica_resistor=Rppd(0.5, 19.08, 3), replica_cascode=Fet(10.0, 2.0, 2),
-                          mirror_pmos=Fet(4.0, 2.0, 2), leg_diode=Fet(10.0, 2.0, 2), top_resistor=Rppd(0.5, 19.85, 9),
+                          mirror_pmos=Fet(4.0, 2.0, 2), regulator_source=Fet(1.6, 2.0, 1),
+                          leg_diode=Fet(10.0, 2.0, 2), top_resistor=Rppd(0.5, 19.85, 9),
                           bottom_resistor=Rppd(0.5, 23.54, 9), pulldown=Rppd(0.5, 20.735, 25),
                           injector=Fet(1.0, 1.0, 1), injector_resistor=Rppd(0.5, 20.49, 19))
 
@@ -368,7 +395,8 @@ def steering_and_bias(input_current):
     def fet(name, device):
         return Fet(device.w, device.l, _whole(name, device.ng * scale))
 
-    steering = SteeringSizing(*(fet(name, getattr(BINDING_STEERING, name)) for name in ("switch", "lower", "upper")))
+    steering = SteeringSizing(*(fet(name, getattr(BINDING_STEERING, name)) for name in ("switch", "lower", "upper")),
+                              regulator=REGULATOR)
     base = BINDING_BIAS
 
     def resistor(name, device):

@@ -48,7 +48,7 @@ def test_held_ratio_equals_the_operating_point(core, tmp_path):
     text = "\n".join([title, *header(5), f'.include "{core}"', *held]) + "\n"
     averaged = figure(run(tmp_path, "held", text), "error_ppm")
 
-    op = [title, *header(5), f'.include "{core}"', "Xcore SWA SWB IIN OUT3 OUT4 VDD VSS core",
+    op = [title, *header(5), f'.include "{core}"', "Xcore SWA SWB IIN OUT3 OUT4 VDD VSS GL3 GL4 GL3 GL4 core",
           "Vdd VDD 0 {vdd}", "Vss VSS 0 0", "Iin VDD IIN {iin}", "V3 OUT3 0 {vout}", "V4 OUT4 0 {vout}",
           "Vswa SWA 0 {vdd}", "Vswb SWB 0 0", ".nodeset v(IIN)=0.9", ".control", "op",
           "let op_ppm = abs(i(v3) / i(v4) - 1) * 1e6", "print op_ppm", ".endc", ".end"]
