@@ -1,0 +1,187 @@
+"""The loop bench of the core: each regulation loop broken at the core's ports between a regulator's output and its
+lower cascode's gate (benches/loop.sp), from the levels of a power-up run."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from scadiv import compliance, spice
+from scadiv.compliance import BenchError
+
+# the held step, inside the compliance range of 1.0 to 2.5 V
+STEP = 0.1
+HIGHEST = 2.5
+
+
+def step_points(level):
+    """The two output levels of the held step at a loop level, the upper one at most HIGHEST."""
+    low = min(level, HIGHEST - STEP)
+    return round(low, 6), round(low + STEP, 6)
+
+
+def read_ac(path):
+    """{name: complex values} and the frequencies of a file that wrdata wrote from an ac plot with wr_vecnames, where
+    each vector takes a real and an imaginary column under its name."""
+    try:
+        lines = [line for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
+    except (OSError, UnicodeDecodeError) as fault:
+        raise BenchError(f"cannot read {path}: {fault.strerror if isinstance(fault, OSError) else fault}") from None
+    if len(lines) < 3:
+        raise BenchError(f"{path} holds fewer than two frequencies")
+    names = [name.lower() for name in lines[0].split()]
+    if names[0] != "frequency" or len(names) % 2 != 1 or names[1::2] != names[2::2]:
+        raise BenchError(f"{path} is not an ac file of complex vectors: {' '.join(names)}")
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise BenchError(f"{path} holds a value that is not a number") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise BenchError(f"{path} has rows of other lengths than its {len(names)} columns")
+    if not np.isfinite(data).all():
+        raise BenchError(f"{path} holds a value that is not finite")
+    frequency = data[:, 0]
+    if not (np.diff(frequency) > 0).all() or frequency[0] <= 0:
+        raise BenchError(f"{path}: the frequencies do not rise from above zero")
+    return frequency, {names[index]: data[:, index] + 1j * data[:, index + 1] for index in range(1, len(names), 2)}
+
+
+def tian(forward, returned, probe_current):
+    """The loop gain T from the two injections at a break between the driving side (the regulator's output) and the
+    loaded side (the gate). forward: the voltage run's (driving side, loaded side) voltages; probe_current: the current
+    run's current through the series probe from the driving to the loaded side, with 1 A injected into the loaded
+    side. T_v = -v_driving / v_loaded, T_i = -i_probe / (i_probe + 1), and T = (T_v T_i - 1) / (T_v + T_i + 2)."""
+    voltage = -forward / returned
+    current = -probe_current / (probe_current + 1)
+    return (voltage * current - 1) / (voltage + current + 2)
+
+
+def margins(frequency, gain):
+    """Loop gain at the lowest frequency in dB, the first unity crossing in Hz and the least phase margin over every
+    crossing, in degrees. The loop must be negative feedback at the lowest frequency and cross unity in the range."""
+    magnitude = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if not abs(phase[0]) < 90:
+        raise BenchError(f"the loop gain's phase is {phase[0]:.1f} degrees at {frequency[0]:g} Hz, so the loop is not "
+                         "negative feedback there")
+    if magnitude[0] <= 0:
+        raise BenchError(f"the loop gain is {magnitude[0]:.2f} dB at {frequency[0]:g} Hz, under unity")
+    crossings = np.flatnonzero(np.sign(magnitude[:-1]) != np.sign(magnitude[1:]))
+    if not len(crossings):
+        raise BenchError(f"the loop gain stays above unity up to {frequency[-1]:g} Hz")
+    found = []
+    for index in crossings:
+        share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+        where = frequency[index] * (frequency[index + 1] / frequency[index]) ** share
+        found.append((where, 180 + phase[index] + share * (phase[index + 1] - phase[index])))
+    return float(magnitude[0]), float(found[0][0]), float(min(margin for _, margin in found))
+
+
+def loop_figures(voltage_run, current_run, output):
+    """Gain, unity frequency and phase margin of the loop of OUT3 or OUT4 from its two ac files."""
+    frequency, forward = read_ac(voltage_run)
+    other, returned = read_ac(current_run)
+    if len(other) != len(frequency) or not np.allclose(other, frequency, rtol=1e-9):
+        raise BenchError(f"{voltage_run} and {current_run} are not on the same frequencies")
+    names = (f"v(a{output})", f"v(gl{output})", f"i(vp{output})")
+    for found, path in ((forward, voltage_run), (returned, current_run)):
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise BenchError(f"{path} has no {', '.join(missing)}")
+    gain = tian(forward[names[0]], forward[names[1]], returned[names[2]])
+    return margins(frequency, gain)
+
+
+def movement(printed, output, levels, iin):
+    """|dS/dOUT| in mV/V of one held step from the figures that the loop deck printed (outN_low, senseN_low,
+    totalN_low and the same for high); both points pass the I3 + I4 guard."""
+    names = [f"{kind}{output}_{point}" for point in ("low", "high") for kind in ("out", "sense", "total")]
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise BenchError(f"the loop deck printed no {', '.join(missing)}")
+    voltage = [printed[f"out{output}_{point}"] for point in ("low", "high")]
+    if not np.allclose(voltage, levels, atol=1e-6):
+        raise BenchError(f"the held step holds OUT{output} at {voltage[0]:.3f} and {voltage[1]:.3f} V, not "
+                         f"{levels[0]:.2f} and {levels[1]:.2f} V")
+    for point, value in zip(("low", "high"), voltage):
+        compliance.guard(printed[f"total{output}_{point}"], iin, f"OUT{output} at {value:.2f} V")
+    step = printed[f"sense{output}_high"] - printed[f"sense{output}_low"]
+    return float(abs(step) / (voltage[1] - voltage[0]) * 1e3)
+
+
+def figures(loops, moves):
+    """The worse loop's figures: {output: (gain, unity, margin)} and {output: movement}, for both outputs."""
+    for found, what in ((loops, "loop"), (moves, "held step")):
+        if sorted(found) != [3, 4]:
+            raise BenchError(f"a {what} of {sorted(found)} where OUT3 and OUT4 are needed")
+    return {"phase_margin_deg": min(margin for _, _, margin in loops.values()),
+            "gain_db": min(gain for gain, _, _ in loops.values()),
+            "unity_mhz": min(unity for _, unity, _ in loops.values()) / 1e6,
+            "s3_mv_per_v": max(moves.values())}
+
+
+def measure(folder, header, netlist, iin, level):
+    """Runs the power-up and the loop deck in the folder and returns the figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    low, high = step_points(level)
+
+    compliance.ngspice(folder, "powerup", compliance.deck("* loop, power-up", header, netlist,
+                                                          compliance.body("compliance_powerup.sp", False),
+                                                          {"level3": level, "level4": level}))
+    found = compliance.levels(compliance.read_raw(folder / "powerup.raw"))
+    flattened = compliance.flat(found)
+    nodesets = folder / "levels.spice"
+    nodesets.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(found.items())))
+
+    log = compliance.ngspice(folder, "loop", compliance.deck("* loop", header, netlist,
+                                                             compliance.body("loop.sp", flattened),
+                                                             {"vloop": level, "step_from": low, "step_to": high},
+                                                             nodesets))
+    if "Transient op started" in log:
+        raise BenchError("the loop's operating point converged only through ngspice's transient operating point, which "
+                         "it keeps unrefined")
+    printed = spice.figures(log)
+    missing = [name for name in ("i3", "i4") if name not in printed]
+    if missing:
+        raise BenchError(f"the loop deck printed no {', '.join(missing)}")
+    compliance.guard(printed["i3"] + printed["i4"], iin, f"the loop's operating point at {level:.2f} V")
+
+    loops = {output: loop_figures(folder / f"loop{output}_voltage.data", folder / f"loop{output}_current.data", output)
+             for output in (3, 4)}
+    moves = {output: movement(printed, output, (low, high), iin) for output in (3, 4)}
+    return figures(loops, moves)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m scadiv.loop",
+                                     description="the core's loop bench, as signoff runs it with a command")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder ($SIGNOFF_DIR)")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="models and parameters")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="the cells, the core among them")
+    parser.add_argument("--iin", type=float, default=os.environ.get("SIGNOFF_IIN"), help="IIN of the corner, A")
+    parser.add_argument("--level", type=float, default=os.environ.get("SIGNOFF_VLOOP"),
+                        help="level of both outputs, V ($SIGNOFF_VLOOP)")
+    arguments = parser.parse_args(argv)
+    missing = [name for name in ("folder", "header", "netlist", "iin", "level") if getattr(arguments, name) is None]
+    if missing:
+        print(f"loop: no {', '.join(missing)} given or set by signoff", file=sys.stderr)
+        return 1
+    if not (math.isfinite(arguments.level) and 1.0 - 1e-9 <= arguments.level <= HIGHEST + 1e-9):
+        print(f"loop: the level {arguments.level} V lies outside 1.0 to {HIGHEST} V", file=sys.stderr)
+        return 1
+    try:
+        found = measure(arguments.folder, arguments.header, arguments.netlist, float(arguments.iin), arguments.level)
+    except BenchError as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
