@@ -1,5 +1,5 @@
 """Runs of the core outside CI: the compliance bench at the corners that cross the rppd and transistor corners
-(finding DR5), and the ratio bench with an offset on one lower cascode against the plan's budget (finding DR3)."""
+(finding DR5), and the ratio bench with an offset at one regulator's input against the plan's budget (finding DR3)."""
 
 import argparse
 import shutil
@@ -37,12 +37,12 @@ def budget_ppm(offset, overlap, fchop=1e6, current=100e-6):
 
 
 def offset_core(text, offset):
-    """The core with a source of offset volts in series with the gate of the lower cascode of OUT3."""
-    old = "XL3 M3 G1 S3 VSS"
+    """The core with a source of offset volts in series with the sense input of the regulator of OUT3, so that it
+    holds S3 that far below VS."""
+    old = "XR3 VS S3 A3 "
     if text.count(old) != 1:
-        raise CrossingError("the core holds no single lower cascode XL3 of OUT3")
-    return text.replace(old, "XL3 M3 G1X S3 VSS").replace(".ends steering",
-                                                          f"VOFFSET G1X G1 {offset:g}\n.ends steering")
+        raise CrossingError("the core holds no single regulator XR3 of OUT3 sensing S3")
+    return text.replace(old, "XR3 VS S3X A3 ").replace(".ends steering", f"VOFFSET S3X S3 {offset:g}\n.ends steering")
 
 
 def header(crossing, parameters):
@@ -89,7 +89,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m scadiv.crossings")
     parser.add_argument("core", help="the core's netlist")
     parser.add_argument("--folder", default="build/crossings")
-    parser.add_argument("--offset", type=float, default=3e-3, help="offset on one lower cascode's gate, V")
+    parser.add_argument("--offset", type=float, default=3e-3, help="offset in series with one regulator's input, V")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder)
     try:
@@ -109,7 +109,7 @@ def main(argv=None):
                      ("error_ppm",))["error_ppm"]
         charge, bridge = budget_ppm(arguments.offset, overlap)
         print(f"\nratio at typical, 0.3 ns overlap: {plain:.3f} ppm plain, {offset:.3f} ppm with "
-              f"{1000 * arguments.offset:g} mV on the gate of XL3; budget {charge:.1f} ppm collector charge + "
+              f"{1000 * arguments.offset:g} mV at the sense input of XR3; budget {charge:.1f} ppm collector charge + "
               f"{bridge:.1f} ppm overlap = {charge + bridge:.1f} ppm")
     except CrossingError as error:
         print(f"crossings: {error}", file=sys.stderr)

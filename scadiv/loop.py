@@ -35,12 +35,13 @@ def read_ac(path):
     names = [name.lower() for name in lines[0].split()]
     if names[0] != "frequency" or len(names) % 2 != 1 or names[1::2] != names[2::2]:
         raise BenchError(f"{path} is not an ac file of complex vectors: {' '.join(names)}")
+    rows = [line.split() for line in lines[1:]]
+    if any(len(row) != len(names) for row in rows):
+        raise BenchError(f"{path} has rows of other lengths than its {len(names)} columns")
     try:
-        data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+        data = np.array([[float(field) for field in row] for row in rows])
     except ValueError:
         raise BenchError(f"{path} holds a value that is not a number") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise BenchError(f"{path} has rows of other lengths than its {len(names)} columns")
     if not np.isfinite(data).all():
         raise BenchError(f"{path} holds a value that is not finite")
     frequency = data[:, 0]
@@ -109,7 +110,7 @@ def movement(printed, output, levels, iin):
     for point, value in zip(("low", "high"), voltage):
         compliance.guard(printed[f"total{output}_{point}"], iin, f"OUT{output} at {value:.2f} V")
     step = printed[f"sense{output}_high"] - printed[f"sense{output}_low"]
-    return float(abs(step) / (voltage[1] - voltage[0]) * 1e3)
+    return float(abs(step / (voltage[1] - voltage[0])) * 1e3)
 
 
 def figures(loops, moves):

@@ -2,9 +2,11 @@ import pytest
 
 from scadiv import crossings
 
-CORE = """.subckt steering CA CB SWA SWB G1 G2 OUT3 OUT4 VSS
-XL3 M3 G1 S3 VSS sg13_hv_nmos w=320u l=2u ng=32
-XL4 M4 G1 S4 VSS sg13_hv_nmos w=320u l=2u ng=32
+CORE = """.subckt steering CA CB SWA SWB G1 G2 VS IB A3 A4 GL3 GL4 OUT3 OUT4 VDD VSS
+XL3 M3 GL3 S3 VSS sg13_hv_nmos w=40u l=1u ng=4
+XL4 M4 GL4 S4 VSS sg13_hv_nmos w=40u l=1u ng=4
+XR3 VS S3 A3 G1 IB VBP VDD VSS regulator
+XR4 VS S4 A4 G1 IB VBP VDD VSS regulator
 .ends steering
 """
 
@@ -15,15 +17,15 @@ def test_budget_against_a_hand_calculation():
     assert charge == pytest.approx(36.0) and bridge == pytest.approx(18.0)
 
 
-def test_the_offset_sits_on_one_lower_cascode_only():
+def test_the_offset_sits_at_one_regulator_input_only():
     text = crossings.offset_core(CORE, 3e-3)
-    assert "XL3 M3 G1X S3 VSS" in text and "XL4 M4 G1 S4 VSS" in text
-    assert "VOFFSET G1X G1 0.003\n.ends steering" in text
+    assert "XR3 VS S3X A3 G1" in text and "XR4 VS S4 A4 G1" in text
+    assert "VOFFSET S3X S3 0.003\n.ends steering" in text
 
 
-def test_a_core_without_its_lower_cascode_is_refused():
+def test_a_core_without_its_regulator_is_refused():
     with pytest.raises(crossings.CrossingError):
-        crossings.offset_core(CORE.replace("XL3", "XQ3"), 3e-3)
+        crossings.offset_core(CORE.replace("XR3", "XQ3"), 3e-3)
 
 
 def test_the_deck_carries_the_crossing():

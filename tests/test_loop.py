@@ -216,9 +216,6 @@ def test_a_single_short_row_fails(tmp_path):
         loop.read_ac(path)
 
 
-@pytest.mark.xfail(strict=True, reason="read_ac builds its array from rows of unequal length, which numpy refuses "
-                                       "with a ValueError that read_ac reports as a value that is not a number, so its "
-                                       "own message for rows of other lengths is reached only when every row is short")
 def test_a_single_short_row_is_named_as_such(tmp_path):
     path = tmp_path / "loop3_voltage.data"
     path.write_text(garble(short_row))
@@ -248,9 +245,6 @@ def test_movement_is_the_held_slope_of_the_sense_node(output, rise):
     assert found == pytest.approx(0.5, rel=1e-9)
 
 
-@pytest.mark.xfail(strict=True, reason="movement takes the magnitude of dS but divides by the signed step of OUT, so a "
-                                       "step taken from the higher level down gives -|dS/dOUT|; measure always steps "
-                                       "upward through step_points, so the bench's figure is not affected")
 def test_movement_of_a_downward_step():
     found = loop.movement(held_step(levels=(1.1, 1.0)), 3, (1.1, 1.0), IIN)
     assert found == pytest.approx(0.5, rel=1e-9)
