@@ -4,8 +4,10 @@ Core
 The core is the mirror (doc/mirror.rst) with the steering and the bias, and with the switch gates SWA and SWB as pins,
 so that its benches can drive them with ideal pulses until the clock subcell exists. The steering commutates the
 collectors CA and CB of groups A and B between the nodes S3 and S4, and two stacked cascodes carry S3 to OUT3 and S4 to
-OUT4. The bias makes the cascode gates G1 and G2 from IIN through a replica leg, so that S3 and S4, and with them the
-collector of every HBT, track the emitter level over the rppd corners. ``scadiv build`` writes the schematics of the
+OUT4. The lower cascode of each output is regulated: an amplifier in the steering compares S3 (or S4) with the bias's
+reference level VS and drives the lower cascode's gate, so S3 and S4 stay at VS whatever the output voltage. The bias
+makes VS, the upper cascode gate G2 and the regulators' current IB from IIN through a replica leg, so that S3 and S4,
+and with them the collector of every HBT, track the emitter level over the rppd corners. ``scadiv build`` writes the schematics of the
 steering, the bias and the core, and their layouts (``build/CHIP/steering.gds``, ``bias.gds`` and ``core.gds``).
 
 Pins
@@ -21,9 +23,13 @@ OUT3      output     divided current, sunk from the load between 1.0 and 2.5 V
 OUT4      output     divided current, sunk from the load between 1.0 and 2.5 V
 VDD       supply     3.0 to 3.6 V, the bias mirror and the start-up path
 VSS       ground     substrate, emitters, every NMOS bulk
+A3, A4    output     output of the regulator of OUT3 (OUT4)
+GL3, GL4  input      gate of the lower cascode of OUT3 (OUT4)
 ========  =========  ========================================================================
 
-Both gates are high during the overlap, so every collector always has a path.
+Both gates are high during the overlap, so every collector always has a path. A3 and GL3, and A4 and GL4, are separate
+ports so that the loop bench can break each regulation loop at a port. Every other bench, and the divider cell, joins
+them.
 
 Steering
 --------
@@ -62,6 +68,52 @@ because the lower cascodes lie in one row of 32 fingers each. A trial with finge
 in the repository, gave 3 866 um2 and a clean DRC and LVS, but the commutating slope grew to 130 ppm/V at typical and
 the compliance bench lost its operating point at slow_cold, so the narrower fingers are kept until the lower cascodes
 are folded.
+
+Regulators
+----------
+
+Each lower cascode has its own regulator, a folded-cascode amplifier drawn from sg13_hv PCells inside the steering
+(subcircuit ``regulator``). Its PMOS pair compares VS with S3 (or S4) and its output drives the lower cascode's gate, so
+the loop holds S3 at VS and divides the movement of S3 by the loop gain. The pair's inputs sit at 0.7 to 0.85 V, below
+what an NMOS pair with its tail could take, and its output must reach about 1.6 to 2.0 V, so the pair's currents are
+folded into NMOS sinks and led up through NMOS cascodes to a PMOS mirror load. The output node, which carries the
+lower cascode's gate and the gate capacitor XC, is the loop's dominant pole.
+
+=======  =============================  =============================================================================
+device   size (w, l, fingers)           function
+=======  =============================  =============================================================================
+XT       pmos 8 um, 4 um, 4             tail, 4 IB (5 uA)
+XPV      pmos 80 um, 2 um, 4            pair, gate on VS; the pair's bulk is its source T, in an NWell of its own
+XPS      pmos 80 um, 2 um, 4            pair, gate on S3 (S4)
+XNV/XNS  nmos 6 um, 40 um, 3            folding sinks, 3 IB each
+XCV/XCS  nmos 4 um, 1 um, 1             folding cascodes, gates on G1
+XLV/XLS  pmos 1 um, 4 um, 1             mirror load, XLV the diode
+XK       pmos 1 um, 1 um, 1             clamp: source on the output, gate on G1, drain on VSS
+XC       nmos 45 um, 4 um, 2            gate capacitor on the output, about 0.8 pF
+XBN      nmos 2 um, 40 um, 1            IB diode, shared by both regulators
+XBC      nmos 2 um, 40 um, 1            copy of IB into XBP
+XBP      pmos 2 um, 4 um, 1             diode that biases both tails
+=======  =============================  =============================================================================
+
+The bias sources IB (1.25 uA) from XPA, a copy of its PMOS mirror at a fifth of the leg current. Each regulator
+then draws 8.75 uA from VDD (tail and loads, and half of IB and of XBP's current). The regulators keep their size and
+their current at any input current, because neither their offset nor their loop depends on it.
+
+The pair sits in its own NWell on T, so that its threshold carries no body effect. With its bulk on VDD the pair's
+threshold rose from 0.7 to 1.16 V at typical, which left it in moderate inversion with half the transconductance.
+The pair's length is 2 um because longer pairs gave less phase margin at the same area: at 125 um2 of gate, 5 um and
+10 um lengths gave 59 and 57 degrees against 67 degrees for 2 um at typical.
+
+The offset of each regulator is the difference of its pair's thresholds with the sinks' and the loads' current errors
+referred to the pair. The kit gives sg13_hv_pmos a delvto of 4.5 mV um and sg13_hv_nmos 7 mV um over the square root of
+the gate area, so the 160 um2 of each pair device give 0.50 mV for the pair. The sinks are long, so that their
+transconductance is small against the pair's, and the loads are small, because a larger mirror load put the mirror's
+pole near the unity-gain frequency (mirror loads of 2 um by 8 um gave 0.65 mV but 52 to 54 degrees of margin).
+
+The clamp XK conducts only when the output rises more than a PMOS threshold above G1. In normal operation the output
+lies 0.15 to 0.3 V above G1 and the clamp is off. While the bias is not yet up, or IIN is absent, G1 sits low and the
+clamp holds the lower cascode's gate down, so S3 and S4 cannot rise towards the outputs and put more than 1.5 V across
+an HBT.
 
 Bias
 ----

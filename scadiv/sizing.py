@@ -346,7 +346,7 @@ class BiasSizing:
 REGULATOR = RegulatorSizing(tail=Fet(2.0, 4.0, 4), pair=Fet(20.0, 2.0, 4), sink=Fet(2.0, 40.0, 3),
                             cascode=Fet(4.0, 1.0, 1), load=Fet(1.0, 4.0, 1), clamp=Fet(1.0, 1.0, 1),
                             capacitor=Fet(22.5, 4.0, 2), bias_nmos=Fet(2.0, 40.0, 1), bias_pmos=Fet(2.0, 4.0, 1))
-BINDING_STEERING = SteeringSizing(switch=Fet(5.0, 0.45, 2), lower=Fet(10.0, 1.0, 4), upper=Fet(10.0, 0.5, 8),
+BINDING_STEERING = SteeringSizing(switch=Fet(5.0, 0.45, 2), lower=Fet(10.0, 1.0, 8), upper=Fet(10.0, 0.5, 8),
                                   regulator=REGULATOR)
 BINDING_BIAS = BiasSizing(replicas=4, replica_resistor=Rppd(0.5, 19.08, 3), replica_cascode=Fet(10.0, 2.0, 2),
                           mirror_pmos=Fet(4.0, 2.0, 2), regulator_source=Fet(1.6, 2.0, 1),

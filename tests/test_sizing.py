@@ -233,8 +233,7 @@ def test_least_area_and_least_sigma_in_either_order(facts, monkeypatch, order):
 def test_steering_and_bias_at_the_binding_point():
     steering, bias = sizing.steering_and_bias(200e-6)
     assert steering == sizing.BINDING_STEERING and bias == sizing.BINDING_BIAS
-    assert steering.lower.width * steering.lower.l >= 400  # the lower cascodes' gate area
-    assert steering.lower.l >= 2
+    assert steering.regulator == sizing.REGULATOR  # each lower cascode has its regulator
 
 
 def test_steering_and_bias_scale_with_the_input_current():
@@ -245,6 +244,7 @@ def test_steering_and_bias_scale_with_the_input_current():
     assert bias.top_resistor.w == 2 * sizing.BINDING_BIAS.top_resistor.w  # half the resistance at the same density
     assert bias.top_resistor.l == sizing.BINDING_BIAS.top_resistor.l
     assert bias.injector_resistor == sizing.BINDING_BIAS.injector_resistor  # the start-up is not scaled
+    assert steering.regulator == sizing.REGULATOR and bias.regulator_source == sizing.BINDING_BIAS.regulator_source
 
 
 @pytest.mark.parametrize("current", [250e-6, 0.0, -200e-6])
@@ -255,5 +255,6 @@ def test_a_current_that_does_not_scale_in_whole_parts(current):
 
 def test_the_record_carries_steering_and_bias():
     record = sizing.size(kit.load(), 200e-6).as_dict()
-    assert record["steering"]["lower"] == {"w": 10.0, "l": 2.0, "ng": 32}
+    assert record["steering"]["lower"] == {"w": 10.0, "l": 1.0, "ng": 8}
+    assert record["steering"]["regulator"]["pair"] == {"w": 20.0, "l": 2.0, "ng": 4}
     assert record["bias"]["replicas"] == 4
