@@ -22,18 +22,19 @@ def built(tmp_path_factory, pcell_folder):
 def test_every_port_is_labelled(built):
     _, _, top = built
     labels = {label.text: (label.layer, label.texttype) for label in top.labels}
-    assert labels == {"IIN": (50, 25), "G1": (50, 25), "G2": (50, 25), "VDD": (50, 25), "VSS": (8, 25)}
+    assert labels == {"IIN": (50, 25), "G1": (50, 25), "G2": (50, 25), "VS": (50, 25), "IB": (50, 25), "VDD": (50, 25),
+                      "VSS": (8, 25)}
 
 
 def test_every_device_is_placed_once(built):
     sizes, _, top = built
     kinds = Counter(reference.cell.name.split("_")[0] for reference in top.references)
-    assert kinds == {"npn13G2": sizes.replicas, "nmosHV": 2, "pmosHV": 4, "rppd": 4, "rhigh": 1, "ntap1": 1}
+    assert kinds == {"npn13G2": sizes.replicas, "nmosHV": 2, "pmosHV": 5, "rppd": 4, "rhigh": 1, "ntap1": 1}
 
 
 def test_each_net_has_one_track_and_the_tracks_are_apart(built):
     _, layout, _ = built
-    assert set(layout.tracks) == {"CR", "IIN", "PG", "VDD", "ER", "G1", "G2", "J", "SU", "X", "VSS"}
+    assert set(layout.tracks) == {"CR", "IIN", "PG", "VDD", "ER", "G1", "G2", "J", "SU", "VS", "IB", "VSS"}
     heights = sorted((track.y0, track.y1) for track in layout.tracks.values())
     for (_, top), (bottom, _) in zip(heights, heights[1:]):
         assert bottom - top >= 0.21

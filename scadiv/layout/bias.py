@@ -17,12 +17,12 @@ WELL_MARGIN = 2.0  # from the NWell of the PMOS to the nearest NMOS or HBT
 NPN_PITCH = 5.80  # the mirror's unit pitch: neighbouring rings overlap
 NWELL = (31, 0)
 HV = {"nmos": "nmosHV", "pmos": "pmosHV"}
-PORTS = ("IIN", "G1", "G2", "VDD")
+PORTS = ("IIN", "G1", "G2", "VS", "IB", "VDD")
 
 
 class BiasLayout:
-    """Top row, left to right: the replica cascode and the leg diode, the replicas, the PMOS mirror and the start-up
-    injector in one NWell with its tap. Bottom row: the replica degeneration, the level resistors and the start-up
+    """Top row, left to right: the replica cascode and the leg diode, the replicas, the PMOS mirror, the regulators'
+    source and the start-up injector in one NWell with its tap. Bottom row: the replica degeneration, the level resistors and the start-up
     resistors."""
 
     def __init__(self, sizes, pcells):
@@ -95,7 +95,7 @@ class BiasLayout:
         y = mos.BUS_GAP + mos.BUS_HEIGHT  # the source buses' lower edge at 0
         x = 0.0
         x = self.place_mos("XNR", "nmos", sizes.replica_cascode, x + mos.TAP, y, "G1", "PG", "CR").drain.x1 + GAP
-        x = self.place_mos("XND", "nmos", sizes.leg_diode, x + mos.TAP, y, "G1", "G1", "X").drain.x1 + GAP
+        x = self.place_mos("XND", "nmos", sizes.leg_diode, x + mos.TAP, y, "G1", "G1", "VS").drain.x1 + GAP
         npn_y = y + max(heights) / 2
         x += 3.35
         for index in range(sizes.replicas):
@@ -106,7 +106,7 @@ class BiasLayout:
         x += 1.0 + mos.TAP
         # the well tie in the middle, within the latch-up distance of every PMOS
         for name, fet, gate, drain in (("XPD", sizes.mirror_pmos, "PG", "PG"), ("XPL", sizes.mirror_pmos, "PG", "G2"),
-                                       ("tie", None, None, None),
+                                       ("tie", None, None, None), ("XPA", sizes.regulator_source, "PG", "IB"),
                                        ("XPC", sizes.mirror_pmos, "PG", "SU"), ("XPI", sizes.injector, "SU", "J")):
             if fet is None:
                 x = self.place_tie(x - mos.TAP, y) + GAP + mos.TAP
@@ -118,7 +118,7 @@ class BiasLayout:
         # the channel below the top row, then the resistors
         top_low = min(terminal.pad.y0 for terminal in self.terminals["top"]) - 0.2
         resistors = ((sizes.replica_resistor, "rppd", "ER", "VSS"), (sizes.top_resistor, "rppd", "G2", "G1"),
-                     (sizes.bottom_resistor, "rppd", "X", "VSS"), (sizes.injector_resistor, "rppd", "J", "G1"),
+                     (sizes.bottom_resistor, "rppd", "VS", "VSS"), (sizes.injector_resistor, "rppd", "J", "G1"),
                      (sizes.pulldown, "rhigh", "SU", "VSS"))
         nets = self.net_order({net for *_, first, second in resistors for net in (first, second)})
         channel_top = min(top_low, 0.0 - mos.BUS_GAP) - CHANNEL_MARGIN
