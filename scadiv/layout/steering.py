@@ -1,38 +1,84 @@
 import gdstk
 
-from scadiv.layout import draw, mos
+from scadiv.layout import channel, draw, mos
+from scadiv.layout.channel import THIN, Terminal
 from scadiv.layout.draw import METAL, Box, rect
 
-DEVICE = "nmosHV"
+DEVICE = {"nmos": "nmosHV", "pmos": "pmosHV"}
 HALF_GAP = 2.4  # from the centre line to each half's gate taps
 SWITCH_GAP = 3.0
 LINE = 0.6  # height of the CA and CB lines
+PORT = 2.0  # height of the GL3 and GL4 pieces over the lower gates
+GAP = 1.0  # between neighbours in a regulator row
+TIE_GAP = 0.45
+WELL_GAP = 1.0  # from an NWell to the nearest NMOS
+WELL_SPACE = 2.0  # between NWells on different nets
+ROW_GAP = 0.6  # from a row's drain bus to the source bus of the row over it
+TAP_RUN = mos.TAP - 0.34  # from a gate bar's end to the active
+OVERHANG = {"nmos": 0.27, "pmos": 0.62}  # of the PCell past the active on the side away from the tap
+TRACK = 0.4
+TRACK_PITCH = 0.7
+TRACK_SPACE = 0.3
+CHANNEL_MARGIN = 0.5
 RING_MARGIN = 1.2
 RING_WIDTH = 0.6
+NWELL = (31, 0)
+SHARED = ("VS", "G1", "IB", "VBP", "VDD", "VSS")
+WIDE = ("VS", "IB", "VDD", "VSS")  # tracks drawn the whole width, so that the core can reach them from either side
+TIE = "tie"
+
+# one regulator, from the stack outwards: name, kind, size, drain, gate and source; a well starts a group in an NWell
+# on that net, and a tie joins the group's well to it. A, D, FS, FV, S and T are each regulator's own nets
+REGULATOR = (
+    ("XCS", "nmos", "cascode", "A", "G1", "FS"),
+    ("XCV", "nmos", "cascode", "D", "G1", "FV"),
+    ("XC", "nmos", "capacitor", "VSS", "A", "VSS"),
+    ("well", "VDD"),
+    ("XK", "pmos", "clamp", "VSS", "G1", "A"),
+    ("XLS", "pmos", "load", "A", "D", "VDD"),
+    ("XLV", "pmos", "load", "D", "D", "VDD"),
+    (TIE, "VDD"),
+    ("XT", "pmos", "tail", "T", "VBP", "VDD"),
+    ("well", "T"),
+    ("XPS", "pmos", "pair", "FS", "S", "T"),
+    (TIE, "T"),
+    ("XPV", "pmos", "pair", "FV", "VS", "T"),
+)
+OWN = ("A", "D", "FS", "FV", "S", "T")
+
+# the sinks under the row, each stub led up where a device of the row has a stub of the same net
+SINKS = (("XNV", "FV", "XPV"), ("XNS", "FS", "XPS"))
 
 
 class SteeringLayout:
     """The four switches at the bottom, the lower cascodes over them and the upper cascodes on top, OUT3's column left
     of the centre line and OUT4's right of it. Each source bus overlaps the drain bus below it, so S3, S4, M3 and M4 need
-    no wire of their own."""
+    no wire of their own. Each column's regulator lies outside it, mirrored about the centre line: its sinks in two
+    rows along the bottom and its other devices in a row over them, all led up to one channel over the columns. The
+    shared bias devices sit over the channel."""
 
     def __init__(self, sizes, pcells):
         self.sizes = sizes
         self.pcells = pcells
         self.cell = gdstk.Cell("steering")
         self.devices = {}
+        self.terminals = {"top": [], "bottom": []}
+        self.pins = {}
+        self.tracks = {}
 
-    def place(self, name, fet, x, y, tap):
-        self.devices[name] = mos.place(self.cell, self.pcells, DEVICE, fet.w, fet.l, fet.ng, x, y, tap)
-        return self.devices[name]
+    def place(self, name, fet, x, y, tap, kind="nmos", cell=None):
+        device = mos.place(cell or self.cell, self.pcells, DEVICE[kind], fet.w, fet.l, fet.ng, x, y, tap)
+        if cell is None:
+            self.devices[name] = device
+        return device
+
+    def width(self, fet, kind):
+        return mos.place(gdstk.Cell("scratch"), self.pcells, DEVICE[kind], fet.w, fet.l, fet.ng, 0, 0).active.width
 
     def build(self):
         switch, lower, upper = self.sizes.switch, self.sizes.lower, self.sizes.upper
-
-        # widths from a first placement in a scratch cell
-        scratch = gdstk.Cell("scratch")
-        widths = {name: mos.place(scratch, self.pcells, DEVICE, fet.w, fet.l, fet.ng, 0, 0).active.width
-                  for name, fet in (("switch", switch), ("lower", lower), ("upper", upper))}
+        widths = {name: self.width(fet, "nmos") for name, fet in (("switch", switch), ("lower", lower),
+                                                                   ("upper", upper))}
 
         # switches at the bottom, their drains up into the lower cascodes' source buses
         inner_left = -HALF_GAP - widths["switch"] - 1.5
@@ -52,18 +98,25 @@ class SteeringLayout:
         self.join_buses()
         self.wire_gates()
         self.wire_collectors()
+        self.place_regulators()
+        self.route()
         self.draw_ring()
         self.label()
         return self.cell
 
     def join_buses(self):
         """A switch's drain bus and the lower cascode's source bus over it, and the lower's drain and the upper's source,
-        share their height; the buses are merged where they meet."""
+        share their height; the buses are merged where they meet, and the switches' drains are joined along S3 and S4
+        where the lower cascode is narrower than its two switches."""
         for below, above in (("XSA3", "XL3"), ("XSB3", "XL3"), ("XSA4", "XL4"), ("XSB4", "XL4"),
                              ("XL3", "XU3"), ("XL4", "XU4")):
             top, bottom = self.devices[below].drain, self.devices[above].source
             if abs(top.y0 - bottom.y0) > 1e-6:
                 raise ValueError(f"{below}'s drain bus and {above}'s source bus lie at {top.y0} and {bottom.y0}")
+        for names in (("XSA3", "XSB3", "XL3"), ("XSA4", "XSB4", "XL4")):
+            buses = [self.devices[name].drain for name in names[:2]] + [self.devices[names[2]].source]
+            rect(self.cell, METAL[2], Box(min(bus.x0 for bus in buses), buses[0].y0, max(bus.x1 for bus in buses),
+                                          buses[0].y1))
 
     def line(self, level, first, second):
         """A horizontal line on level between two gate pads."""
@@ -72,13 +125,18 @@ class SteeringLayout:
 
     def wire_gates(self):
         devices = self.devices
-        self.pins = {}
         self.pins["SWB"] = (3, self.line(3, devices["XSB3"].gate, devices["XSA4"].gate))
         for name in ("XSA3", "XSB4"):
             draw.via_array(self.cell, 3, devices[name].gate, (0.05, 0.05))
         self.pins["SWA"] = (4, self.line(4, devices["XSA3"].gate, devices["XSB4"].gate))
-        self.pins["G1"] = (3, self.line(3, devices["XL3"].gate, devices["XL4"].gate))
         self.pins["G2"] = (3, self.line(3, devices["XU3"].gate, devices["XU4"].gate))
+        self.wire_lower_gates()
+
+    def wire_lower_gates(self):
+        """Each lower gate up on its own Metal3 piece, the port that the regulator's output drives from outside."""
+        for name, port in (("XL3", "GL3"), ("XL4", "GL4")):
+            gate = self.devices[name].gate
+            self.pins[port] = (3, rect(self.cell, METAL[3], Box(gate.x0, gate.y1, gate.x1, gate.y1 + PORT)))
 
     def wire_collectors(self):
         """CA on Metal3 below the switches with a stub up to each of its sources, CB on Metal4 over the source buses."""
@@ -105,13 +163,180 @@ class SteeringLayout:
         self.pins["CA"] = (3, ca)
         self.pins["CB"] = (4, cb)
 
+    # regulators
+    def regulator_plan(self, inner):
+        """The left regulator's row from inner outwards: (entry, left edge of the active or of the tie) for each item,
+        and its wells as (net, left, right, height of the tallest active)."""
+        sizes = self.sizes.regulator
+        plan, wells = [], []
+        cursor = inner
+        for entry in REGULATOR:
+            if entry[0] == "well":
+                if wells:
+                    cursor += GAP - WELL_SPACE
+                elif plan:
+                    cursor += GAP - WELL_GAP
+                wells.append([entry[1], None, cursor, 4.0])
+                continue
+            if entry[0] == TIE:
+                cursor += GAP - TIE_GAP
+                plan.append((entry, cursor - 1.0))
+                cursor -= 1.0 + TIE_GAP
+            else:
+                kind, fet = entry[1], getattr(sizes, entry[2])
+                left = cursor - OVERHANG[kind] - self.width(fet, kind)
+                plan.append((entry, left))
+                cursor = left - TAP_RUN - GAP
+                if wells:
+                    wells[-1][3] = max(wells[-1][3], fet.w)
+            if wells:
+                wells[-1][1] = cursor + (TIE_GAP if entry[0] == TIE else GAP)
+        return plan, [tuple(well) for well in wells]
+
+    def place_regulators(self):
+        sizes = self.sizes.regulator
+        (x0, y0), _ = self.cell.bounding_box()
+        inner = x0 - GAP
+        sink_y = y0 + mos.BUS_GAP + mos.BUS_HEIGHT
+        sink = self.width(sizes.sink, "nmos")
+        probe = mos.place(gdstk.Cell("scratch"), self.pcells, DEVICE["nmos"], sizes.sink.w, sizes.sink.l,
+                          sizes.sink.ng, 0, 0)
+        row_step = probe.drain.y1 - probe.source.y0 + ROW_GAP
+        row_y = sink_y + 2 * row_step
+        plan, wells = self.regulator_plan(inner)
+
+        for side in ("3", "4"):
+            flip = side == "4"
+
+            def at(x, width):
+                return -x - width if flip else x
+
+            tap = "right" if flip else "left"
+            stubs = {}
+            for entry, x in plan:
+                if entry[0] == TIE:
+                    self.terminals["bottom"].append(self.place_tie(self.cell, at(x, 1.0), row_y,
+                                                                   self.net(entry[1], side)))
+                    continue
+                name, kind, size, drain, gate, source = entry
+                fet = getattr(sizes, size)
+                device = self.place(f"XR{side}.{name}", fet, at(x, self.width(fet, kind)), row_y, tap, kind)
+                terminals, stubs[name] = connect(device, [self.net(net, side) for net in (drain, gate, source)], flip)
+                self.terminals["bottom"] += terminals
+
+            for index, (name, net, above) in enumerate(SINKS):
+                device = self.place(f"XR{side}.{name}", sizes.sink, at(inner - OVERHANG["nmos"] - sink, sink),
+                                    sink_y + index * row_step, tap)
+                self.terminals["bottom"] += [
+                    Terminal(self.net(net, side), 2, device.drain, draw.snap(stubs[above]["drain"])),
+                    Terminal("VSS", 2, device.source, draw.snap(stubs["XC"]["source"])),
+                    Terminal("IB", 3, device.gate, draw.snap(device.gate.centre[0]))]
+
+            for net, left, right, height in wells:
+                low = at(left, right - left)
+                rect(self.cell, NWELL, Box(low, row_y - 0.62, low + right - left, row_y + height + 0.62))
+
+            # the column's S up to its regulator's pair
+            bus = self.devices[f"XL{side}"].source
+            x = bus.x1 - 0.4 if flip else bus.x0 + 0.4
+            self.terminals["bottom"].append(Terminal(f"S{side}", 2, bus, draw.snap(x)))
+
+    @staticmethod
+    def net(net, side):
+        return f"{net}{side}" if net in OWN else net
+
+    def place_tie(self, cell, x, y, net, row="bottom"):
+        """An ntap1 with its lower left corner at (x, y). Returns its terminal, on a landing at the end that faces the
+        channel."""
+        name = self.pcells.request("ntap1", w="1u", l="4u")
+        self.pcells.make()
+        cell.add(gdstk.Reference(self.pcells.cell(name), (draw.snap(x), draw.snap(y))))
+        low = y + 0.17 if row == "bottom" else y + 3.23
+        return Terminal(net, 1, Box(x + 0.08, low, x + 0.92, low + 0.6), draw.snap(x + 0.5))
+
+    # shared bias over the channel
+    def place_bias(self, cell, y):
+        """XBP and its tie in one NWell on the centre line, XBN left of it and XBC right of it with their gates at
+        their inner ends, actives' lower edges at y. Returns the row's terminals."""
+        sizes = self.sizes.regulator
+        pmos = self.width(sizes.bias_pmos, "pmos")
+        nmos = self.width(sizes.bias_nmos, "nmos")
+        half = (1.0 + TIE_GAP + TAP_RUN + pmos + OVERHANG["pmos"]) / 2
+        record = cell is self.cell
+        terminals = [self.place_tie(cell, -half, y, "VDD", "top")]
+        for name, fet, kind, x, tap, nets, flip in (
+                ("XBN", sizes.bias_nmos, "nmos", -half - WELL_GAP - TAP_RUN - nmos, "right", ("IB", "IB", "VSS"),
+                 True),
+                ("XBP", sizes.bias_pmos, "pmos", -half + 1.0 + TIE_GAP + TAP_RUN, "left", ("VBP", "VBP", "VDD"),
+                 False),
+                ("XBC", sizes.bias_nmos, "nmos", half + WELL_GAP + TAP_RUN, "left", ("VBP", "IB", "VSS"), False)):
+            device = mos.place(cell, self.pcells, DEVICE[kind], fet.w, fet.l, fet.ng, x, y, tap)
+            if record:
+                self.devices[name] = device
+            terminals += connect(device, nets, flip)[0]
+        if record:
+            rect(cell, NWELL, Box(-half - TIE_GAP, y - 0.62, half, y + 4.0 + 0.62))
+        return terminals
+
+    # channel
+    def rows(self, top, edge):
+        """Tracks by row, the top row first: the regulators' own nets of OUT4's side on the rows of their twins, WIDE
+        nets alone on a row, and G1 alone on the lowest, so that nothing lies between it and the columns."""
+        folded = {"top": [], "bottom": []}
+        for row, terminals in (("top", top), ("bottom", self.terminals["bottom"])):
+            for terminal in terminals:
+                if terminal.net == "G1":
+                    continue
+                if terminal.net in SHARED:
+                    folded[row].append(terminal)
+                    folded[row].append(Terminal(terminal.net, terminal.level, terminal.pad, -terminal.x))
+                elif terminal.net.endswith("3"):
+                    folded[row].append(terminal)
+        for net in WIDE:
+            for x in (-edge, edge):
+                folded["bottom"].append(Terminal(net, 2, None, x))
+        rows = channel.pack(folded, TRACK, TRACK_SPACE)
+        return rows + [["G1"]]
+
+    def route(self):
+        (x0, _), (x1, band_top) = self.cell.bounding_box()
+        self.edge = max(-x0, x1)
+        top = self.place_bias(gdstk.Cell("scratch"), 0.0)
+        rows = self.rows(top, self.edge)
+        bottom = band_top + CHANNEL_MARGIN
+        channel_top = bottom + (len(rows) - 1) * TRACK_PITCH + TRACK
+        self.track_y = {}
+        for index, nets in enumerate(rows):
+            for net in nets:
+                self.track_y[net] = channel_top - TRACK - index * TRACK_PITCH
+                if net.endswith("3"):
+                    self.track_y[net[:-1] + "4"] = self.track_y[net]
+        lowest = min(terminal.pad.y0 for terminal in top)
+        self.terminals["top"] = self.place_bias(self.cell, channel_top + CHANNEL_MARGIN - lowest)
+        self.tracks = channel.route(self.cell, self.terminals, self.track_y, TRACK, least=True)
+        for net in WIDE:
+            track = self.tracks[net]
+            self.tracks[net] = rect(self.cell, METAL[4], Box(-self.edge, track.y0, self.edge, track.y1))
+
     def draw_ring(self):
         (x0, y0), (x1, y1) = self.cell.bounding_box()
         inner = Box(x0 - RING_MARGIN, y0 - RING_MARGIN, x1 + RING_MARGIN, y1 + RING_MARGIN)
-        draw.ring(self.cell, inner, RING_WIDTH)
+        sides = draw.ring(self.cell, inner, RING_WIDTH)
         self.ring = inner.grown(RING_WIDTH)
 
+        # the VSS track out to both sides of the ring and down to its Metal1
+        track = self.tracks["VSS"]
+        for side in sides[2:]:
+            stack = Box(side.x0, track.y0, side.x1, track.y1)
+            rect(self.cell, METAL[4], Box(min(stack.x0, track.x0), track.y0, max(stack.x1, track.x1), track.y1))
+            for level in (1, 2, 3):
+                draw.via_array(self.cell, level, stack, THIN)
+            for level in (2, 3):
+                rect(self.cell, METAL[level], stack)
+
     def label(self):
+        for net in ("G1", "VS", "IB", "VDD", "A3", "A4"):
+            self.pins[net] = (4, self.tracks[net])
         for name, (level, box) in self.pins.items():
             draw.label(self.cell, level, name, *box.centre)
         for name, device in (("OUT3", "XU3"), ("OUT4", "XU4")):
@@ -123,3 +348,16 @@ def write(sizes, pcells, path):
     layout = SteeringLayout(sizes, pcells)
     draw.write_gds(layout.build(), path)
     return layout
+
+
+def connect(device, nets, flip):
+    """The terminals of a device with its drain, gate and source on nets, the drain stub half a micron from the bus
+    centre towards the gate tap and the source stub half a micron the other way. Returns them and the stubs' x."""
+    drain, gate, source = nets
+    middle = device.drain.centre[0]
+    towards = 0.5 if flip else -0.5
+    stubs = {"drain": middle + towards, "source": middle - towards, "gate": device.gate.centre[0]}
+    terminals = [Terminal(drain, 2, device.drain, draw.snap(stubs["drain"])),
+                 Terminal(source, 2, device.source, draw.snap(stubs["source"])),
+                 Terminal(gate, 3, device.gate, draw.snap(stubs["gate"]))]
+    return terminals, stubs
