@@ -4,7 +4,8 @@ from scadiv.layout import draw, mirror
 from scadiv.layout.draw import METAL, Box, rect
 
 # the steering centred over the mirror, the bias right of the mirror with its ring abutting the mirror's guard; the
-# gap between the mirror and the steering holds one Metal4 row for CA and CB and one each for G1 and G2
+# gap between the mirror and the steering holds one Metal4 row for CA and CB and one each for G1 and G2. VS, IB and VDD
+# rise straight from the bias into the steering's tracks, which run its whole width
 ROW = 0.8
 ROW_PITCH = 1.6
 FIRST_ROW = 1.0  # over the mirror's outline
@@ -13,6 +14,8 @@ RISER = 0.8  # Metal5 risers
 LINE_INSET = 0.5  # a riser's centre from the end of the steering's CA or CB line
 G_OFFSET = 1.0  # the G1 and G2 risers' centres either side of the steering's centre line
 IIN_ROW = 7  # the mirror row whose IIN pad on the right bus leads to the bias
+SUPPLIES = {"VS": 0.5, "VDD": 0.15}  # where along its bias track each riser starts
+IB_INSET = 2.0  # the IB riser's centre from the end of the steering's tracks
 THIN = (0.05, 0.01)
 
 
@@ -48,6 +51,7 @@ class CoreLayout:
         self.wire_collectors(centre)
         self.wire_levels(centre)
         self.wire_input()
+        self.wire_supplies()
         self.join_grounds()
         self.label()
         return self.cell
@@ -125,6 +129,25 @@ class CoreLayout:
         self.riser(x, track.y0, pad.y1)
         self.via4(x, track.y0, track.y1)
 
+    def wire_supplies(self):
+        """VS and VDD up from their bias tracks to the steering's; IB's bias track is short and far right, and is led
+        left on Metal4 to a riser inside the steering's outline."""
+        reach = self.steering_at[0] + self.steering.edge
+        for net in ("VS", "IB", "VDD"):
+            track = self.in_bias(self.bias.tracks[net])
+            if net == "IB":
+                x = draw.snap(min(track.centre[0], reach - IB_INSET))
+                rect(self.cell, METAL[4], Box(x - RISER / 2, track.y0, track.x1, track.y1))
+            else:
+                x = draw.snap(track.x0 + RISER / 2 + SUPPLIES[net] * (track.width - RISER))
+            if x + RISER / 2 > reach:
+                raise ValueError(f"the {net} riser at {x:g} misses the steering's track")
+            level, line = self.steering.pins[net]
+            line = self.in_steering(line)
+            self.via4(x, track.y0, track.y1)
+            self.riser(x, track.y0, line.y1)
+            self.land(x, line, level)
+
     def join_grounds(self):
         """The steering's ring to the mirror's guard by two Metal1 straps across the gap; the bias's ring abuts the
         guard's right side."""
@@ -135,7 +158,7 @@ class CoreLayout:
 
     def label(self):
         steering = self.steering
-        for net in ("SWA", "SWB"):
+        for net in ("SWA", "SWB", "A3", "A4", "GL3", "GL4"):
             level, line = steering.pins[net]
             draw.label(self.cell, level, net, *self.in_steering(line).centre)
         for net, device in (("OUT3", "XU3"), ("OUT4", "XU4")):
