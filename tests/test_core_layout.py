@@ -34,7 +34,16 @@ def test_every_port_is_labelled_in_the_top_cell(built):
     _, top = built
     labels = {label.text: (label.layer, label.texttype) for label in top.labels}
     assert labels == {"SWA": (50, 25), "SWB": (30, 25), "OUT3": (10, 25), "OUT4": (10, 25), "IIN": (67, 25),
-                      "VDD": (50, 25), "VSS": (8, 25)}
+                      "VDD": (50, 25), "VSS": (8, 25), "A3": (50, 25), "A4": (50, 25), "GL3": (30, 25),
+                      "GL4": (30, 25)}
+
+
+def test_the_regulators_outputs_stay_apart_from_the_lower_gates(built):
+    layout, _ = built
+    pins = {net: layout.in_steering(layout.steering.pins[net][1]) for net in ("A3", "A4", "GL3", "GL4")}
+    for output, gate in (("A3", "GL3"), ("A4", "GL4")):
+        a, g = pins[output], pins[gate]
+        assert a.y0 > g.y1 or a.y1 < g.y0 or a.x0 > g.x1 or a.x1 < g.x0
 
 
 def test_the_three_subcells_are_placed_once_each(built):
@@ -49,10 +58,13 @@ def test_the_collector_risers_mirror_each_other_about_the_centre_line(built):
     risers = sorted(round(((x0 + x1) / 2 - centre), 3) for (x0, y0), (x1, y1) in
                     (polygon.bounding_box() for polygon in top.get_polygons(layer=67, datatype=0, depth=0))
                     if y1 > layout.steering_at[1] + layout.steering.ring.y0)
-    # CA and CB risers into the steering, and the G1 and G2 risers either side of the centre line
-    assert len(risers) == 4
-    assert risers[0] == -risers[-1]
-    assert risers[1] == -risers[2] == -core.G_OFFSET
+    # CA and CB risers into the steering, and the G1 and G2 risers either side of the centre line; VS, IB and VDD rise
+    # from the bias far right of them
+    line = layout.steering.pins["CA"][1]
+    central = [x for x in risers if abs(x) <= max(-line.x0, line.x1)]
+    assert len(central) == 4 and len(risers) == 7
+    assert central[0] == -central[-1]
+    assert central[1] == -central[2] == -core.G_OFFSET
 
 
 def test_a_bias_taller_than_the_guard_is_refused(parts, tmp_path):

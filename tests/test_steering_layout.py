@@ -1,3 +1,5 @@
+from collections import Counter
+
 import pytest
 
 from scadiv import sizing
@@ -18,15 +20,51 @@ def built(tmp_path_factory, pcell_folder):
 def test_every_port_is_labelled(built):
     _, top = built
     labels = {label.text: (label.layer, label.texttype) for label in top.labels}
-    assert labels == {"CA": (30, 25), "CB": (50, 25), "SWA": (50, 25), "SWB": (30, 25), "G1": (30, 25),
-                      "G2": (30, 25), "OUT3": (10, 25), "OUT4": (10, 25), "VSS": (8, 25)}
+    assert labels == {"CA": (30, 25), "CB": (50, 25), "SWA": (50, 25), "SWB": (30, 25), "G1": (50, 25),
+                      "G2": (30, 25), "VS": (50, 25), "IB": (50, 25), "A3": (50, 25), "A4": (50, 25), "GL3": (30, 25),
+                      "GL4": (30, 25), "OUT3": (10, 25), "OUT4": (10, 25), "VDD": (50, 25), "VSS": (8, 25)}
+
+
+def test_every_device_is_placed_once(built):
+    _, top = built
+    kinds = Counter(reference.cell.name.split("_")[0] for reference in top.references)
+    # four switches, four cascodes, two regulators of eleven and the three bias devices, with a well tie per NWell
+    assert kinds == {"nmosHV": 4 + 4 + 2 * 5 + 2, "pmosHV": 2 * 6 + 1, "ntap1": 2 * 2 + 1}
 
 
 def test_the_halves_mirror_each_other(built):
     layout, _ = built
-    for left, right in (("XL3", "XL4"), ("XU3", "XU4"), ("XSA3", "XSB4"), ("XSB3", "XSA4")):
-        a, b = layout.devices[left].active, layout.devices[right].active
-        assert a.x0 == pytest.approx(-b.x1) and a.y0 == pytest.approx(b.y0), (left, right)
+    pairs = [("XL3", "XL4"), ("XU3", "XU4"), ("XSA3", "XSB4"), ("XSB3", "XSA4")]
+    pairs += [(f"XR3.{name}", f"XR4.{name}") for name in ("XT", "XPV", "XPS", "XNV", "XNS", "XCV", "XCS", "XLV", "XLS",
+                                                           "XK", "XC")]
+    for left, right in pairs:
+        a, b = layout.devices[left], layout.devices[right]
+        assert a.active.x0 == pytest.approx(-b.active.x1) and a.active.y0 == pytest.approx(b.active.y0), (left, right)
+        assert a.gate.x0 == pytest.approx(-b.gate.x1) and a.gate.y0 == pytest.approx(b.gate.y0), (left, right)
+
+
+def test_the_regulators_own_tracks_mirror_each_other(built):
+    layout, _ = built
+    for net in steering.OWN:
+        a, b = layout.tracks[f"{net}3"], layout.tracks[f"{net}4"]
+        assert (a.x0, a.y0, a.x1, a.y1) == pytest.approx((-b.x1, b.y0, -b.x0, b.y1)), net
+    left = sorted((terminal.x, terminal.net) for row in layout.terminals.values() for terminal in row
+                  if terminal.net[:-1] in steering.OWN and terminal.net.endswith("3"))
+    right = sorted((-terminal.x, terminal.net[:-1] + "3") for row in layout.terminals.values() for terminal in row
+                   if terminal.net[:-1] in steering.OWN and terminal.net.endswith("4"))
+    assert left == right
+
+
+def test_g1_is_the_lowest_track(built):
+    layout, _ = built
+    assert layout.tracks["G1"].y0 == min(track.y0 for track in layout.tracks.values())
+
+
+def test_the_lower_gates_are_apart_from_each_other_and_from_g1(built):
+    layout, _ = built
+    (_, gl3), (_, gl4) = layout.pins["GL3"], layout.pins["GL4"]
+    assert gl3.x1 < 0 < gl4.x0
+    assert gl3.y1 < layout.tracks["G1"].y0
 
 
 def test_a_misplaced_bus_is_refused(built, pcell_folder):
