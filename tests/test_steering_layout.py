@@ -28,13 +28,13 @@ def test_every_port_is_labelled(built):
 def test_every_device_is_placed_once(built):
     _, top = built
     kinds = Counter(reference.cell.name.split("_")[0] for reference in top.references)
-    # four switches, four cascodes, two regulators of eleven and the three bias devices, with a well tie per NWell
-    assert kinds == {"nmosHV": 4 + 4 + 2 * 5 + 2, "pmosHV": 2 * 6 + 1, "ntap1": 2 * 2 + 1}
+    # four switches, four cascodes, two regulators of eleven with two NWells each, and the three bias devices
+    assert kinds == {"nmosHV": 4 + 4 + 2 * 5 + 2, "pmosHV": 2 * 6 + 1, "ntap1": 2 * 2}
 
 
 def test_the_halves_mirror_each_other(built):
     layout, _ = built
-    pairs = [("XL3", "XL4"), ("XU3", "XU4"), ("XSA3", "XSB4"), ("XSB3", "XSA4")]
+    pairs = [("XL3", "XL4"), ("XU3", "XU4"), ("XSA3", "XSB4"), ("XSB3", "XSA4"), ("XBN", "XBC")]
     pairs += [(f"XR3.{name}", f"XR4.{name}") for name in ("XT", "XPV", "XPS", "XNV", "XNS", "XCV", "XCS", "XLV", "XLS",
                                                            "XK", "XC")]
     for left, right in pairs:

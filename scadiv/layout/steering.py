@@ -54,8 +54,8 @@ class SteeringLayout:
     """The four switches at the bottom, the lower cascodes over them and the upper cascodes on top, OUT3's column left
     of the centre line and OUT4's right of it. Each source bus overlaps the drain bus below it, so S3, S4, M3 and M4 need
     no wire of their own. Each column's regulator lies outside it, mirrored about the centre line: its sinks in two
-    rows along the bottom and its other devices in a row over them, all led up to one channel over the columns. The
-    shared bias devices sit over the channel."""
+    rows along the bottom and its other devices in a row over them, all led up to one channel over the columns. Of the
+    shared bias, XBN and XBC end the two rows and XBP sits over OUT3's tail."""
 
     def __init__(self, sizes, pcells):
         self.sizes = sizes
@@ -232,7 +232,10 @@ class SteeringLayout:
                     Terminal("VSS", 2, device.source, draw.snap(stubs["XC"]["source"])),
                     Terminal("IB", 3, device.gate, draw.snap(device.gate.centre[0]))]
 
+            self.place_bias(side, plan, row_y, at, tap, flip)
             for net, left, right, height in wells:
+                if net == "VDD":
+                    height = max(height, self.bias_y - row_y + sizes.bias_pmos.w)
                 low = at(left, right - left)
                 rect(self.cell, NWELL, Box(low, row_y - 0.62, low + right - left, row_y + height + 0.62))
 
@@ -245,53 +248,46 @@ class SteeringLayout:
     def net(net, side):
         return f"{net}{side}" if net in OWN else net
 
-    def place_tie(self, cell, x, y, net, row="bottom"):
-        """An ntap1 with its lower left corner at (x, y). Returns its terminal, on a landing at the end that faces the
-        channel."""
+    def place_tie(self, cell, x, y, net):
+        """An ntap1 with its lower left corner at (x, y). Returns its terminal, on a landing at its foot."""
         name = self.pcells.request("ntap1", w="1u", l="4u")
         self.pcells.make()
         cell.add(gdstk.Reference(self.pcells.cell(name), (draw.snap(x), draw.snap(y))))
-        low = y + 0.17 if row == "bottom" else y + 3.23
-        return Terminal(net, 1, Box(x + 0.08, low, x + 0.92, low + 0.6), draw.snap(x + 0.5))
+        return Terminal(net, 1, Box(x + 0.08, y + 0.17, x + 0.92, y + 0.77), draw.snap(x + 0.5))
 
-    # shared bias over the channel
-    def place_bias(self, cell, y):
-        """XBP and its tie in one NWell on the centre line, XBN left of it and XBC right of it with their gates at
-        their inner ends, actives' lower edges at y. Returns the row's terminals."""
+    # shared bias
+    def place_bias(self, side, plan, y, at, tap, flip):
+        """XBN at the outer end of OUT3's regulator row and XBC at that of OUT4's, and XBP over OUT3's tail in its
+        well, right of the tail's gate so that the tail's stubs pass it."""
         sizes = self.sizes.regulator
-        pmos = self.width(sizes.bias_pmos, "pmos")
-        nmos = self.width(sizes.bias_nmos, "nmos")
-        half = (1.0 + TIE_GAP + TAP_RUN + pmos + OVERHANG["pmos"]) / 2
-        record = cell is self.cell
-        terminals = [self.place_tie(cell, -half, y, "VDD", "top")]
-        for name, fet, kind, x, tap, nets, flip in (
-                ("XBN", sizes.bias_nmos, "nmos", -half - WELL_GAP - TAP_RUN - nmos, "right", ("IB", "IB", "VSS"),
-                 True),
-                ("XBP", sizes.bias_pmos, "pmos", -half + 1.0 + TIE_GAP + TAP_RUN, "left", ("VBP", "VBP", "VDD"),
-                 False),
-                ("XBC", sizes.bias_nmos, "nmos", half + WELL_GAP + TAP_RUN, "left", ("VBP", "IB", "VSS"), False)):
-            device = mos.place(cell, self.pcells, DEVICE[kind], fet.w, fet.l, fet.ng, x, y, tap)
-            if record:
-                self.devices[name] = device
-            terminals += connect(device, nets, flip)[0]
-        if record:
-            rect(cell, NWELL, Box(-half - TIE_GAP, y - 0.62, half, y + 4.0 + 0.62))
-        return terminals
+        outer = min(x - TAP_RUN for entry, x in plan)
+        width = self.width(sizes.bias_nmos, "nmos")
+        x = outer - WELL_GAP - OVERHANG["nmos"] - width
+        name, nets = ("XBN", ("IB", "IB", "VSS")) if side == "3" else ("XBC", ("VBP", "IB", "VSS"))
+        device = self.place(name, sizes.bias_nmos, at(x, width), y, tap)
+        self.terminals["bottom"] += connect(device, nets, flip)[0]
+
+        tail = self.devices[f"XR{side}.XT"]
+        self.bias_y = tail.drain.y1 + ROW_GAP + mos.BUS_GAP + mos.BUS_HEIGHT
+        if side == "3":
+            tie = next(x for entry, x in plan if entry == (TIE, "VDD"))
+            width = self.width(sizes.bias_pmos, "pmos")
+            device = self.place("XBP", sizes.bias_pmos, tie - OVERHANG["pmos"] - width, self.bias_y, tap, "pmos")
+            self.terminals["bottom"] += connect(device, ("VBP", "VBP", "VDD"), flip)[0]
 
     # channel
-    def rows(self, top, edge):
+    def rows(self, edge):
         """Tracks by row, the top row first: the regulators' own nets of OUT4's side on the rows of their twins, WIDE
         nets alone on a row, and G1 alone on the lowest, so that nothing lies between it and the columns."""
         folded = {"top": [], "bottom": []}
-        for row, terminals in (("top", top), ("bottom", self.terminals["bottom"])):
-            for terminal in terminals:
-                if terminal.net == "G1":
-                    continue
-                if terminal.net in SHARED:
-                    folded[row].append(terminal)
-                    folded[row].append(Terminal(terminal.net, terminal.level, terminal.pad, -terminal.x))
-                elif terminal.net.endswith("3"):
-                    folded[row].append(terminal)
+        for terminal in self.terminals["bottom"]:
+            if terminal.net == "G1":
+                continue
+            if terminal.net in SHARED:
+                folded["bottom"].append(terminal)
+                folded["bottom"].append(Terminal(terminal.net, terminal.level, terminal.pad, -terminal.x))
+            elif terminal.net.endswith("3"):
+                folded["bottom"].append(terminal)
         for net in WIDE:
             for x in (-edge, edge):
                 folded["bottom"].append(Terminal(net, 2, None, x))
@@ -301,8 +297,7 @@ class SteeringLayout:
     def route(self):
         (x0, _), (x1, band_top) = self.cell.bounding_box()
         self.edge = max(-x0, x1)
-        top = self.place_bias(gdstk.Cell("scratch"), 0.0)
-        rows = self.rows(top, self.edge)
+        rows = self.rows(self.edge)
         bottom = band_top + CHANNEL_MARGIN
         channel_top = bottom + (len(rows) - 1) * TRACK_PITCH + TRACK
         self.track_y = {}
@@ -311,8 +306,6 @@ class SteeringLayout:
                 self.track_y[net] = channel_top - TRACK - index * TRACK_PITCH
                 if net.endswith("3"):
                     self.track_y[net[:-1] + "4"] = self.track_y[net]
-        lowest = min(terminal.pad.y0 for terminal in top)
-        self.terminals["top"] = self.place_bias(self.cell, channel_top + CHANNEL_MARGIN - lowest)
         self.tracks = channel.route(self.cell, self.terminals, self.track_y, TRACK, least=True)
         for net in WIDE:
             track = self.tracks[net]
