@@ -13,6 +13,8 @@ GAP = 1.0  # between neighbours in a regulator row
 TIE_GAP = 0.45
 WELL_GAP = 1.0  # from an NWell to the nearest NMOS
 WELL_SPACE = 2.0  # between NWells on different nets
+WELL_OVER = 0.62  # NWell past a thick-oxide P+ active or a tie
+TIE_HEIGHT = 4.0
 ROW_GAP = 0.6  # from a row's drain bus to the source bus of the row over it
 TAP_RUN = mos.TAP - 0.34  # from a gate bar's end to the active
 OVERHANG = {"nmos": 0.27, "pmos": 0.62}  # of the PCell past the active on the side away from the tap
@@ -52,8 +54,8 @@ SINKS = (("XNV", "FV", "XPV"), ("XNS", "FS", "XPS"))
 
 class SteeringLayout:
     """The four switches at the bottom, the lower cascodes over them and the upper cascodes on top, OUT3's column left
-    of the centre line and OUT4's right of it. Each source bus overlaps the drain bus below it, so S3, S4, M3 and M4 need
-    no wire of their own. Each column's regulator lies outside it, mirrored about the centre line: its sinks in two
+    of the centre line and OUT4's right of it. Each source bus overlaps the drain bus below it, so M3 and M4 need no
+    wire of their own, and S3 and S4 only a Metal2 strip along their switches' drains. Each column's regulator lies outside it, mirrored about the centre line: its sinks in two
     rows along the bottom and its other devices in a row over them, all led up to one channel over the columns. Of the
     shared bias, XBN and XBC end the two rows and XBP sits over OUT3's tail."""
 
@@ -176,7 +178,7 @@ class SteeringLayout:
                     cursor += GAP - WELL_SPACE
                 elif plan:
                     cursor += GAP - WELL_GAP
-                wells.append([entry[1], None, cursor, 4.0])
+                wells.append([entry[1], None, cursor, TIE_HEIGHT])
                 continue
             if entry[0] == TIE:
                 cursor += GAP - TIE_GAP
@@ -237,7 +239,7 @@ class SteeringLayout:
                 if net == "VDD":
                     height = max(height, self.bias_y - row_y + sizes.bias_pmos.w)
                 low = at(left, right - left)
-                rect(self.cell, NWELL, Box(low, row_y - 0.62, low + right - left, row_y + height + 0.62))
+                rect(self.cell, NWELL, Box(low, row_y - WELL_OVER, low + right - left, row_y + height + WELL_OVER))
 
             # the column's S up to its regulator's pair
             bus = self.devices[f"XL{side}"].source
@@ -250,7 +252,7 @@ class SteeringLayout:
 
     def place_tie(self, cell, x, y, net):
         """An ntap1 with its lower left corner at (x, y). Returns its terminal, on a landing at its foot."""
-        name = self.pcells.request("ntap1", w="1u", l="4u")
+        name = self.pcells.request("ntap1", w="1u", l=f"{TIE_HEIGHT:g}u")
         self.pcells.make()
         cell.add(gdstk.Reference(self.pcells.cell(name), (draw.snap(x), draw.snap(y))))
         return Terminal(net, 1, Box(x + 0.08, y + 0.17, x + 0.92, y + 0.77), draw.snap(x + 0.5))
@@ -258,7 +260,7 @@ class SteeringLayout:
     # shared bias
     def place_bias(self, side, plan, y, at, tap, flip):
         """XBN at the outer end of OUT3's regulator row and XBC at that of OUT4's, and XBP over OUT3's tail in its
-        well, right of the tail's gate so that the tail's stubs pass it."""
+        well, between the tail's stubs and the well tie."""
         sizes = self.sizes.regulator
         outer = min(x - TAP_RUN for entry, x in plan)
         width = self.width(sizes.bias_nmos, "nmos")
