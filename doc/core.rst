@@ -88,7 +88,7 @@ XPS      pmos 80 um, 2 um, 4            pair, gate on S3 (S4)
 XNV/XNS  nmos 6 um, 40 um, 3            folding sinks, 3 IB each
 XCV/XCS  nmos 4 um, 1 um, 1             folding cascodes, gates on G1
 XLV/XLS  pmos 1 um, 4 um, 1             mirror load, XLV the diode
-XK       pmos 1 um, 1 um, 1             clamp: source on the output, gate on G1, drain on VSS
+XK       pmos 4 um, 0.5 um, 1           clamp: source and bulk on the output, gate on G1, drain on VSS
 XC       nmos 45 um, 4 um, 2            gate capacitor on the output, about 0.8 pF
 XBN      nmos 2 um, 40 um, 1            IB diode, shared by both regulators
 XBC      nmos 2 um, 40 um, 1            copy of IB into XBP
@@ -113,7 +113,9 @@ pole near the unity-gain frequency (mirror loads of 2 um by 8 um gave 0.65 mV bu
 The clamp XK conducts only when the output rises more than a PMOS threshold above G1. In normal operation the output
 lies 0.15 to 0.3 V above G1 and the clamp is off. While the bias is not yet up, or IIN is absent, G1 sits low and the
 clamp holds the lower cascode's gate down, so S3 and S4 cannot rise towards the outputs and put more than 1.5 V across
-an HBT.
+an HBT. The clamp's bulk is the output, in an NWell of its own, because with its bulk on VDD the body effect added
+about 0.5 V to its threshold and it clamped only 1.2 to 1.3 V above G1, too high to protect the HBTs when an output
+dips and recovers.
 
 Bias
 ----

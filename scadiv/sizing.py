@@ -344,7 +344,7 @@ class BiasSizing:
 # input offset sigma of 0.8 mV or less from the kit's delvto, and the gate capacitor for a unity-gain frequency of about
 # 6 MHz with 60 degrees of phase margin or more
 REGULATOR = RegulatorSizing(tail=Fet(2.0, 4.0, 4), pair=Fet(20.0, 2.0, 4), sink=Fet(2.0, 40.0, 3),
-                            cascode=Fet(4.0, 1.0, 1), load=Fet(1.0, 4.0, 1), clamp=Fet(1.0, 1.0, 1),
+                            cascode=Fet(4.0, 1.0, 1), load=Fet(1.0, 4.0, 1), clamp=Fet(4.0, 0.5, 1),
                             capacitor=Fet(22.5, 4.0, 2), bias_nmos=Fet(2.0, 40.0, 1), bias_pmos=Fet(2.0, 4.0, 1))
 BINDING_STEERING = SteeringSizing(switch=Fet(5.0, 0.45, 2), lower=Fet(10.0, 1.0, 8), upper=Fet(10.0, 0.5, 8),
                                   regulator=REGULATOR)

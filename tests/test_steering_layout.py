@@ -4,6 +4,7 @@ import pytest
 
 from scadiv import sizing
 from scadiv.layout import steering
+from scadiv.layout.draw import Box
 from scadiv.layout.pcell import PCells
 from tests.conftest import top_cell
 
@@ -28,8 +29,8 @@ def test_every_port_is_labelled(built):
 def test_every_device_is_placed_once(built):
     _, top = built
     kinds = Counter(reference.cell.name.split("_")[0] for reference in top.references)
-    # four switches, four cascodes, two regulators of eleven with two NWells each, and the three bias devices
-    assert kinds == {"nmosHV": 4 + 4 + 2 * 5 + 2, "pmosHV": 2 * 6 + 1, "ntap1": 2 * 2}
+    # four switches, four cascodes, two regulators of eleven with three NWells each, and the three bias devices
+    assert kinds == {"nmosHV": 4 + 4 + 2 * 5 + 2, "pmosHV": 2 * 6 + 1, "ntap1": 2 * 3}
 
 
 def test_the_halves_mirror_each_other(built):
@@ -41,6 +42,47 @@ def test_the_halves_mirror_each_other(built):
         a, b = layout.devices[left], layout.devices[right]
         assert a.active.x0 == pytest.approx(-b.active.x1) and a.active.y0 == pytest.approx(b.active.y0), (left, right)
         assert a.gate.x0 == pytest.approx(-b.gate.x1) and a.gate.y0 == pytest.approx(b.gate.y0), (left, right)
+
+
+def wells(top):
+    return [Box(*polygon.bounding_box()[0], *polygon.bounding_box()[1]) for polygon in top.polygons
+            if (polygon.layer, polygon.datatype) == steering.NWELL]
+
+
+def inside(inner, outer, margin=0.0):
+    return (inner.x0 - outer.x0 >= margin - 1e-6 and outer.x1 - inner.x1 >= margin - 1e-6
+            and inner.y0 - outer.y0 >= margin - 1e-6 and outer.y1 - inner.y1 >= margin - 1e-6)
+
+
+def test_the_wells_mirror_each_other(built):
+    _, top = built
+    boxes = {(box.x0, box.y0, box.x1, box.y1) for box in wells(top)}
+    assert boxes == {(-x1, y0, -x0, y1) for x0, y0, x1, y1 in boxes}
+
+
+@pytest.mark.parametrize("side", ["3", "4"])
+def test_the_clamp_sits_alone_in_a_well_tied_to_the_output(built, side):
+    layout, top = built
+    clamp = layout.devices[f"XR{side}.XK"].active
+    boxes = wells(top)
+    own = [box for box in boxes if inside(clamp, box)]
+    assert len(own) == 1
+    well = own[0]
+    assert inside(clamp, well, steering.WELL_OVER)
+    others = [device.active for name, device in layout.devices.items() if name != f"XR{side}.XK"]
+    assert not any(inside(active, well) for active in others)
+    for box in boxes:
+        if box is not well:
+            gap = max(box.x0 - well.x1, well.x0 - box.x1, box.y0 - well.y1, well.y0 - box.y1)
+            assert gap >= steering.WELL_SPACE - 1e-6
+
+    ties = [Box(*reference.bounding_box()[0], *reference.bounding_box()[1]) for reference in top.references
+            if reference.cell.name.startswith("ntap1")]
+    assert len([tie for tie in ties if inside(tie, well)]) == 1
+    tie = next(tie for tie in ties if inside(tie, well))
+    nets = [terminal.net for terminal in layout.terminals["bottom"]
+            if terminal.level == 1 and inside(terminal.pad, tie)]
+    assert nets == [f"A{side}"]
 
 
 def test_the_regulators_own_tracks_mirror_each_other(built):

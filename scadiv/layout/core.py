@@ -136,7 +136,7 @@ class CoreLayout:
         for net in ("VS", "IB", "VDD"):
             track = self.in_bias(self.bias.tracks[net])
             if net == "IB":
-                x = draw.snap(min(track.centre[0], reach - IB_INSET))
+                x = draw.snap(min(track.x1 - RISER / 2, reach - IB_INSET))
                 rect(self.cell, METAL[4], Box(x - RISER / 2, track.y0, track.x1, track.y1))
             else:
                 x = draw.snap(track.x0 + RISER / 2 + SUPPLIES[net] * (track.width - RISER))

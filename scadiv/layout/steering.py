@@ -35,8 +35,10 @@ REGULATOR = (
     ("XCS", "nmos", "cascode", "A", "G1", "FS"),
     ("XCV", "nmos", "cascode", "D", "G1", "FV"),
     ("XC", "nmos", "capacitor", "VSS", "A", "VSS"),
-    ("well", "VDD"),
+    ("well", "A"),
     ("XK", "pmos", "clamp", "VSS", "G1", "A"),
+    (TIE, "A"),
+    ("well", "VDD"),
     ("XLS", "pmos", "load", "A", "D", "VDD"),
     ("XLV", "pmos", "load", "D", "D", "VDD"),
     (TIE, "VDD"),
@@ -175,7 +177,7 @@ class SteeringLayout:
         for entry in REGULATOR:
             if entry[0] == "well":
                 if wells:
-                    cursor += GAP - WELL_SPACE
+                    cursor = wells[-1][1] - WELL_SPACE
                 elif plan:
                     cursor += GAP - WELL_GAP
                 wells.append([entry[1], None, cursor, TIE_HEIGHT])
@@ -192,7 +194,7 @@ class SteeringLayout:
                 if wells:
                     wells[-1][3] = max(wells[-1][3], fet.w)
             if wells:
-                wells[-1][1] = cursor + (TIE_GAP if entry[0] == TIE else GAP)
+                wells[-1][1] = plan[-1][1] - WELL_OVER if entry[0] == TIE else cursor + GAP
         return plan, [tuple(well) for well in wells]
 
     def place_regulators(self):

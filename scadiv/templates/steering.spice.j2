@@ -2,7 +2,8 @@
 {% macro fet(device) %}w={{ width(device) }}u l={{ "%g"|format(device.l) }}u ng={{ device.ng }}{% endmacro %}
 
 * folded cascode: S against VS, output on the lower cascode's gate; the pair sits in its own NWell on T, and the clamp
-* holds OUT below G1 plus a PMOS threshold while the bias or VS is not yet up
+* in its own NWell on OUT, so that it holds OUT below G1 plus a threshold free of body effect while the bias or VS is
+* not yet up
 .subckt regulator VS S OUT G1 IB VBP VDD VSS
 XT T VBP VDD VDD sg13_hv_pmos {{ fet(regulator.tail) }}
 XPV FV VS T T sg13_hv_pmos {{ fet(regulator.pair) }}
@@ -13,7 +14,7 @@ XCV D G1 FV VSS sg13_hv_nmos {{ fet(regulator.cascode) }}
 XCS OUT G1 FS VSS sg13_hv_nmos {{ fet(regulator.cascode) }}
 XLV D D VDD VDD sg13_hv_pmos {{ fet(regulator.load) }}
 XLS OUT D VDD VDD sg13_hv_pmos {{ fet(regulator.load) }}
-XK VSS G1 OUT VDD sg13_hv_pmos {{ fet(regulator.clamp) }}
+XK VSS G1 OUT OUT sg13_hv_pmos {{ fet(regulator.clamp) }}
 XC VSS OUT VSS VSS sg13_hv_nmos {{ fet(regulator.capacitor) }}
 .ends regulator
 
