@@ -54,10 +54,13 @@ def inside(inner, outer, margin=0.0):
             and inner.y0 - outer.y0 >= margin - 1e-6 and outer.y1 - inner.y1 >= margin - 1e-6)
 
 
-def test_the_wells_mirror_each_other(built):
+def test_the_wells_and_their_ties_mirror_each_other(built):
     _, top = built
     boxes = {(box.x0, box.y0, box.x1, box.y1) for box in wells(top)}
     assert boxes == {(-x1, y0, -x0, y1) for x0, y0, x1, y1 in boxes}
+    ties = {tuple(round(value, 3) for corner in reference.bounding_box() for value in corner)
+            for reference in top.references if reference.cell.name.startswith("ntap1")}
+    assert ties == {(-x1, y0, -x0, y1) for x0, y0, x1, y1 in ties}
 
 
 @pytest.mark.parametrize("side", ["3", "4"])
