@@ -12,7 +12,7 @@ Vswa SWA 0 {vdd}
 Vswb SWB 0 0
 
 .option reltol=1e-5 method=gear
-.csparam t_up=5u
+.csparam t_up={up}
 
 .control
 * only the last 10 ns are kept, and the step is capped at 10 ns, because the cap otherwise follows that window

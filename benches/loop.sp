@@ -6,8 +6,8 @@ Xcore SWA SWB IIN OUT3 OUT4 VDD VSS A3 A4 GL3 GL4 core
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Iin VDD IIN {iin}
-V3 OUT3 0 {vloop}
-V4 OUT4 0 {vloop}
+V3 OUT3 0 {vloop} ac 0
+V4 OUT4 0 {vloop} ac 0
 Vswa SWA 0 {vdd}
 Vswb SWB 0 0
 
@@ -17,8 +17,10 @@ Ip3 0 GL3 0 ac 0
 Vp4 A4 GL4 0 ac 0
 Ip4 0 GL4 0 ac 0
 
-.option reltol=1e-5
-.csparam vloop={vloop} step_from={step_from} step_to={step_to}
+* the tighter abstol and vntol made every operating point of the R-C core converge to one level at typical, where
+* the defaults left I3 + I4 up to 1.4 % apart between points of one bias
+.option reltol=1e-5 abstol=1e-14 vntol=1e-9
+.csparam vloop={vloop} step_from={step_from} step_to={step_to} held={held}
 
 .control
 set numdgt=15
@@ -49,35 +51,47 @@ alter vp4 ac = 0
 alter ip4 ac = 1
 ac dec 20 10 1g
 wrdata loop4_current.data v(a4) v(gl4) i(vp4)
+alter ip4 ac = 0
 
-* held: each output stepped by 0.1 V with the other at vloop, every point an operating point of its own, because a dc
-* sweep from the nodesets fell back on ngspice's transient operating point at slow_cold where op converged
-alter v3 = $&step_from
-op
-let out3_low = v(out3)
-let sense3_low = v(xcore.xsteering.s3)
-let total3_low = -i(v3) - i(v4)
-print out3_low sense3_low total3_low
-alter v3 = $&step_to
-op
-let out3_high = v(out3)
-let sense3_high = v(xcore.xsteering.s3)
-let total3_high = -i(v3) - i(v4)
-print out3_high sense3_high total3_high
-alter v3 = $&vloop
-alter v4 = $&step_from
-op
-let out4_low = v(out4)
-let sense4_low = v(xcore.xsteering.s4)
-let total4_low = -i(v3) - i(v4)
-print out4_low sense4_low total4_low
-alter v4 = $&step_to
-op
-let out4_high = v(out4)
-let sense4_high = v(xcore.xsteering.s4)
-let total4_high = -i(v3) - i(v4)
-print out4_high sense4_high total4_high
-alter v4 = $&vloop
+* held: the movement of S3 (S4) per volt of its output at both ends of the step, each from an ac point at 10 Hz
+* about its own operating point, because the difference of two operating points of the R-C core moved by tens of
+* uV where one of them needed ngspice's transient operating point; only the run at the step's level does it
+if held = 1
+  alter v3 ac = 1
+  alter v3 = $&step_from
+  op
+  let total3_low = -i(v3) - i(v4)
+  print total3_low
+  ac lin 1 10 10
+  let sense = v(xcore.xsteering.s3)
+  wrdata move3_low.data v(out3) sense
+  alter v3 = $&step_to
+  op
+  let total3_high = -i(v3) - i(v4)
+  print total3_high
+  ac lin 1 10 10
+  let sense = v(xcore.xsteering.s3)
+  wrdata move3_high.data v(out3) sense
+  alter v3 = $&vloop
+  alter v3 ac = 0
+  alter v4 ac = 1
+  alter v4 = $&step_from
+  op
+  let total4_low = -i(v3) - i(v4)
+  print total4_low
+  ac lin 1 10 10
+  let sense = v(xcore.xsteering.s4)
+  wrdata move4_low.data v(out4) sense
+  alter v4 = $&step_to
+  op
+  let total4_high = -i(v3) - i(v4)
+  print total4_high
+  ac lin 1 10 10
+  let sense = v(xcore.xsteering.s4)
+  wrdata move4_high.data v(out4) sense
+  alter v4 = $&vloop
+  alter v4 ac = 0
+end
 .endc
 
 .end

@@ -188,9 +188,14 @@ core_compliance    with SWA held high, a DC sweep of OUT3 and then one of OUT4 f
                    level held three periods and averaged over the last two. Prints the
                    largest slope of either part and the HBT VCE range
 core_ratio         commutating at 1 MHz with both outputs at 1.75 V, \|I3/I4 - 1\| formed     ratio,
-                   from the integral of I3 - I4 over two whole periods after three, at 0.1,   ratio_mismatch
-                   0.3 and 0.5 ns of overlap, and under 6 mismatch samples at typical and
-                   slow_cold
+                   from the integral of I3 - I4 over two whole periods after five, at 0.1,    ratio_mismatch,
+                   0.3 and 0.5 ns of overlap, and under 6 mismatch samples at typical and     supply
+                   slow_cold; the VDD current over the same periods, IIN fed from VDD
+core_loop          both outputs at 1.0, 1.75 or 2.5 V with SWA high, from the levels of a    none (the
+                   12 us power-up run: each regulation loop broken between A3 and GL3 (A4    plan's loop
+                   and GL4) by Tian's voltage and current injections from 10 Hz to 1 GHz;    rows)
+                   at 1.0 V also the held movement of S3 and S4 for a step of their output
+                   to 1.1 V
 core_startup       VDD ramped in 1 us with IIN absent, IIN 10 us later, VDD ramped down 40    startup,
                    us after that, outputs at 2.5 V. The final value is (I3 + I4)/2 at the     vce_startup
                    end of a held run of the same deck with IIN ramped up together with VDD

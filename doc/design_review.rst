@@ -252,9 +252,8 @@ Review of the mirror as planned now
 Review of the regulated cascodes
 --------------------------------
 
-The findings come from "Design review of the divider plan" ("Review of the regulated cascodes"). DR9 and DR12 bear on
-the benches of the core as they stand, and their rows are kept here. DR10, DR11 and DR13 concern the regulated lower
-cascodes, which are not built yet, and their rows come with them.
+The findings DR9 to DR13 come from "Design review of the divider plan" ("Review of the regulated cascodes"). The
+regulated lower cascodes are built (doc/core.rst, "Regulators"), and every finding has its row.
 
 .. list-table::
    :header-rows: 1
@@ -277,6 +276,30 @@ cascodes, which are not built yet, and their rows come with them.
        read the chip no longer build it again after ``make all`` (doc/core.rst, doc/clock.rst).
      - A clean-clone CI run of commit 9565bf5 under ``taskset -c 0,1`` with R-C extraction took 34 min 30 s, each part's
        time in the README ("CI").
+   * - DR10
+     - An amplifier offset of 0.5 mV sigma does not fit the steering's area.
+     - The kit's delvto of 4.5 mV um for sg13_hv_pmos needs 162 to 324 um2 for each input device at 0.5 mV; the overlap
+       term of the ratio budget was added up as 15 ppm where it is 21 ppm.
+     - medium
+     - Each regulator is sized for 0.8 mV sigma: pair devices of 160 um2, long folding sinks and small mirror loads
+       (doc/core.rst, "Regulators"). The budget carries 61 ppm of collector charge and 34 ppm of overlap at three
+       sigma.
+     - The rows regulator3_offset and regulator4_offset hold sigma(S3 - VS) and sigma(S4 - VS) at 0.8 mV over 60
+       fixed-seed samples of the extracted steering in ``signoff run``, and core_ratio_mismatch holds the ratio under
+       mismatch. ``make crossings`` puts 3 mV in series with one regulator's input and compares the ratio error with the
+       budget's two terms (doc/core.rst, "Runs outside CI").
+   * - DR11
+     - The loop bench cannot break the loop on the extracted netlist.
+     - The amplifier's output is an inner net, and with R-C extraction it is a chain of pieces that a deck cannot split,
+       so a phase-margin row could not run.
+     - medium
+     - The regulator's output (A3, A4) and the lower cascode's gate (GL3, GL4) are separate ports of the steering and of
+       the core, and every deck and the divider join them. The loop bench (scadiv/loop.py, benches/loop.sp) breaks each
+       loop there with Tian's voltage and current injections.
+     - The rows core_loop_phase_margin and core_loop_gain at OUT = 1.0, 1.75 and 2.5 V and three corners on the
+       extracted core in ``signoff run``. tests/test_loop.py compares the bench once with an open-loop ac of the
+       schematic broken at the regulator's sense input at typical and OUT = 1.0 V (65.95 against 65.94 degrees, 80.43
+       against 80.77 dB), and checks Tian's combination against a hand-built loop.
    * - DR12
      - A held sweep can land on the bias's collapsed equilibrium.
      - Slow_cold with V_RE = 0.30 V and lower cascodes of 80/1 um: the DC sweep found I3 = 19 uA with the start-up
@@ -286,3 +309,66 @@ cascodes, which are not built yet, and their rows come with them.
        fails where I3 + I4 lies more than 2 % from IIN (scadiv/compliance.py).
      - tests/test_compliance.py feeds the guard a sweep of the extracted core with one point at the collapsed state
        and requires the failure. The compliance bench runs at slow_cold in ``signoff run``.
+   * - DR13
+     - 40 dB of amplifier gain is not 40 dB of loop gain at S3.
+     - Near triode the loop gain at S3 is A gm/(gm + gds + gmb): at slow_cold with a gain of 100, S3 moved 0.49 mV/V
+       with an 80/1 lower cascode and 1.04 mV/V with 20/0.5.
+     - low
+     - The loop bench measures the whole loop through the lower cascode, so its gain is the loop gain at S3, and it
+       holds the movement of S3 for a step of its output from 1.0 to 1.1 V.
+     - The rows core_loop_gain (40 dB or more, OUT = 1.0 V at slow_cold included) and core_loop_s3_movement (1 mV/V or
+       less at OUT = 1.0 V) in ``signoff run``. The planted fault regulator_bypassed (XL3's gate on G1) must fail the
+       movement row. tests/test_loop.py compares the bench's movement, taken from small-signal slopes, with the
+       difference of two operating points with XL3's gate on G1 at typical (18.47 against 17.74 mV/V).
+
+Review of the regulators as built
+---------------------------------
+
+The regulators were reviewed as built by a reviewer with no part in them, who read the specification, the plan and the
+regulators' description and schematics, and probed the core's schematic with ngspice at the three corners. The
+findings, with the commit of the design they were found on (05f4d3e), follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 26 8 20 22
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RG1
+     - The clamp XK did not hold the regulator's output near G1 plus a PMOS threshold. With its bulk on VDD and 1 um by
+       1 um it held the output 1.2 to 1.3 V above G1.
+     - SWA high, OUT4 at 2.5 V, OUT3 dropped to 0.5 V in 10 ns, held 1 us and returned in 10 ns: the output rose to
+       2.86 V and group A's VCE reached 1.748 V at typical and 1.795 V at fast_hot against 1.5 V.
+     - high
+     - XK has its bulk on its source, the output, in an NWell of its own, and is 4 um by 0.5 um. The same events then
+       gave 1.33 V (typical) and 1.07 V (fast_hot), and a dip to 0 V 0.98 to 1.11 V at the three corners.
+     - The probe decks only. No bench of the project drives an output outside 1.0 to 2.5 V, and the locked rows do not
+       ask for it, so a return from an output dip is not run in CI.
+   * - RG2
+     - The start-up injector holds G1 at 1.7 to 1.8 V while IIN is absent, and the replica's VCE comes close to the
+       limit.
+     - Fast_hot, VDD ramped in 20 us, IIN 10 us later, outputs at 2.5 V: the replica's VCE reached 1.465 V against
+       1.5 V. With the 1 us ramp of the start-up bench it is 1.444 V.
+     - medium
+     - None yet. The reviewer proposes a smaller injector current or a clamp from J to VS.
+     - core_vce_startup runs the 1 us ramp at three corners. The 20 us ramp is not run in CI.
+   * - RG3
+     - The description gave a supply of 8.75 uA for each regulator and an output 0.15 to 0.3 V above G1.
+     - Each regulator draws 8.96 to 9.14 uA with its share of the bias devices, and its output lies 0.058 to 0.092 V
+       above G1 (operating points at the three corners and three output levels).
+     - low
+     - doc/core.rst gives the measured figures.
+     - core_supply holds the core's VDD current at 260 uA in ``signoff run``.
+   * - RG4
+     - The shared IB node settles with a time constant of about 1 us, so it has not settled when the 5 us power-up
+       levels are taken.
+     - Slow_cold: IB was 1.323 V at 5 us and 1.386 V at 20 us. While commutating with OUT3 at 1.0 V and OUT4 at 2.5 V,
+       S3 - S4 shifted by about 20 uV (0.35 ppm of collector charge).
+     - low
+     - The loop bench takes its levels after 12 us, because Newton failed on the R-C core at typical from the 5 us
+       levels, and the ratio bench settles five periods in place of three. The design is unchanged.
+     - The loop and ratio rows in ``signoff run``.

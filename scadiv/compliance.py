@@ -224,7 +224,7 @@ def measure(folder, header, netlist, iin):
     for output in (3, 4):
         name = f"powerup_out{output}"
         ngspice(folder, name, deck(f"* compliance, power-up for OUT{output}", header, netlist,
-                                   body("compliance_powerup.sp", False), start[output]))
+                                   body("compliance_powerup.sp", False), start[output] | {"up": UP}))
         (folder / "powerup.raw").replace(folder / f"{name}.raw")
         found = levels(read_raw(folder / f"{name}.raw"))
         flattened = flat(found)

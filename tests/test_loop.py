@@ -188,8 +188,8 @@ def short_row(lines):
 
 
 @pytest.mark.parametrize("content, reason", [
-    ("", "fewer than two frequencies"),
-    (garble(lambda lines: "\n".join(lines[:2]) + "\n"), "fewer than two frequencies"),
+    ("", "fewer than 2 frequencies"),
+    (garble(lambda lines: "\n".join(lines[:2]) + "\n"), "fewer than 2 frequencies"),
     (garble(lambda lines: with_field(lines, 3, 4, "1.0e+0x")), "not a number"),
     (garble(lambda lines: "\n".join([lines[0]] + [line.rsplit(None, 1)[0] for line in lines[1:]]) + "\n"),
      "rows of other lengths than its 7 columns"),
@@ -230,56 +230,82 @@ def test_a_missing_ac_file_fails(tmp_path):
 
 # movement
 
-def held_step(output=3, levels=(1.0, 1.1), sense=0.7664, rise=0.05e-3, totals=(IIN * 0.997, IIN * 0.997)):
+def held_step(folder, output=3, slopes=(0.4e-3, 0.6e-3), totals=(IIN * 0.997, IIN * 0.997), drive=1.0):
+    """The ac points and printed totals of a held step, as the loop deck leaves them."""
     printed = {}
-    for point, level, value, total in zip(("low", "high"), levels, (sense, sense + rise), totals):
-        printed |= {f"out{output}_{point}": level, f"sense{output}_{point}": value, f"total{output}_{point}": total}
+    for point, slope, total in zip(("low", "high"), slopes, totals):
+        (folder / f"move{output}_{point}.data").write_text(
+            f" frequency v(out{output}) v(out{output}) sense sense\n"
+            f" 1.000000000000000e+01 {drive:.15e} 0.0 {slope * drive:.15e} {1e-3 * slope * drive:.15e}\n")
+        printed[f"total{output}_{point}"] = total
     return printed
 
 
-# hand value: S moves by 0.05 mV for a step of 0.1 V, so 0.5 mV/V
+# hand value: slopes of 0.4 and 0.6 mV/V at the two ends give a mean of 0.5 mV/V
 @pytest.mark.parametrize("output", [3, 4])
-@pytest.mark.parametrize("rise", [0.05e-3, -0.05e-3])
-def test_movement_is_the_held_slope_of_the_sense_node(output, rise):
-    found = loop.movement(held_step(output, rise=rise), output, (1.0, 1.1), IIN)
-    assert found == pytest.approx(0.5, rel=1e-9)
+@pytest.mark.parametrize("slopes", [(0.4e-3, 0.6e-3), (0.6e-3, 0.4e-3), (-0.4e-3, -0.6e-3)])
+def test_movement_is_the_mean_slope_of_the_sense_node(tmp_path, output, slopes):
+    printed = held_step(tmp_path, output, slopes)
+    found = loop.movement(tmp_path, printed, output, (1.0, 1.1), IIN)
+    assert found == pytest.approx(0.5 * (1 + 1e-6) ** 0.5, rel=1e-9)
 
 
-def test_movement_of_a_downward_step():
-    found = loop.movement(held_step(levels=(1.1, 1.0)), 3, (1.1, 1.0), IIN)
-    assert found == pytest.approx(0.5, rel=1e-9)
+def test_a_slope_is_taken_against_the_drive(tmp_path):
+    printed = held_step(tmp_path, drive=2.0)
+    assert loop.movement(tmp_path, printed, 3, (1.0, 1.1), IIN) == pytest.approx(0.5, rel=1e-5)
 
 
-def test_a_missing_held_figure_fails():
-    printed = held_step()
-    del printed["sense3_high"]
-    with pytest.raises(BenchError, match="the loop deck printed no sense3_high"):
-        loop.movement(printed, 3, (1.0, 1.1), IIN)
+def test_a_missing_held_figure_fails(tmp_path):
+    printed = held_step(tmp_path)
+    del printed["total3_high"]
+    with pytest.raises(BenchError, match="the loop deck printed no total3_high"):
+        loop.movement(tmp_path, printed, 3, (1.0, 1.1), IIN)
 
 
-def test_a_step_at_other_levels_fails():
-    with pytest.raises(BenchError, match="holds OUT3 at 1.000 and 1.200 V, not 1.00 and 1.10 V"):
-        loop.movement(held_step(levels=(1.0, 1.2)), 3, (1.0, 1.1), IIN)
+def test_a_missing_held_point_fails(tmp_path):
+    printed = held_step(tmp_path)
+    (tmp_path / "move3_high.data").unlink()
+    with pytest.raises(BenchError, match="cannot read .*move3_high.data"):
+        loop.movement(tmp_path, printed, 3, (1.0, 1.1), IIN)
 
 
-def test_a_collapsed_held_point_fails():
-    printed = held_step(4, levels=(2.4, 2.5), totals=(IIN, IIN / 10))
-    with pytest.raises(BenchError, match="OUT4 at 2.50 V: I3 \\+ I4 is 20.000 uA .*not at its working point"):
-        loop.movement(printed, 4, (2.4, 2.5), IIN)
+def test_a_held_point_without_the_sense_node_fails(tmp_path):
+    printed = held_step(tmp_path)
+    path = tmp_path / "move3_low.data"
+    path.write_text(path.read_text().replace("sense sense", "other other"))
+    with pytest.raises(BenchError, match="move3_low.data has no sense"):
+        loop.movement(tmp_path, printed, 3, (1.0, 1.1), IIN)
+
+
+def test_a_held_point_without_drive_fails(tmp_path):
+    printed = held_step(tmp_path, drive=0.0)
+    with pytest.raises(BenchError, match="OUT3 carries no ac drive"):
+        loop.movement(tmp_path, printed, 3, (1.0, 1.1), IIN)
+
+
+def test_a_collapsed_held_point_fails(tmp_path):
+    printed = held_step(tmp_path, 4, totals=(IIN, IIN / 10))
+    with pytest.raises(BenchError, match="OUT4 at 1.10 V: I3 \\+ I4 is 20.000 uA .*not at its working point"):
+        loop.movement(tmp_path, printed, 4, (1.0, 1.1), IIN)
 
 
 @pytest.mark.parametrize("error, fails", [(0.0199, False), (0.0201, True), (-0.0199, False), (-0.0201, True)])
 @pytest.mark.parametrize("point", [0, 1])
-def test_the_guard_limit_of_a_held_point(error, fails, point):
+def test_the_guard_limit_of_a_held_point(tmp_path, error, fails, point):
     assert compliance.GUARD == 0.02
     totals = [IIN, IIN]
     totals[point] = IIN * (1 + error)
-    printed = held_step(totals=tuple(totals))
+    printed = held_step(tmp_path, totals=tuple(totals))
     if fails:
         with pytest.raises(BenchError, match="more than 2% apart"):
-            loop.movement(printed, 3, (1.0, 1.1), IIN)
+            loop.movement(tmp_path, printed, 3, (1.0, 1.1), IIN)
     else:
-        assert loop.movement(printed, 3, (1.0, 1.1), IIN) == pytest.approx(0.5, rel=1e-9)
+        assert loop.movement(tmp_path, printed, 3, (1.0, 1.1), IIN) == pytest.approx(0.5, rel=1e-5)
+
+
+def test_figures_without_a_held_step_leave_the_movement_out():
+    found = loop.figures({3: (80.0, 5e6, 66.0), 4: (79.0, 4e6, 65.0)})
+    assert found == {"phase_margin_deg": 65.0, "gain_db": 79.0, "unity_mhz": 4.0}
 
 
 # step_points
@@ -359,7 +385,7 @@ def test_a_failed_bench_exits_1(monkeypatch, capsys):
 @pytest.fixture(scope="module")
 def typical_run(tmp_path_factory):
     """The core's schematic as make all writes it, a header as signoff gives it at typical, and one bench run with both
-    outputs at 1.75 V."""
+    outputs at 1.0 V, the level of the held step."""
     folder = tmp_path_factory.mktemp("loop")
     source = "configs/default.toml"
     result = sizing.size(kit.load(), config.load(ROOT / source).input_current)
@@ -377,8 +403,8 @@ def typical_run(tmp_path_factory):
     run = folder / "run"
     run.mkdir()
     shutil.copy(spice.kit_folder() / ".spiceinit", run / ".spiceinit")
-    found = loop.measure(run, header, core, IIN, 1.75)
-    print(f"loop bench at typical, 1.75 V: {found}")
+    found = loop.measure(run, header, core, IIN, 1.0)
+    print(f"loop bench at typical, 1.0 V: {found}")
     return found, run, header, core
 
 
@@ -399,8 +425,8 @@ Xcore SWA SWB IIN OUT3 OUT4 VDD VSS GL3 GL4 GL3 GL4 S3 S3X core
 Vdd VDD 0 {{vdd}}
 Vss VSS 0 0
 Iin VDD IIN {{iin}}
-V3 OUT3 0 1.75
-V4 OUT4 0 1.75
+V3 OUT3 0 1.0
+V4 OUT4 0 1.0
 Vswa SWA 0 {{vdd}}
 Vswb SWB 0 0
 
@@ -454,7 +480,70 @@ def test_the_tian_loop_gain_agrees_with_an_open_loop_break_at_the_sense_input(ty
     frequency, vectors = loop.read_ac(folder / "broken.data")
     broken = loop.margins(frequency, -vectors["v(s3)"] / vectors["v(s3x)"])
     tian = loop.loop_figures(run / "loop3_voltage.data", run / "loop3_current.data", 3)
-    print(f"loop 3 at typical, 1.75 V: Tian {tian[2]:.2f} deg, {tian[0]:.2f} dB; "
+    print(f"loop 3 at typical, 1.0 V: Tian {tian[2]:.2f} deg, {tian[0]:.2f} dB; "
           f"broken at the sense input {broken[2]:.2f} deg, {broken[0]:.2f} dB")
     assert broken[2] == pytest.approx(tian[2], abs=5.0)
     assert broken[0] == pytest.approx(tian[0], abs=1.0)
+
+
+BYPASSED = """* held step of OUT3 with XL3's gate on G1, by two operating points and by ac points
+.include "{header}"
+.include "core_bypassed.spice"
+.include "levels.spice"
+
+Xcore SWA SWB IIN OUT3 OUT4 VDD VSS GL3 GL4 GL3 GL4 core
+
+Vdd VDD 0 {{vdd}}
+Vss VSS 0 0
+Iin VDD IIN {{iin}}
+V3 OUT3 0 1.0 ac 1
+V4 OUT4 0 1.0
+Vswa SWA 0 {{vdd}}
+Vswb SWB 0 0
+
+.option reltol=1e-6 abstol=1e-14 vntol=1e-9
+
+.control
+set numdgt=15
+set wr_vecnames
+set wr_singlescale
+op
+let s3_low = v(xcore.xsteering.s3)
+print s3_low
+ac lin 1 10 10
+let sense = v(xcore.xsteering.s3)
+wrdata move3_low.data v(out3) sense
+alter v3 = 1.1
+op
+let s3_high = v(xcore.xsteering.s3)
+print s3_high
+ac lin 1 10 10
+let sense = v(xcore.xsteering.s3)
+wrdata move3_high.data v(out3) sense
+.endc
+
+.end
+"""
+
+
+def test_the_held_movement_agrees_with_two_operating_points_with_the_regulator_bypassed(typical_run, tmp_path):
+    # a second simulation of the held movement: with the regulated core's own S3 near 0.005 mV/V the difference of two
+    # operating points is lost in their tolerances, so the comparison runs with XL3's gate on G1, as in the planted fault
+    _, run, header, core = typical_run
+    folder = tmp_path / "bypassed"
+    folder.mkdir()
+    text = core.read_text()
+    assert text.count("XL3 M3 GL3 S3 VSS") == 1
+    (folder / "core_bypassed.spice").write_text(text.replace("XL3 M3 GL3 S3 VSS", "XL3 M3 G1 S3 VSS"))
+    shutil.copy(spice.kit_folder() / ".spiceinit", folder / ".spiceinit")
+    shutil.copy(run / "levels.spice", folder / "levels.spice")
+    done = spice.batch(folder, "bypassed", BYPASSED.format(header=header), "bypassed.log", 300)
+    assert not done.failed, done.output[-2000:]
+
+    printed = spice.figures(done.output)
+    secant = abs(printed["s3_high"] - printed["s3_low"]) / 0.1 * 1e3
+    found = loop.movement(folder, {"total3_low": IIN, "total3_high": IIN}, 3, (1.0, 1.1), IIN)
+    print(f"held movement of S3 with XL3 on G1 at typical: {secant:.3f} mV/V between two operating points, "
+          f"{found:.3f} mV/V from the ac slopes")
+    assert secant > 1.0
+    assert found == pytest.approx(secant, rel=0.1)
