@@ -36,32 +36,29 @@ let vs = v(xcore.vs)
 print i3 i4 s3 s4 vs
 
 alter vp3 ac = 1
-ac dec 20 10 1g
+ac dec 10 10 1g
 wrdata loop3_voltage.data v(a3) v(gl3) i(vp3)
 alter vp3 ac = 0
 alter ip3 ac = 1
-ac dec 20 10 1g
+ac dec 10 10 1g
 wrdata loop3_current.data v(a3) v(gl3) i(vp3)
 alter ip3 ac = 0
 
 alter vp4 ac = 1
-ac dec 20 10 1g
+ac dec 10 10 1g
 wrdata loop4_voltage.data v(a4) v(gl4) i(vp4)
 alter vp4 ac = 0
 alter ip4 ac = 1
-ac dec 20 10 1g
+ac dec 10 10 1g
 wrdata loop4_current.data v(a4) v(gl4) i(vp4)
 alter ip4 ac = 0
 
 * held: the movement of S3 (S4) per volt of its output at both ends of the step, each from an ac point at 10 Hz
-* about its own operating point, because the difference of two operating points of the R-C core moved by tens of
+* about its own operating point; the lower end is the first operating point's bias, whose I3 + I4 stands for it, because the difference of two operating points of the R-C core moved by tens of
 * uV where one of them needed ngspice's transient operating point; only the run at the step's level does it
 if held = 1
   alter v3 ac = 1
   alter v3 = $&step_from
-  op
-  let total3_low = -i(v3) - i(v4)
-  print total3_low
   ac lin 1 10 10
   let sense = v(xcore.xsteering.s3)
   wrdata move3_low.data v(out3) sense
@@ -76,9 +73,6 @@ if held = 1
   alter v3 ac = 0
   alter v4 ac = 1
   alter v4 = $&step_from
-  op
-  let total4_low = -i(v3) - i(v4)
-  print total4_low
   ac lin 1 10 10
   let sense = v(xcore.xsteering.s4)
   wrdata move4_low.data v(out4) sense

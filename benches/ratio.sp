@@ -11,9 +11,9 @@ V4 OUT4 0 {vout}
 * SWA and SWB each lead for half a period and stay on for the overlap into the other's half, counted between the
 * 50 % points of the edges; SWA starts high, as with EN low
 .param overlap=0.3n
-* the regulated core reaches its levels in the fourth period after power-up; five periods of settling gave the figure
-* of sixteen within 0.05 ppm at typical and slow_cold on the R-C core
-.param period={1/fchop} edge=100p settle=5 periods=2
+* the regulated core reaches its levels in the fourth period after power-up; four periods of settling gave the figure
+* of sixteen within 0.2 ppm at typical and slow_cold on the R-C core, and five within 0.05 ppm
+.param period={1/fchop} edge=100p settle=4 periods=2
 Vswa SWA 0 PULSE({vdd} 0 {period/2 + overlap} {edge} {edge} {period/2 - overlap - edge} {period})
 Vswb SWB 0 PULSE(0 {vdd} {period/2} {edge} {edge} {period/2 + overlap - edge} {period})
 

@@ -39,35 +39,42 @@ device                   size at 2I = 200 uA                  reason
 =======================  ===================================  ================================================
 SA3, SB4, SA4, SB3       sg13_hv_nmos w 10 um, l 0.45 um,     about 170 ohm at slow_cold, 17 mV at 100 uA
                          2 fingers
-XL3, XL4 (lower)         w 320 um, l 2 um, 32 fingers         640 um2 of gate, above the 400 um2 floor, for
-                                                              headroom at OUT = 1.0 V
+XL3, XL4 (lower)         w 80 um, l 1 um, 8 fingers           regulated, so sized for the commutating slope at
+                                                              OUT = 1.0 V rather than for gain
 XU3, XU4 (upper)         w 80 um, l 0.5 um, 8 fingers         a small drop at OUT = 1.0 V, and no device above
                                                               1.3 V of drain-source voltage at 2.5 V
+XR3, XR4                 regulator (below)                    hold S3 and S4 at VS
 =======================  ===================================  ================================================
+
+With 40 um by 1 um lower cascodes the commutating slope at slow_cold was 62 ppm/V on the schematic, set by the step
+from 1.1 to 1.0 V, where the lower cascode works in triode. 80 um gave 19.4 ppm/V there, with 16.9 ppm/V at
+fast_hot against 13.0 ppm/V (``signoff sim signoff/divider.toml core_compliance --schematic``, commit 05f4d3e and its
+predecessor).
 
 The layout stacks each output's devices in a column, the switches at the bottom, the lower cascode over them and the
 upper cascode on top, with OUT3's column left of the centre line and OUT4's its mirror image. Each transistor is the
 kit's PCell with its fingers joined by a poly bar and a Metal1 strap above them, its sources on a Metal2 bus below
 and its drains on one above. The drain bus of each device and the source bus of the device over it lie at the same
-height and merge, so S3, S4, M3 and M4 need no wire of their own. The gates are led past the fingers to Metal3, and G1,
-G2 and SWB run on Metal3 between the two columns, SWA on Metal4 over them. CA runs on Metal3 below the switches and CB
-on Metal4 over their source buses. A p+ ring on VSS surrounds the cell.
+height and merge, and a Metal2 strip along each pair of switch drains joins them to the narrower lower cascode. The
+gates are led past the fingers to Metal3, and G2 and SWB run on Metal3 between the two columns, SWA on Metal4 over
+them. CA runs on Metal3 below the switches and CB on Metal4 over their source buses. Each regulator lies outside its
+column, the two mirror images of each other about the centre line. Its folding sinks run in two rows along the bottom
+and its other devices in a row above them, in three NWells (the clamp's on its output, the loads' and the tail's on
+VDD, the pair's on T), and every terminal is led to one routing channel whose tracks run the steering's width. G1 is
+the lowest track. A p+ ring on VSS surrounds the cell.
 
 =========  ==================================================================================
 check      result (``signoff run signoff/divider.toml``)
 =========  ==================================================================================
 drc        clean in the kit's KLayout deck
-lvs        8 devices and 9 ports match
-pex        343 fF of wiring capacitance and 393 wire resistors
-area       6 551 um2 (162.4 um by 40.4 um)
+lvs        33 devices and 16 ports match
+pex        1 048 fF of wiring capacitance and 489 wire resistors
+area       14 746 um2 (292.9 um by 50.35 um)
 =========  ==================================================================================
 
-The area is four times the plan's 1 600 um2 for the steering, and with the mirror's 13 630 um2 it passes the divider's
-20 000 um2 limit before the bias and the clock. Most of it is empty room beside the switches and the upper cascodes,
-because the lower cascodes lie in one row of 32 fingers each. A trial with fingers of 40 um in place of 10 um, not kept
-in the repository, gave 3 866 um2 and a clean DRC and LVS, but the commutating slope grew to 130 ppm/V at typical and
-the compliance bench lost its operating point at slow_cold, so the narrower fingers are kept until the lower cascodes
-are folded.
+The area is six times the plan's 2 400 um2 for the steering with its regulators. The folding sinks, 40 um long in three
+fingers, are about 121 um wide each as drawn and set the width, and the regulators' gate area alone is about
+2 320 um2. The area row of the divider (signoff/pending: divider:spec:area) is taken up with the divider cell.
 
 Regulators
 ----------
@@ -96,7 +103,7 @@ XBP      pmos 2 um, 4 um, 1             diode that biases both tails
 =======  =============================  =============================================================================
 
 The bias sources IB (1.25 uA) from XPA, a copy of its PMOS mirror at a fifth of the leg current. Each regulator
-then draws 8.75 uA from VDD (tail and loads, and half of IB and of XBP's current). The regulators keep their size and
+then draws 8.96 to 9.14 uA from VDD at the three corners, its tail and loads with half of IB and of XBP's current. The regulators keep their size and
 their current at any input current, because neither their offset nor their loop depends on it.
 
 The pair sits in its own NWell on T, so that its threshold carries no body effect. With its bulk on VDD the pair's
@@ -110,12 +117,29 @@ the gate area, so the 160 um2 of each pair device give 0.50 mV for the pair. The
 transconductance is small against the pair's, and the loads are small, because a larger mirror load put the mirror's
 pole near the unity-gain frequency (mirror loads of 2 um by 8 um gave 0.65 mV but 52 to 54 degrees of margin).
 
-The clamp XK conducts only when the output rises more than a PMOS threshold above G1. In normal operation the output
-lies 0.15 to 0.3 V above G1 and the clamp is off. While the bias is not yet up, or IIN is absent, G1 sits low and the
-clamp holds the lower cascode's gate down, so S3 and S4 cannot rise towards the outputs and put more than 1.5 V across
-an HBT. The clamp's bulk is the output, in an NWell of its own, because with its bulk on VDD the body effect added
+The clamp XK conducts when the output rises more than a PMOS threshold above G1. Its bulk is on its source, the output,
+in an NWell of its own, so that its threshold carries no body effect. In normal operation the output lies 0.058 to
+0.092 V above G1 and the clamp is off. When an output falls below its range and S3 with it, the regulator drives its
+output up, and the clamp limits it (2.74 V at typical for an output that falls to 0.5 V, against 3.36 V with the
+clamp's bulk on VDD), so that S3 overshoots less when the output returns. With the clamp's bulk on VDD the output had risen 1.2 to 1.3 V above G1, and an output that fell to 0.5 V and
+returned in 10 ns put 1.75 V (typical) and 1.80 V (fast_hot) across group A. The clamp in its own well gave 1.33 and
+1.07 V, and a fall to 0 V 0.98 to 1.11 V at the three corners (probe decks of the review, doc/design_review.rst,
+RG1). No bench of the project drives an output outside 1.0 to 2.5 V. While IIN is absent the start-up injector holds
+G1 at 1.7 to 1.8 V (finding RG2), and the regulators, unbiased, let their outputs drift down. The clamp's bulk is the output, in an NWell of its own, because with its bulk on VDD the body effect added
 about 0.5 V to its threshold and it clamped only 1.2 to 1.3 V above G1, too high to protect the HBTs when an output
 dips and recovers.
+
+The loop's gain at low frequency is the pair's transconductance times the output resistance, times the lower
+cascode's gain as a follower. By hand at typical with both outputs at 1.75 V: the pair devices carry 2.5 uA each in
+weak inversion, 2.5 uA / (1.3 x 25.85 mV) = 74 uS with a slope factor of 1.3. The output resistance is that of the load
+XLS, because the cascoded side lies far above it. A single 2 um by 10 um sg13_hv_pmos at 1.6 uA gave 3.06 nS (probe),
+an Early voltage of 52 V per um of length, so 4 um at 1.25 uA gives 166 Mohm. The follower's gain is 1/(1 + gmb/gm)
+= 0.82 with gmb/gm = 0.22 from the lower cascode's operating point. That makes 74 uS x 166 Mohm x 0.82 = 10 100, or
+80.1 dB, against 80.41 dB from the loop bench on the extracted core and 80.34 dB on the schematic.
+
+The gate capacitor sets the loop's unity-gain frequency near 5 MHz, well above the 2 MHz of the commutation edges, so
+that the loop settles within a tenth of a half period. The mirror load's pole and the folding nodes lie above it. The
+phase margin is 64.8 to 67.0 degrees on the extracted core at every corner and output level (Results).
 
 Bias
 ----
@@ -191,11 +215,14 @@ core_ratio         commutating at 1 MHz with both outputs at 1.75 V, \|I3/I4 - 1
                    from the integral of I3 - I4 over two whole periods after five, at 0.1,    ratio_mismatch,
                    0.3 and 0.5 ns of overlap, and under 6 mismatch samples at typical and     supply
                    slow_cold; the VDD current over the same periods, IIN fed from VDD
-core_loop          both outputs at 1.0, 1.75 or 2.5 V with SWA high, from the levels of a    none (the
-                   12 us power-up run: each regulation loop broken between A3 and GL3 (A4    plan's loop
-                   and GL4) by Tian's voltage and current injections from 10 Hz to 1 GHz;    rows)
+core_loop          both outputs at 1.0, 1.75 or 2.5 V with SWA high, from the levels of a     none (the
+                   12 us power-up run: each regulation loop broken between A3 and GL3 (A4     plan's loop
+                   and GL4) by Tian's voltage and current injections from 10 Hz to 1 GHz;     rows)
                    at 1.0 V also the held movement of S3 and S4 for a step of their output
                    to 1.1 V
+regulator_offset   the steering alone with SWA high, CA and CB sinking 100 uA each, and VS,   none (the
+                   G1, G2 and IB held at the core's typical levels: S3 - VS and S4 - VS       plan's offset
+                   over 60 fixed-seed mismatch samples of the extracted steering              row)
 core_startup       VDD ramped in 1 us with IIN absent, IIN 10 us later, VDD ramped down 40    startup,
                    us after that, outputs at 2.5 V. The final value is (I3 + I4)/2 at the     vce_startup
                    end of a held run of the same deck with IIN ramped up together with VDD
@@ -257,41 +284,47 @@ Results
 -------
 
 The rows run on the extracted core of the default chip in ``signoff run signoff/divider.toml``, and the figures below
-come from that run in CI at commit 9565bf5. The held slopes are printed by the compliance bench into its command.log.
-The held figure at slow_cold comes from the held transient, because both DC sweeps fell back on it there.
+come from that run at commit f3b2b64 (on six cores of the development machine; the CI run of the same commit is named
+in the README). The held slopes are printed by the compliance bench into its command.log. The held figure at slow_cold
+comes from the held transient, because both DC sweeps fell back on it there.
 
 =====================================  ===============  ===============  ===============  ==========  =======
 figure                                 typical          slow_cold        fast_hot         limit       row
 =====================================  ===============  ===============  ===============  ==========  =======
-compliance, held                       6.28 ppm/V       7.30 ppm/V       7.96 ppm/V       100 ppm/V
-compliance, commutating at 0.3 ns      201.8 ppm/V      306.8 ppm/V      163.7 ppm/V      100 ppm/V   missed
-smallest HBT VCE                       0.495 V          0.528 V          0.455 V          0.4 V       met
-largest HBT VCE                        0.681 V          0.775 V          0.536 V          1.5 V       met
-ratio at 0.1 ns overlap                9.09 ppm         8.32 ppm         9.16 ppm         200 ppm     met
-ratio at 0.3 ns overlap                0.54 ppm         0.73 ppm         0.71 ppm         200 ppm     met
-ratio at 0.5 ns overlap                1.50 ppm         0.14 ppm         1.88 ppm         200 ppm     met
-ratio, 6 mismatch samples at 0.3 ns    0.82 to 17.5     1.94 to 16.5                      200 ppm     met
+compliance, held                       0.074 ppm/V      0.091 ppm/V      0.227 ppm/V      100 ppm/V
+compliance, commutating at 0.3 ns      7.18 ppm/V       22.19 ppm/V      17.80 ppm/V      100 ppm/V   met
+largest commutating step               1.1 to 1.0 V     1.1 to 1.0 V     1.3 to 1.2 V
+smallest HBT VCE                       0.490 V          0.518 V          0.453 V          0.4 V       met
+largest HBT VCE                        0.682 V          0.776 V          0.538 V          1.5 V       met
+loop phase margin at 1.0/1.75/2.5 V    64.9/67.0/66.5   65.0/66.4/66.4   64.8/65.6/65.6   60 deg      met
+                                       deg              deg              deg
+loop gain at 1.0/1.75/2.5 V            80.0/80.4/80.6   78.0/79.0/79.0   60.0/61.1/61.1   40 dB       met
+                                       dB               dB               dB
+held movement of S3, 1.0 to 1.1 V      0.006 mV/V       0.008 mV/V       0.027 mV/V       1 mV/V      met
+regulator offset, sigma of 60 samples  0.66 mV (XR3),                                     0.8 mV      met
+                                       0.70 mV (XR4)
+ratio at 0.1 ns overlap                8.49 ppm         8.63 ppm         8.79 ppm         200 ppm     met
+ratio at 0.3 ns overlap                0.35 ppm         1.47 ppm         0.29 ppm         200 ppm     met
+ratio at 0.5 ns overlap                0.49 ppm         1.57 ppm         0.25 ppm         200 ppm     met
+ratio, 6 mismatch samples at 0.3 ns    5.2 to 35.3      3.0 to 35.3                       200 ppm     met
                                        ppm              ppm
-supply, VDD with IIN from it           214.6 uA         213.8 uA         216.1 uA
-start-up settling after IIN            1 us             1 us             1 us             20 us       met
-largest HBT VCE in start-up            1.230 V          1.082 V          1.414 V          1.5 V       met
+supply, VDD with IIN from it           232.0 uA         231.4 uA         233.2 uA         260 uA      met
+start-up settling after IIN            3 us             4 us             2 us             20 us       met
+largest HBT VCE in start-up            1.245 V          1.080 V          1.404 V          1.5 V       met
 =====================================  ===============  ===============  ===============  ==========  =======
 
-On the schematic at typical the bench gives 126.7 ppm/V commutating and 5.68 ppm/V held (``signoff sim
-signoff/divider.toml core_compliance --schematic --corner typical``), where sixteen operating points gave 5.68 ppm/V
-and the earlier held transient 5.69 ppm/V. The commutating slope misses at every corner, and it is set by the step
-from 1.0 to 1.1 V. There the lower cascodes have the least drain-source voltage and their sources follow OUT3, so S3
-sits below S4 while OUT4 stays at 1.75 V, and every commutation carries the collector charge of that difference from
-one output to the other (finding DR1). The extracted core is worse than its schematic. In the plan's estimate the
-slope grows with the collector capacitance C_C, and the extracted CA and CB carry the mirror's Metal5 buses, the rows
-in the gap and the risers into the steering, but no run has separated that share. Held, the core stays below 8 ppm/V.
-The smallest VCE includes the dips at the switch edges of the commutating run. The start-up margin is 86 mV at
-fast_hot.
+The commutating slope, 150 to 271 ppm/V with plain cascodes, now lies under a quarter of the limit. It is still set by
+the steps at the bottom of the range, where the lower cascode works in triode, while S3 itself does not move (the
+held slope is under 0.3 ppm/V). A likely cause is that the switch edges see a different impedance at S3 than at S4
+there, so that the share of each switch's channel charge that stays with its output changes. No run has separated it.
+The loop gain at fast_hot is 17 dB below the other corners. Before the clamp XK had its own NWell on the output it was
+77.4 to 77.7 dB there (the first extracted run of the regulators, commit 7211366), so the clamp and its well load the
+output at 125 C, below the clamp's threshold. The ratio under
+mismatch comes from the regulators' offsets, as the plan's budget gives it. Its largest sample, 35.3 ppm, lies in the
+budget's 95 ppm of collector charge and overlap at three sigma.
 
-With wire resistance in the extraction the ratio error at 0.3 ns fell to 0.5 to 0.7 ppm from 4.2 to 4.9 ppm with
-capacitance only, and at 0.1 ns it rose to 8.3 to 9.2 ppm from 5.6 to 6.5 ppm. The schematic gives below 1e-6 ppm. No
-run has separated the causes. Against capacitance only, the commutating slope rose by 6 to 13 % and the held slope by
-10 to 19 %.
+The start-up settles in 2 to 4 us, against 1 us with plain cascodes, because the regulators' shared IB node settles
+with a time constant of about 1 us (doc/design_review.rst, RG4). The start-up margin is 96 mV at fast_hot.
 
 With the start-up injector three times as strong (tests/faults/startup_strong.patch), ``signoff run`` gives a largest
 VCE of 1.745 V at typical, 1.521 V at slow_cold and 2.037 V at fast_hot on the extracted core (the CI run of commit
@@ -301,20 +334,28 @@ Runs outside CI
 ---------------
 
 ``make crossings`` runs the compliance bench at the two corners that cross the rppd and the transistor corners (finding
-DR5), and the ratio bench with 3 mV in series with the gate of XL3 (finding DR3), on the core's schematic. The figures
-below are from ``make crossings`` on commit 9565bf5, with the present benches. At commit ac56289, with a dc sweep at
-reltol 1e-3 for the held part, the same crossings gave 3.9 and 29.4 ppm/V held and 105.1 and 418.4 ppm/V commutating.
+DR5), and the ratio bench with 3 mV in series with the sense input of the regulator of OUT3 (finding DR3), on the
+core's schematic. The figures below are from ``python3 -m scadiv.crossings build/default/core.spice``, which ``make
+crossings`` runs, on commit f3b2b64 with the present benches. On commit 05f4d3e, before the clamp had its own well,
+they gave 29.0 and 135.5 ppm/V commutating and 37.2 ppm for the 3 mV case. With plain cascodes (commit 9565bf5) they
+were 105.9 and 425.3 ppm/V.
 
 ==============================  ============  ============  =========  =========
 crossing                        held          commutating   VCE min    VCE max
 ==============================  ============  ============  =========  =========
-ff, bcs, -40 C, VDD 3.6 V       3.8 ppm/V     105.9 ppm/V   0.413 V    0.771 V
-ss, wcs, 125 C, VDD 3.0 V       29.4 ppm/V    425.3 ppm/V   0.510 V    0.601 V
+ff, bcs, -40 C, VDD 3.6 V       0.3 ppm/V     27.2 ppm/V    0.425 V    0.771 V
+ss, wcs, 125 C, VDD 3.0 V       0.0 ppm/V     133.6 ppm/V   0.507 V    0.601 V
 ==============================  ============  ============  =========  =========
 
-At typical and 0.3 ns of overlap, 3 mV on the gate of XL3 gives 59.0 ppm of ratio error against none without it. The
-plan's budget gives 36.0 ppm for the collector charge, 4 C_C ΔV_S f / I with C_C = 0.3 pF, and 18.0 ppm for the
-overlap, 4 ΔV_S t_ov f / (R_b I) with R_b = 2 kohm, together 54.0 ppm. The budget's terms hold within 10 %.
+The commutating slope misses at ss, wcs, 125 C and 3.0 V, set by the step from 1.1 to 1.0 V. VS lies at 0.854 V there,
+the highest of any corner, so the lower cascode has the least drain-source voltage at OUT = 1.0 V (signoff/pending:
+plan:run:crossings).
+
+At typical and 0.3 ns of overlap, 3 mV at the sense input of XR3 gives 41.2 ppm of ratio error against 0.000 ppm
+without it. The plan's budget gives 36.0 ppm for the collector charge, 4 C_C ΔV_S f / I with C_C = 0.3 pF, and 18.0 ppm
+for the overlap, 4 ΔV_S t_ov f / (R_b I) with R_b = 2 kohm, together 54.0 ppm. With the regulator the offset is held at
+S3 exactly, where the earlier case put 3 mV on the gate of a plain lower cascode and gave 59.0 ppm. The budget's terms
+hold within 25 %, on the safe side.
 
 The held comparison of tests/test_core_benches.py gave 1531.865 ppm from the averaged transient and 1531.865 ppm from
 the operating point for mismatch seed 5 at typical, against its allowance of 5 ppm.

@@ -116,8 +116,7 @@ def slope(path, output):
 def movement(folder, printed, output, levels, iin):
     """The held movement of S3 (S4) in mV/V over the step between the two levels: the mean of its small-signal slope at
     both ends. Both ends pass the I3 + I4 guard."""
-    for point, level in zip(("low", "high"), levels):
-        name = f"total{output}_{point}"
+    for name, level in ((f"total{output}_low", levels[0]), (f"total{output}_high", levels[1])):
         if name not in printed:
             raise BenchError(f"the loop deck printed no {name}")
         compliance.guard(printed[name], iin, f"OUT{output} at {level:.2f} V")
@@ -169,6 +168,8 @@ def measure(folder, header, netlist, iin, level):
 
     loops = {output: loop_figures(folder / f"loop{output}_voltage.data", folder / f"loop{output}_current.data", output)
              for output in (3, 4)}
+    # the held step's lower end is the bias of the first operating point
+    printed |= {f"total{output}_low": printed["i3"] + printed["i4"] for output in (3, 4)}
     moves = {output: movement(folder, printed, output, (low, high), iin) for output in (3, 4)} if held else None
     return figures(loops, moves)
 

@@ -403,7 +403,12 @@ def typical_run(tmp_path_factory):
     run = folder / "run"
     run.mkdir()
     shutil.copy(spice.kit_folder() / ".spiceinit", run / ".spiceinit")
-    found = loop.measure(run, header, core, IIN, 1.0)
+    # the schematic's operating points converge from levels taken at 5 us; the R-C core needs the bench's 12 us
+    up, loop.UP = loop.UP, 5e-6
+    try:
+        found = loop.measure(run, header, core, IIN, 1.0)
+    finally:
+        loop.UP = up
     print(f"loop bench at typical, 1.0 V: {found}")
     return found, run, header, core
 

@@ -11,8 +11,8 @@ degeneration, inside a ring of dummy units and a p+ guard ring. doc/mirror.rst d
 sizing mode (doc/sizing.rst), which reads the kit's mismatch coefficients from the model files under PDK_ROOT and
 chooses the unit count and the resistor segments from a three-sigma target of D. doc/theory.rst holds the equations of
 the reference as code. doc/geometry.rst describes the geometry check of the drawn mirror. The steering and bias
-subcells and the core that joins them to the mirror are drawn and extracted, and the core's benches run on its
-extracted netlist (doc/core.rst). The clock subcell makes the switch gates from CLK and is drawn, extracted and
+subcells and the core that joins them to the mirror are drawn and extracted, with a regulation amplifier for each lower
+cascode in the steering, and the core's benches run on its extracted netlist (doc/core.rst). The clock subcell makes the switch gates from CLK and is drawn, extracted and
 characterised on its own bench (doc/clock.rst). The assembled divider follows.
 
 ## Setting up
@@ -36,7 +36,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 | signoff/divider.limits.toml, signoff/pin.limits.toml | the locked specification, copied unchanged |
 | signoff/divider.toml | the cells, benches and project rows of the divider |
 | signoff/pending | every row, cell and fault not met or not built yet, with its reason |
-| benches/ | ngspice decks of the project's own benches; the compliance bench's decks are run by `python3 -m scadiv.compliance` |
+| benches/ | ngspice decks of the project's own benches; the compliance and loop benches' decks are run by `python3 -m scadiv.compliance` and `python3 -m scadiv.loop` |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy of the project |
 
 ## CI
