@@ -217,9 +217,11 @@ core_ratio         commutating at 1 MHz with both outputs at 1.75 V, \|I3/I4 - 1
                    slow_cold; the VDD current over the same periods, IIN fed from VDD
 core_loop          both outputs at 1.0, 1.75 or 2.5 V with SWA high, from the levels of a     none (the
                    12 us power-up run: each regulation loop broken between A3 and GL3 (A4     plan's loop
-                   and GL4) by Tian's voltage and current injections from 10 Hz to 1 GHz;     rows)
-                   at 1.0 V also the held movement of S3 and S4 for a step of their output
-                   to 1.1 V
+                   and GL4) by Tian's voltage and current injections from 10 Hz to 1 GHz      rows)
+core_hold          a transient from power-up with SWA high and both outputs at 1.0 V: S3      none (the
+                   and S4 read at 12 us, then 3 us after OUT3 and again 3 us after OUT4       plan's
+                   steps to 1.1 V; prints the larger movement in mV/V, and fails where        movement
+                   I3 + I4 lies more than 2 % from IIN at a reading                           row)
 regulator_offset   the steering alone with SWA high, CA and CB sinking 100 uA each, and VS,   none (the
                    G1, G2 and IB held at the core's typical levels: S3 - VS and S4 - VS       plan's offset
                    over 60 fixed-seed mismatch samples of the extracted steering              row)
@@ -284,8 +286,9 @@ Results
 -------
 
 The rows run on the extracted core of the default chip in ``signoff run signoff/divider.toml``, and the figures below
-come from that run at commit f3b2b64 (on six cores of the development machine; the CI run of the same commit is named
-in the README). The held slopes are printed by the compliance bench into its command.log. The held figure at slow_cold
+come from that run at commit f3b2b64 (on six cores of the development machine), except the held movement of S3, which
+comes from ``signoff sim signoff/divider.toml core_hold`` on the extracted core at the commit that added the hold bench.
+The CI run that the README names gives the same rows. The held slopes are printed by the compliance bench into its command.log. The held figure at slow_cold
 comes from the held transient, because both DC sweeps fell back on it there.
 
 =====================================  ===============  ===============  ===============  ==========  =======
@@ -300,7 +303,7 @@ loop phase margin at 1.0/1.75/2.5 V    64.9/67.0/66.5   65.0/66.4/66.4   64.8/65
                                        deg              deg              deg
 loop gain at 1.0/1.75/2.5 V            80.0/80.4/80.6   78.0/79.0/79.0   60.0/61.1/61.1   40 dB       met
                                        dB               dB               dB
-held movement of S3, 1.0 to 1.1 V      0.006 mV/V       0.008 mV/V       0.027 mV/V       1 mV/V      met
+held movement of S3, 1.0 to 1.1 V      0.019 mV/V       0.006 mV/V       0.043 mV/V       1 mV/V      met
 regulator offset, sigma of 60 samples  0.66 mV (XR3),                                     0.8 mV      met
                                        0.70 mV (XR4)
 ratio at 0.1 ns overlap                8.49 ppm         8.63 ppm         8.79 ppm         200 ppm     met

@@ -314,12 +314,12 @@ regulated lower cascodes are built (doc/core.rst, "Regulators"), and every findi
      - Near triode the loop gain at S3 is A gm/(gm + gds + gmb): at slow_cold with a gain of 100, S3 moved 0.49 mV/V
        with an 80/1 lower cascode and 1.04 mV/V with 20/0.5.
      - low
-     - The loop bench measures the whole loop through the lower cascode, so its gain is the loop gain at S3, and it
-       holds the movement of S3 for a step of its output from 1.0 to 1.1 V.
-     - The rows core_loop_gain (40 dB or more, OUT = 1.0 V at slow_cold included) and core_loop_s3_movement (1 mV/V or
-       less at OUT = 1.0 V) in ``signoff run``. The planted fault regulator_bypassed (XL3's gate on G1) must fail the
-       movement row. tests/test_loop.py compares the bench's movement, taken from small-signal slopes, with the
-       difference of two operating points with XL3's gate on G1 at typical (18.47 against 17.74 mV/V).
+     - The loop bench measures the whole loop through the lower cascode, so its gain is the loop gain at S3, and the
+       hold bench gives the movement of S3 for a step of its output from 1.0 to 1.1 V.
+     - The rows core_loop_gain (40 dB or more, OUT = 1.0 V at slow_cold included) and core_s3_movement (1 mV/V or
+       less for a step from 1.0 to 1.1 V, benches/hold.sp) in ``signoff run``. The planted fault regulator_bypassed
+       (XL3's gate on G1) must fail the movement row. tests/test_loop.py compares the hold bench's transient with the
+       difference of two operating points with XL3's gate on G1 at typical (17.735 against 17.739 mV/V).
 
 Review of the regulators as built
 ---------------------------------

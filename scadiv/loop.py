@@ -12,31 +12,24 @@ import numpy as np
 from scadiv import compliance, spice
 from scadiv.compliance import BenchError
 
-# the held step, inside the compliance range of 1.0 to 2.5 V
-STEP = 0.1
+LOWEST = 1.0
 HIGHEST = 2.5
-HELD = 1.0  # the level whose step the held movement is taken over
 
 # the shared IB node of the regulators settles with a time constant of about 1 us, and on the R-C core at typical the
 # operating points failed Newton from levels taken at 5 us, where IB still lay 60 mV below its final level
 UP = 12e-6
 
 
-def step_points(level):
-    """The two output levels of the held step at a loop level, the upper one at most HIGHEST."""
-    low = min(level, HIGHEST - STEP)
-    return round(low, 6), round(low + STEP, 6)
 
-
-def read_ac(path, points=2):
+def read_ac(path):
     """{name: complex values} and the frequencies of a file that wrdata wrote from an ac plot with wr_vecnames, where
-    each vector takes a real and an imaginary column under its name; it must hold points frequencies or more."""
+    each vector takes a real and an imaginary column under its name."""
     try:
         lines = [line for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
     except (OSError, UnicodeDecodeError) as fault:
         raise BenchError(f"cannot read {path}: {fault.strerror if isinstance(fault, OSError) else fault}") from None
-    if len(lines) < points + 1:
-        raise BenchError(f"{path} holds fewer than {points} frequencies")
+    if len(lines) < 3:
+        raise BenchError(f"{path} holds fewer than 2 frequencies")
     names = [name.lower() for name in lines[0].split()]
     if names[0] != "frequency" or len(names) % 2 != 1 or names[1::2] != names[2::2]:
         raise BenchError(f"{path} is not an ac file of complex vectors: {' '.join(names)}")
@@ -101,49 +94,19 @@ def loop_figures(voltage_run, current_run, output):
     return margins(frequency, gain)
 
 
-def slope(path, output):
-    """|dS/dOUT| of one ac point that the loop deck wrote (v(outN) and sense, S3 or S4)."""
-    _, vectors = read_ac(path, points=1)
-    missing = [name for name in (f"v(out{output})", "sense") if name not in vectors]
-    if missing:
-        raise BenchError(f"{path} has no {', '.join(missing)}")
-    drive = vectors[f"v(out{output})"][0]
-    if abs(drive) == 0:
-        raise BenchError(f"{path}: OUT{output} carries no ac drive")
-    return float(abs(vectors["sense"][0] / drive))
-
-
-def movement(folder, printed, output, levels, iin):
-    """The held movement of S3 (S4) in mV/V over the step between the two levels: the mean of its small-signal slope at
-    both ends. Both ends pass the I3 + I4 guard."""
-    for name, level in ((f"total{output}_low", levels[0]), (f"total{output}_high", levels[1])):
-        if name not in printed:
-            raise BenchError(f"the loop deck printed no {name}")
-        compliance.guard(printed[name], iin, f"OUT{output} at {level:.2f} V")
-    ends = [slope(Path(folder) / f"move{output}_{point}.data", output) for point in ("low", "high")]
-    return float(sum(ends) / 2 * 1e3)
-
-
-def figures(loops, moves=None):
-    """The worse loop's figures: {output: (gain, unity, margin)} and, where the run holds the step, {output: movement},
-    for both outputs."""
-    for found, what in ((loops, "loop"), (moves, "held step")):
-        if found is not None and sorted(found) != [3, 4]:
-            raise BenchError(f"a {what} of {sorted(found)} where OUT3 and OUT4 are needed")
-    found = {"phase_margin_deg": min(margin for _, _, margin in loops.values()),
-             "gain_db": min(gain for gain, _, _ in loops.values()),
-             "unity_mhz": min(unity for _, unity, _ in loops.values()) / 1e6}
-    if moves is not None:
-        found["s3_mv_per_v"] = max(moves.values())
-    return found
+def figures(loops):
+    """The worse loop's figures from {output: (gain, unity, margin)} of both outputs."""
+    if sorted(loops) != [3, 4]:
+        raise BenchError(f"a loop of {sorted(loops)} where OUT3 and OUT4 are needed")
+    return {"phase_margin_deg": min(margin for _, _, margin in loops.values()),
+            "gain_db": min(gain for gain, _, _ in loops.values()),
+            "unity_mhz": min(unity for _, unity, _ in loops.values()) / 1e6}
 
 
 def measure(folder, header, netlist, iin, level):
     """Runs the power-up and the loop deck in the folder and returns the figures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    low, high = step_points(level)
-    held = abs(level - HELD) < 1e-9
 
     compliance.ngspice(folder, "powerup", compliance.deck("* loop, power-up", header, netlist,
                                                           compliance.body("compliance_powerup.sp", False),
@@ -155,11 +118,10 @@ def measure(folder, header, netlist, iin, level):
 
     log = compliance.ngspice(folder, "loop", compliance.deck("* loop", header, netlist,
                                                              compliance.body("loop.sp", flattened),
-                                                             {"vloop": level, "step_from": low, "step_to": high,
-                                                              "held": int(held)},
+                                                             {"vloop": level},
                                                              nodesets))
-    # ngspice's transient operating point is taken here: it stood in for a few points of the R-C core at typical, and
-    # every point that the figures use passes the I3 + I4 guard
+    # ngspice's transient operating point is taken here: it stood in for some operating points of the R-C core at
+    # typical, and the operating point that the deck prints passes the I3 + I4 guard
     printed = spice.figures(log)
     missing = [name for name in ("i3", "i4") if name not in printed]
     if missing:
@@ -168,10 +130,7 @@ def measure(folder, header, netlist, iin, level):
 
     loops = {output: loop_figures(folder / f"loop{output}_voltage.data", folder / f"loop{output}_current.data", output)
              for output in (3, 4)}
-    # the held step's lower end is the bias of the first operating point
-    printed |= {f"total{output}_low": printed["i3"] + printed["i4"] for output in (3, 4)}
-    moves = {output: movement(folder, printed, output, (low, high), iin) for output in (3, 4)} if held else None
-    return figures(loops, moves)
+    return figures(loops)
 
 
 def main(argv=None):
@@ -188,8 +147,8 @@ def main(argv=None):
     if missing:
         print(f"loop: no {', '.join(missing)} given or set by signoff", file=sys.stderr)
         return 1
-    if not (math.isfinite(arguments.level) and 1.0 - 1e-9 <= arguments.level <= HIGHEST + 1e-9):
-        print(f"loop: the level {arguments.level} V lies outside 1.0 to {HIGHEST} V", file=sys.stderr)
+    if not (math.isfinite(arguments.level) and LOWEST - 1e-9 <= arguments.level <= HIGHEST + 1e-9):
+        print(f"loop: the level {arguments.level} V lies outside {LOWEST} to {HIGHEST} V", file=sys.stderr)
         return 1
     try:
         found = measure(arguments.folder, arguments.header, arguments.netlist, float(arguments.iin), arguments.level)

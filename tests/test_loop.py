@@ -131,16 +131,13 @@ def test_the_least_margin_of_every_crossing_counts(shape, worse):
 @pytest.mark.parametrize("worse", [3, 4])
 def test_the_worse_loop_sets_the_figures(worse):
     loops = {output: (62.0, 3e6, 55.0) if output == worse else (80.0, 5e6, 68.0) for output in (3, 4)}
-    moves = {output: 0.3 if output == worse else 0.01 for output in (3, 4)}
-    found = loop.figures(loops, moves)
-    assert found == pytest.approx({"phase_margin_deg": 55.0, "gain_db": 62.0, "unity_mhz": 3.0, "s3_mv_per_v": 0.3})
+    found = loop.figures(loops)
+    assert found == pytest.approx({"phase_margin_deg": 55.0, "gain_db": 62.0, "unity_mhz": 3.0})
 
 
 def test_a_missing_output_fails():
     with pytest.raises(BenchError, match="a loop of \\[3\\] where OUT3 and OUT4 are needed"):
-        loop.figures({3: (80.0, 5e6, 68.0)}, {3: 0.01, 4: 0.01})
-    with pytest.raises(BenchError, match="a held step of \\[4\\] where OUT3 and OUT4 are needed"):
-        loop.figures({3: (80.0, 5e6, 68.0), 4: (80.0, 5e6, 68.0)}, {4: 0.01})
+        loop.figures({3: (80.0, 5e6, 68.0)})
 
 
 # read_ac
@@ -228,93 +225,6 @@ def test_a_missing_ac_file_fails(tmp_path):
         loop.read_ac(tmp_path / "none.data")
 
 
-# movement
-
-def held_step(folder, output=3, slopes=(0.4e-3, 0.6e-3), totals=(IIN * 0.997, IIN * 0.997), drive=1.0):
-    """The ac points and printed totals of a held step, as the loop deck leaves them."""
-    printed = {}
-    for point, slope, total in zip(("low", "high"), slopes, totals):
-        (folder / f"move{output}_{point}.data").write_text(
-            f" frequency v(out{output}) v(out{output}) sense sense\n"
-            f" 1.000000000000000e+01 {drive:.15e} 0.0 {slope * drive:.15e} {1e-3 * slope * drive:.15e}\n")
-        printed[f"total{output}_{point}"] = total
-    return printed
-
-
-# hand value: slopes of 0.4 and 0.6 mV/V at the two ends give a mean of 0.5 mV/V
-@pytest.mark.parametrize("output", [3, 4])
-@pytest.mark.parametrize("slopes", [(0.4e-3, 0.6e-3), (0.6e-3, 0.4e-3), (-0.4e-3, -0.6e-3)])
-def test_movement_is_the_mean_slope_of_the_sense_node(tmp_path, output, slopes):
-    printed = held_step(tmp_path, output, slopes)
-    found = loop.movement(tmp_path, printed, output, (1.0, 1.1), IIN)
-    assert found == pytest.approx(0.5 * (1 + 1e-6) ** 0.5, rel=1e-9)
-
-
-def test_a_slope_is_taken_against_the_drive(tmp_path):
-    printed = held_step(tmp_path, drive=2.0)
-    assert loop.movement(tmp_path, printed, 3, (1.0, 1.1), IIN) == pytest.approx(0.5, rel=1e-5)
-
-
-def test_a_missing_held_figure_fails(tmp_path):
-    printed = held_step(tmp_path)
-    del printed["total3_high"]
-    with pytest.raises(BenchError, match="the loop deck printed no total3_high"):
-        loop.movement(tmp_path, printed, 3, (1.0, 1.1), IIN)
-
-
-def test_a_missing_held_point_fails(tmp_path):
-    printed = held_step(tmp_path)
-    (tmp_path / "move3_high.data").unlink()
-    with pytest.raises(BenchError, match="cannot read .*move3_high.data"):
-        loop.movement(tmp_path, printed, 3, (1.0, 1.1), IIN)
-
-
-def test_a_held_point_without_the_sense_node_fails(tmp_path):
-    printed = held_step(tmp_path)
-    path = tmp_path / "move3_low.data"
-    path.write_text(path.read_text().replace("sense sense", "other other"))
-    with pytest.raises(BenchError, match="move3_low.data has no sense"):
-        loop.movement(tmp_path, printed, 3, (1.0, 1.1), IIN)
-
-
-def test_a_held_point_without_drive_fails(tmp_path):
-    printed = held_step(tmp_path, drive=0.0)
-    with pytest.raises(BenchError, match="OUT3 carries no ac drive"):
-        loop.movement(tmp_path, printed, 3, (1.0, 1.1), IIN)
-
-
-def test_a_collapsed_held_point_fails(tmp_path):
-    printed = held_step(tmp_path, 4, totals=(IIN, IIN / 10))
-    with pytest.raises(BenchError, match="OUT4 at 1.10 V: I3 \\+ I4 is 20.000 uA .*not at its working point"):
-        loop.movement(tmp_path, printed, 4, (1.0, 1.1), IIN)
-
-
-@pytest.mark.parametrize("error, fails", [(0.0199, False), (0.0201, True), (-0.0199, False), (-0.0201, True)])
-@pytest.mark.parametrize("point", [0, 1])
-def test_the_guard_limit_of_a_held_point(tmp_path, error, fails, point):
-    assert compliance.GUARD == 0.02
-    totals = [IIN, IIN]
-    totals[point] = IIN * (1 + error)
-    printed = held_step(tmp_path, totals=tuple(totals))
-    if fails:
-        with pytest.raises(BenchError, match="more than 2% apart"):
-            loop.movement(tmp_path, printed, 3, (1.0, 1.1), IIN)
-    else:
-        assert loop.movement(tmp_path, printed, 3, (1.0, 1.1), IIN) == pytest.approx(0.5, rel=1e-5)
-
-
-def test_figures_without_a_held_step_leave_the_movement_out():
-    found = loop.figures({3: (80.0, 5e6, 66.0), 4: (79.0, 4e6, 65.0)})
-    assert found == {"phase_margin_deg": 65.0, "gain_db": 79.0, "unity_mhz": 4.0}
-
-
-# step_points
-
-@pytest.mark.parametrize("level, points", [(1.0, (1.0, 1.1)), (1.75, (1.75, 1.85)), (2.5, (2.4, 2.5))])
-def test_the_held_step_stays_in_the_range(level, points):
-    assert loop.step_points(level) == points
-
-
 # main
 
 SETTINGS = {"SIGNOFF_DIR": "run", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice",
@@ -357,7 +267,7 @@ def test_the_figures_are_printed(monkeypatch, capsys, level):
 
     def measured(*arguments):
         calls.append(arguments)
-        return {"phase_margin_deg": 67.9, "gain_db": 80.3, "unity_mhz": 4.84, "s3_mv_per_v": 3.1e-5}
+        return {"phase_margin_deg": 67.9, "gain_db": 80.3, "unity_mhz": 4.84}
 
     monkeypatch.setattr(loop, "measure", measured)
     settings = SETTINGS | {"SIGNOFF_VLOOP": level}
@@ -365,8 +275,7 @@ def test_the_figures_are_printed(monkeypatch, capsys, level):
         monkeypatch.setenv(key, value)
     assert loop.main([]) == 0
     assert calls == [("run", "header.spice", "cells.spice", 200e-6, float(level))]
-    assert capsys.readouterr().out.splitlines() == ["phase_margin_deg = 67.9", "gain_db = 80.3", "unity_mhz = 4.84",
-                                                    "s3_mv_per_v = 3.1e-05"]
+    assert capsys.readouterr().out.splitlines() == ["phase_margin_deg = 67.9", "gain_db = 80.3", "unity_mhz = 4.84"]
 
 
 def test_a_failed_bench_exits_1(monkeypatch, capsys):
@@ -385,7 +294,7 @@ def test_a_failed_bench_exits_1(monkeypatch, capsys):
 @pytest.fixture(scope="module")
 def typical_run(tmp_path_factory):
     """The core's schematic as make all writes it, a header as signoff gives it at typical, and one bench run with both
-    outputs at 1.0 V, the level of the held step."""
+    outputs at 1.0 V."""
     folder = tmp_path_factory.mktemp("loop")
     source = "configs/default.toml"
     result = sizing.size(kit.load(), config.load(ROOT / source).input_current)
@@ -417,7 +326,6 @@ def test_the_loop_bench_at_typical_meets_its_rows(typical_run):
     found = typical_run[0]
     assert 55 < found["phase_margin_deg"] < 80
     assert found["gain_db"] > 60
-    assert 0 <= found["s3_mv_per_v"] < 0.1
 
 
 BROKEN = """* loop 3 broken at the regulator's sense input
@@ -491,49 +399,10 @@ def test_the_tian_loop_gain_agrees_with_an_open_loop_break_at_the_sense_input(ty
     assert broken[0] == pytest.approx(tian[0], abs=1.0)
 
 
-BYPASSED = """* held step of OUT3 with XL3's gate on G1, by two operating points and by ac points
-.include "{header}"
-.include "core_bypassed.spice"
-.include "levels.spice"
-
-Xcore SWA SWB IIN OUT3 OUT4 VDD VSS GL3 GL4 GL3 GL4 core
-
-Vdd VDD 0 {{vdd}}
-Vss VSS 0 0
-Iin VDD IIN {{iin}}
-V3 OUT3 0 1.0 ac 1
-V4 OUT4 0 1.0
-Vswa SWA 0 {{vdd}}
-Vswb SWB 0 0
-
-.option reltol=1e-6 abstol=1e-14 vntol=1e-9
-
-.control
-set numdgt=15
-set wr_vecnames
-set wr_singlescale
-op
-let s3_low = v(xcore.xsteering.s3)
-print s3_low
-ac lin 1 10 10
-let sense = v(xcore.xsteering.s3)
-wrdata move3_low.data v(out3) sense
-alter v3 = 1.1
-op
-let s3_high = v(xcore.xsteering.s3)
-print s3_high
-ac lin 1 10 10
-let sense = v(xcore.xsteering.s3)
-wrdata move3_high.data v(out3) sense
-.endc
-
-.end
-"""
-
-
 def test_the_held_movement_agrees_with_two_operating_points_with_the_regulator_bypassed(typical_run, tmp_path):
-    # a second simulation of the held movement: with the regulated core's own S3 near 0.005 mV/V the difference of two
-    # operating points is lost in their tolerances, so the comparison runs with XL3's gate on G1, as in the planted fault
+    # a second simulation of the hold bench's figure: with the regulated core's own S3 near 0.02 mV/V the difference of
+    # two operating points is lost in their tolerances, so the comparison runs with XL3's gate on G1, as in the planted
+    # fault
     _, run, header, core = typical_run
     folder = tmp_path / "bypassed"
     folder.mkdir()
@@ -542,13 +411,42 @@ def test_the_held_movement_agrees_with_two_operating_points_with_the_regulator_b
     (folder / "core_bypassed.spice").write_text(text.replace("XL3 M3 GL3 S3 VSS", "XL3 M3 G1 S3 VSS"))
     shutil.copy(spice.kit_folder() / ".spiceinit", folder / ".spiceinit")
     shutil.copy(run / "levels.spice", folder / "levels.spice")
-    done = spice.batch(folder, "bypassed", BYPASSED.format(header=header), "bypassed.log", 300)
-    assert not done.failed, done.output[-2000:]
 
+    title, body = (ROOT / "benches" / "hold.sp").read_text().split("\n", 1)
+    deck = f'{title}\n.include "{header}"\n.include "core_bypassed.spice"\n{body}'
+    done = spice.batch(folder, "hold", deck, "hold.log", 300)
+    assert not done.failed, done.output[-2000:]
+    transient = spice.figures(done.output)["s3_mv_per_v"]
+
+    points = f"""* held step of OUT3 with XL3's gate on G1 by two operating points
+.include "{header}"
+.include "core_bypassed.spice"
+.include "levels.spice"
+Xcore SWA SWB IIN OUT3 OUT4 VDD VSS GL3 GL4 GL3 GL4 core
+Vdd VDD 0 {{vdd}}
+Vss VSS 0 0
+Iin VDD IIN {{iin}}
+V3 OUT3 0 1.0
+V4 OUT4 0 1.0
+Vswa SWA 0 {{vdd}}
+Vswb SWB 0 0
+.option reltol=1e-6 abstol=1e-14 vntol=1e-9
+.control
+op
+let s3_low = v(xcore.xsteering.s3)
+print s3_low
+alter v3 = 1.1
+op
+let s3_high = v(xcore.xsteering.s3)
+print s3_high
+.endc
+.end
+"""
+    done = spice.batch(folder, "points", points, "points.log", 300)
+    assert not done.failed, done.output[-2000:]
     printed = spice.figures(done.output)
     secant = abs(printed["s3_high"] - printed["s3_low"]) / 0.1 * 1e3
-    found = loop.movement(folder, {"total3_low": IIN, "total3_high": IIN}, 3, (1.0, 1.1), IIN)
     print(f"held movement of S3 with XL3 on G1 at typical: {secant:.3f} mV/V between two operating points, "
-          f"{found:.3f} mV/V from the ac slopes")
+          f"{transient:.3f} mV/V from the hold bench's transient")
     assert secant > 1.0
-    assert found == pytest.approx(secant, rel=0.1)
+    assert transient == pytest.approx(secant, rel=0.05)
