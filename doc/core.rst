@@ -107,9 +107,10 @@ then draws 8.96 to 9.14 uA from VDD at the three corners, its tail and loads wit
 their current at any input current, because neither their offset nor their loop depends on it.
 
 The pair sits in its own NWell on T, so that its threshold carries no body effect. With its bulk on VDD the pair's
-threshold rose from 0.7 to 1.16 V at typical, which left it in moderate inversion with half the transconductance.
-The pair's length is 2 um because longer pairs gave less phase margin at the same area: at 125 um2 of gate, 5 um and
-10 um lengths gave 59 and 57 degrees against 67 degrees for 2 um at typical.
+threshold rose from 0.7 to 1.16 V at typical, which left it in moderate inversion at 17 uS for 1.6 uA. The pair's
+length is 2 um because longer pairs gave less phase margin: with the same gate area (125 um2) and gate capacitor,
+lengths of 5 and 10 um gave 58.7 and 56.8 degrees at 6.2 and 3.8 MHz, and 2 um gave 59.2 degrees at 10.4 MHz (probes
+of the schematic at typical during the design).
 
 The offset of each regulator is the difference of its pair's thresholds with the sinks' and the loads' current errors
 referred to the pair. The kit gives sg13_hv_pmos a delvto of 4.5 mV um and sg13_hv_nmos 7 mV um over the square root of
