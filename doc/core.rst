@@ -213,7 +213,7 @@ core_compliance    with SWA held high, a DC sweep of OUT3 and then one of OUT4 f
                    level held three periods and averaged over the last two. Prints the
                    largest slope of either part and the HBT VCE range
 core_ratio         commutating at 1 MHz with both outputs at 1.75 V, \|I3/I4 - 1\| formed     ratio,
-                   from the integral of I3 - I4 over two whole periods after five, at 0.1,    ratio_mismatch,
+                   from the integral of I3 - I4 over two whole periods after four, at 0.1,    ratio_mismatch,
                    0.3 and 0.5 ns of overlap, and under 6 mismatch samples at typical and     supply
                    slow_cold; the VDD current over the same periods, IIN fed from VDD
 core_loop          both outputs at 1.0, 1.75 or 2.5 V with SWA high, from the levels of a     none (the
@@ -266,9 +266,13 @@ it.
 
 The ratio and start-up benches start from zero with ``uic``, because the operating point of the extracted core failed
 on four of six mismatch samples at typical in an earlier trial, with or without nodesets, and the start-up path
-brings the bias up. The ratio bench lets three periods pass before it measures, which gave the figure of six periods
-within 1e-4 ppm at typical and within 0.08 ppm at slow_cold. It runs at reltol 1e-5, which leaves the schematic's error
-at typical and 0.3 ns at 1.3e-7 ppm against under 1e-5 ppm at 1e-6.
+brings the bias up. The regulated core reaches its levels in the fourth period after power-up. The error of each
+period of the extracted core at 0.3 ns was -741 ppm in the fourth period at typical (-3 373 ppm at slow_cold), then
+0.62, 0.51 and 0.46 ppm (0.94, 0.76 and 0.71 ppm) in the next three, and 0.44 ppm (0.68 ppm) from the ninth on (a run
+of sixteen periods of the bench at commit 7211366). The bench therefore lets four periods pass before it measures two,
+within 0.2 ppm of the settled figure. With three, as before the regulators, the rows gave 363 to 762 ppm and, under
+mismatch, up to 8 743 ppm (the first extracted run of the regulators). It runs at reltol 1e-5, which leaves the
+schematic's error at typical and 0.3 ns at 1.3e-7 ppm against under 1e-5 ppm at 1e-6.
 
 The commutating compliance transient runs at reltol 1e-5 with steps of at most 5 ns, which moved its slope at fast_hot
 by 1.2 ppm/V against steps of 1 ns (163.7 against 162.4 ppm/V), and takes its VCE range from its second period on. The
@@ -286,25 +290,26 @@ at typical (seed 5), the averaged error of the transient must equal \|I3/I4 - 1\
 Results
 -------
 
-The rows run on the extracted core of the default chip in ``signoff run signoff/divider.toml``, and the figures below
-come from that run at commit f3b2b64 (on six cores of the development machine), except the held movement of S3, which
-comes from ``signoff sim signoff/divider.toml core_hold`` on the extracted core at the commit that added the hold bench.
-The CI run that the README names gives the same rows. The held slopes are printed by the compliance bench into its command.log. The held figure at slow_cold
-comes from the held transient, because both DC sweeps fell back on it there.
+The rows run on the extracted core of the default chip in ``signoff run signoff/divider.toml``. The compliance, loop,
+hold and offset figures below come from the CI run of commit d63f2ba under ``taskset -c 0,1``, which was stopped
+before its ratio and start-up rows ended (README, "CI"). The ratio, supply and start-up figures come from a run of
+commit f3b2b64 on six cores of the development machine, whose ratio bench let five periods settle where the present
+bench lets four (0.2 ppm apart, see Benches). The held slopes are printed by the compliance bench into its
+command.log. At slow_cold both held figures come from the held transient, because the DC sweeps fell back on it.
 
 =====================================  ===============  ===============  ===============  ==========  =======
 figure                                 typical          slow_cold        fast_hot         limit       row
 =====================================  ===============  ===============  ===============  ==========  =======
-compliance, held                       0.074 ppm/V      0.091 ppm/V      0.227 ppm/V      100 ppm/V
-compliance, commutating at 0.3 ns      7.18 ppm/V       22.19 ppm/V      17.80 ppm/V      100 ppm/V   met
-largest commutating step               1.1 to 1.0 V     1.1 to 1.0 V     1.3 to 1.2 V
-smallest HBT VCE                       0.490 V          0.518 V          0.453 V          0.4 V       met
+compliance, held                       0.227 ppm/V      0.092 ppm/V      0.231 ppm/V      100 ppm/V
+compliance, commutating at 0.3 ns      21.38 ppm/V      22.04 ppm/V      18.24 ppm/V      100 ppm/V   met
+smallest HBT VCE                       0.489 V          0.517 V          0.453 V          0.4 V       met
 largest HBT VCE                        0.682 V          0.776 V          0.538 V          1.5 V       met
-loop phase margin at 1.0/1.75/2.5 V    64.9/67.0/66.5   65.0/66.4/66.4   64.8/65.6/65.6   60 deg      met
+loop phase margin at 1.0/1.75/2.5 V    64.1/65.8/66.2   64.3/65.8/65.8   64.3/64.9/64.9   60 deg      met
                                        deg              deg              deg
-loop gain at 1.0/1.75/2.5 V            80.0/80.4/80.6   78.0/79.0/79.0   60.0/61.1/61.1   40 dB       met
+loop gain at 1.0/1.75/2.5 V            80.1/80.6/80.5   78.0/79.0/79.0   60.0/61.1/61.1   40 dB       met
                                        dB               dB               dB
-held movement of S3, 1.0 to 1.1 V      0.019 mV/V       0.006 mV/V       0.043 mV/V       1 mV/V      met
+loop unity-gain frequency              4.7 MHz          5.2 to 5.7 MHz   3.7 to 3.8 MHz
+held movement of S3, 1.0 to 1.1 V      0.014 mV/V       0.006 mV/V       0.028 mV/V       1 mV/V      met
 regulator offset, sigma of 60 samples  0.66 mV (XR3),                                     0.8 mV      met
                                        0.70 mV (XR4)
 ratio at 0.1 ns overlap                8.49 ppm         8.63 ppm         8.79 ppm         200 ppm     met
@@ -317,7 +322,16 @@ start-up settling after IIN            3 us             4 us             2 us   
 largest HBT VCE in start-up            1.245 V          1.080 V          1.404 V          1.5 V       met
 =====================================  ===============  ===============  ===============  ==========  =======
 
-The commutating slope, 150 to 271 ppm/V with plain cascodes, now lies under a quarter of the limit. It is still set by
+The commutating slope does not repeat from run to run. At typical it was 7.18, 19.10 and 21.38 ppm/V in the runs of
+commits f3b2b64, 97a89c9 and d63f2ba, whose cores are the same and whose compliance decks are the same, and 22.19, 36.85
+and 22.04 ppm/V at slow_cold. The averaged charge of single levels differs by up to 3e-16 C over two periods between
+the runs, which is 1.5 ppm of the current. Each run extracts the core afresh, and the ratio error at typical and 0.3 ns
+differed by 0.75 ppm between the netlists of two runs, so the netlists may not be the same, but no run has shown the
+cause. The largest step lies between 1.1 and 1.0 V at slow_cold and between 1.3 and 1.2 V at fast_hot in all three runs.
+At typical it lay between 1.1 and 1.0 V, 1.2 and 1.1 V, and 2.4 and 2.3 V in the three runs, so there the scatter
+sets it.
+
+The commutating slope, 150 to 271 ppm/V with plain cascodes, now lies under 40 % of the limit in every run. It is still set by
 the steps at the bottom of the range, where the lower cascode works in triode, while S3 itself does not move (the
 held slope is under 0.3 ppm/V). A likely cause is that the switch edges see a different impedance at S3 than at S4
 there, so that the share of each switch's channel charge that stays with its output changes. No run has separated it.

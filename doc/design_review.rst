@@ -274,8 +274,12 @@ regulated lower cascodes are built (doc/core.rst, "Regulators"), and every findi
        compliance transient starts from an operating point, the ratio bench settles three periods in place of six, the
        clock bench takes steps of up to 1 ns with trtol 1, the start-up bench steps of up to 10 ns, and targets that
        read the chip no longer build it again after ``make all`` (doc/core.rst, doc/clock.rst).
-     - A clean-clone CI run of commit 9565bf5 under ``taskset -c 0,1`` with R-C extraction took 34 min 30 s, each part's
-       time in the README ("CI").
+     - Not covered with the regulators. A clean-clone CI run of commit 9565bf5 under ``taskset -c 0,1`` with R-C
+       extraction took 34 min 30 s. The run of commit d63f2ba, with the regulators, their loop, hold and offset benches
+       and four settling periods in the ratio bench, had not ended after 60 minutes (README, "CI"): the ratio rows take
+       about 85 s a run on the regulated core, and the loop bench 20 to 983 s a run, the longest at typical with both
+       outputs at 1.0 V, where ngspice's operating points of the R-C core need gmin stepping or its transient
+       operating point.
    * - DR10
      - An amplifier offset of 0.5 mV sigma does not fit the steering's area.
      - The kit's delvto of 4.5 mV um for sg13_hv_pmos needs 162 to 324 um2 for each input device at 0.5 mV; the overlap
@@ -370,5 +374,5 @@ findings, with the commit of the design they were found on (05f4d3e), follow.
        S3 - S4 shifted by about 20 uV (0.35 ppm of collector charge).
      - low
      - The loop bench takes its levels after 12 us, because Newton failed on the R-C core at typical from the 5 us
-       levels, and the ratio bench settles five periods in place of three. The design is unchanged.
+       levels, and the ratio bench settles four periods in place of three. The design is unchanged.
      - The loop and ratio rows in ``signoff run``.

@@ -44,17 +44,22 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 `.ci/run` installs the package, runs `make all`, `make test`, `make check-geometry` and `make mc-proof`, then `signoff
 run signoff/divider.toml`, and prints signoff/pending. It must end within 60 minutes on two cores. A planted fault
 reruns only the row that it names, at all of that row's corners, on one core, so each fault is aimed at the cheapest
-row that its part must fail. The times below are from a clean clone of commit 9565bf5 run with an empty HOME under
-`taskset -c 0,1`, which took 34 min 30 s.
+row that its part must fail.
+
+With the regulated lower cascodes CI does not end within 60 minutes. A clean clone of commit d63f2ba run with an empty
+HOME under `taskset -c 0,1` had spent the times below when it was stopped; the spec's ratio and start-up rows and the
+faults had not ended. The last run that ended within the hour was of commit a97997b (33 min 48 s), before the
+regulators.
 
 | part | runs | time |
 |---|---|---|
-| install, `make all` | PCells, layouts and netlists | 49 s |
-| `make test` | 413 tests | 373 s |
-| `make check-geometry`, `make mc-proof` | 80 mirror samples | about 55 s |
-| lock, DRC, LVS, extraction | five cells | 72 s |
-| spec | mirror 120 samples, compliance 3 corners, ratio 21 runs, start-up 3 corners, clock 5 points | 1 123 s |
-| faults | four geometry faults; resistor_short (mirror_d_mean, 120 samples); startup_strong (core_vce_startup, 3 corners); shifter_weak (clock_toggle, 2 points); overlap_latch_cut (clock_overlap_min, 5 points) | 422 s, of which startup_strong took 411 s |
+| install, `make all` | PCells, layouts and netlists | 80 s |
+| `make test` | 483 tests | 504 s |
+| `make check-geometry`, `make mc-proof` | 80 mirror samples | about 70 s |
+| lock, DRC, LVS, extraction | five cells | 76 s |
+| spec, first 21 minutes | mirror 120 samples, regulator offset 60 samples, compliance 3 corners (255 to 413 s each), loop 9 runs (20 to 983 s each, the longest at typical and 1.0 V), hold 3 corners | about 1 270 s |
+| spec, ratio | 21 runs of 73 to 89 s each, two at a time | |
+| spec, start-up and clock, faults | not ended when the run was stopped | |
 
 ## Configuration
 
