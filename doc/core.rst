@@ -184,16 +184,18 @@ labelled in the top cell on the subcells' metal.
 =========  ======================  ======================  ==========================================
 check      bias                    core                    run
 =========  ======================  ======================  ==========================================
-drc        clean                   clean                   ``signoff run signoff/divider.toml``
-lvs        15 devices, 5 ports     267 devices, 7 ports
-pex        199 fF of wiring, 79    2 205 fF of wiring,     1e15 ohm ties to ground for floating
-           wire resistors          2 230 wire resistors    pieces, 5 in the bias and 21 in the core
-area       4 349 um2               31 563 um2
+drc        clean                   clean                   ``signoff run signoff/divider.toml --only
+lvs        16 devices, 7 ports     293 devices, 11 ports   drc,lvs,pex`` at the merges of the
+pex        204.5 fF of wiring, 85  2 933 fF of wiring,     regulators' layouts (commits e01f09a and
+           wire resistors          2 100 wire resistors    b9d9b81)
+area       4 738 um2               44 130 um2
 =========  ======================  ======================  ==========================================
 
-The core is 234.3 um by 134.7 um. Of its 31 563 um2 the mirror takes 13 630, the steering 6 551 and the bias 4 349, and
-the rest is room left beside the steering and above the bias, because the steering is wider than the mirror and the
-bias is shorter. The divider's limit is 20 000 um2 (signoff/pending: divider:spec:area).
+Of the core's 44 130 um2 the mirror takes 13 630, the steering with its regulators 14 746 and the bias 4 738, and the
+rest is room left beside the steering and above the bias. The steering now overhangs the mirror by about 70 um on the
+left. The divider's limit is 20 000 um2 (signoff/pending: divider:spec:area). The core routes VS, IB and VDD from their
+bias tracks on Metal5 risers into the steering's tracks, which run the steering's width, and labels A3, A4, GL3 and
+GL4 apart on the steering's metal.
 
 Benches
 -------
