@@ -7,8 +7,9 @@ collectors CA and CB of groups A and B between the nodes S3 and S4, and two stac
 OUT4. The lower cascode of each output is regulated: an amplifier in the steering compares S3 (or S4) with the bias's
 reference level VS and drives the lower cascode's gate, so S3 and S4 stay at VS whatever the output voltage. The bias
 makes VS, the upper cascode gate G2 and the regulators' current IB from IIN through a replica leg, so that S3 and S4,
-and with them the collector of every HBT, track the emitter level over the rppd corners. ``scadiv build`` writes the schematics of the
-steering, the bias and the core, and their layouts (``build/CHIP/steering.gds``, ``bias.gds`` and ``core.gds``).
+and with them the collector of every HBT, track the emitter level over the rppd corners. ``scadiv build`` writes the
+schematics of the steering, the bias and the core, and their layouts (``build/CHIP/steering.gds``, ``bias.gds`` and
+``core.gds``).
 
 Pins
 ----
@@ -102,9 +103,10 @@ XBC      nmos 2 um, 40 um, 1            copy of IB into XBP
 XBP      pmos 2 um, 4 um, 1             diode that biases both tails
 =======  =============================  =============================================================================
 
-The bias sources IB (1.25 uA) from XPA, a copy of its PMOS mirror at a fifth of the leg current. Each regulator
-then draws 8.96 to 9.14 uA from VDD at the three corners, its tail and loads with half of IB and of XBP's current. The regulators keep their size and
-their current at any input current, because neither their offset nor their loop depends on it.
+The bias sources IB (1.25 uA) from XPA, a copy of its PMOS mirror at a fifth of the leg current. Each regulator then
+draws 8.96 to 9.14 uA from VDD at the three corners, its tail and loads with half of IB and of XBP's current. The
+regulators keep their size and their current at any input current, because neither their offset nor their loop depends
+on it.
 
 The pair sits in its own NWell on T, so that its threshold carries no body effect. With its bulk on VDD the pair's
 threshold rose from 0.7 to 1.16 V at typical, which left it in moderate inversion at 17 uS for 1.6 uA. The pair's
@@ -119,24 +121,26 @@ transconductance is small against the pair's, and the loads are small, because a
 pole near the unity-gain frequency (mirror loads of 2 um by 8 um gave 0.65 mV but 52 to 54 degrees of margin).
 
 The clamp XK conducts when the output rises more than a PMOS threshold above G1. Its bulk is on its source, the output,
-in an NWell of its own, so that its threshold carries no body effect. In normal operation the output lies 0.058 to
-0.092 V above G1 and the clamp is off. When an output falls below its range and S3 with it, the regulator drives its
-output up, and the clamp limits it (2.74 V at typical for an output that falls to 0.5 V, against 3.36 V with the
-clamp's bulk on VDD), so that S3 overshoots less when the output returns. With the clamp's bulk on VDD the output had risen 1.2 to 1.3 V above G1, and an output that fell to 0.5 V and
-returned in 10 ns put 1.75 V (typical) and 1.80 V (fast_hot) across group A. The clamp in its own well gave 1.33 and
-1.07 V, and a fall to 0 V 0.98 to 1.11 V at the three corners (probe decks of the review, doc/design_review.rst,
-RG1). No bench of the project drives an output outside 1.0 to 2.5 V. While IIN is absent the start-up injector holds
-G1 at 1.7 to 1.8 V (finding RG2), and the regulators, unbiased, let their outputs drift down. The clamp's bulk is the output, in an NWell of its own, because with its bulk on VDD the body effect added
-about 0.5 V to its threshold and it clamped only 1.2 to 1.3 V above G1, too high to protect the HBTs when an output
-dips and recovers.
+in an NWell of its own, so that its threshold carries no body effect. In normal operation the output lies 0.058 to 0.092
+V above G1 and the clamp is off. When an output falls below its range and S3 with it, the regulator drives its output
+up, and the clamp limits it (2.74 V at typical for an output that falls to 0.5 V, against 3.36 V with the clamp's bulk
+on VDD), so that S3 overshoots less when the output returns. With the clamp's bulk on VDD the output had risen 1.2 to
+1.3 V above G1, and an output that fell to 0.5 V and returned in 10 ns put 1.75 V (typical) and 1.80 V (fast_hot) across
+group A. The clamp in its own well gave 1.33 and 1.07 V, and a fall to 0 V 0.98 to 1.11 V at the three corners (probe
+decks of the review, doc/design_review.rst, RG1). No bench of the project drives an output outside 1.0 to 2.5 V. While
+IIN is absent the start-up injector holds G1 at 1.7 to 1.8 V (finding RG2), and the regulators, unbiased, let their
+outputs drift down. The clamp's bulk is the output, in an NWell of its own, because with its bulk on VDD the body effect
+added about 0.5 V to its threshold and it clamped only 1.2 to 1.3 V above G1, too high to protect the HBTs when an
+output dips and recovers.
 
-The loop's gain at low frequency is the pair's transconductance times the output resistance, times the lower
-cascode's gain as a follower. By hand at typical with both outputs at 1.75 V: the pair devices carry 2.5 uA each in
-weak inversion, 2.5 uA / (1.3 x 25.85 mV) = 74 uS with a slope factor of 1.3. The output resistance is that of the load
-XLS, because the cascoded side lies far above it. A single 2 um by 10 um sg13_hv_pmos at 1.6 uA gave 3.06 nS (probe),
-an Early voltage of 52 V per um of length, so 4 um at 1.25 uA gives 166 Mohm. The follower's gain is 1/(1 + gmb/gm)
-= 0.82 with gmb/gm = 0.22 from the lower cascode's operating point. That makes 74 uS x 166 Mohm x 0.82 = 10 100, or
-80.1 dB, against 80.41 dB from the loop bench on the extracted core and 80.34 dB on the schematic.
+The loop's gain at low frequency is the pair's transconductance times the output resistance, times the lower cascode's
+gain as a follower. A hand estimate at typical with both outputs at 1.75 V: the pair devices carry 2.5 uA each in weak
+inversion, 2.5 uA / (1.3 x 25.85 mV) = 74 uS with a slope factor of 1.3. The output resistance is that of the load XLS,
+because the cascoded side lies far above it. A single 2 um by 10 um sg13_hv_pmos at 1.6 uA gave 3.06 nS (probe), an
+Early voltage of 52 V per um of length, so 4 um at 1.25 uA gives 166 Mohm. The follower's gain is 1/(1 + gmb/gm) = 0.82
+with gmb/gm = 0.22 from the operating point of a lower cascode of 40 um by 1 um (probe). That makes 74 uS x 166 Mohm x
+0.82 = 10 100, or 80.1 dB, against 80.41 dB from the loop bench on the extracted core (run of commit f3b2b64) and 80.34
+dB on the schematic.
 
 The gate capacitor sets the loop's unity-gain frequency near 5 MHz, well above the 2 MHz of the commutation edges, so
 that the loop settles within a tenth of a half period. The mirror load's pole and the folding nodes lie above it. The
@@ -333,15 +337,15 @@ cause. The largest step lies between 1.1 and 1.0 V at slow_cold and between 1.3 
 At typical it lay between 1.1 and 1.0 V, 1.2 and 1.1 V, and 2.4 and 2.3 V in the three runs, so there the scatter
 sets it.
 
-The commutating slope, 150 to 271 ppm/V with plain cascodes, now lies under 40 % of the limit in every run. It is still set by
-the steps at the bottom of the range, where the lower cascode works in triode, while S3 itself does not move (the
+The commutating slope, 150 to 271 ppm/V with plain cascodes, now lies under 40 % of the limit in every run. It is still
+set by the steps at the bottom of the range, where the lower cascode works in triode, while S3 itself does not move (the
 held slope is under 0.3 ppm/V). A likely cause is that the switch edges see a different impedance at S3 than at S4
 there, so that the share of each switch's channel charge that stays with its output changes. No run has separated it.
 The loop gain at fast_hot is 17 dB below the other corners. Before the clamp XK had its own NWell on the output it was
 77.4 to 77.7 dB there (the first extracted run of the regulators, commit 7211366), so the clamp and its well load the
-output at 125 C, below the clamp's threshold. The ratio under
-mismatch comes from the regulators' offsets, as the plan's budget gives it. Its largest sample, 35.3 ppm, lies in the
-budget's 95 ppm of collector charge and overlap at three sigma.
+output at 125 C, below the clamp's threshold. The ratio under mismatch comes from the regulators' offsets, as the plan's
+budget gives it. Its largest sample, 35.3 ppm, lies in the budget's 95 ppm of collector charge and overlap at three
+sigma.
 
 The start-up settles in 2 to 4 us, against 1 us with plain cascodes, because the regulators' shared IB node settles
 with a time constant of about 1 us (doc/design_review.rst, RG4). The start-up margin is 96 mV at fast_hot.

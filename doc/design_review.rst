@@ -328,9 +328,9 @@ regulated lower cascodes are built (doc/core.rst, "Regulators"), and every findi
 Review of the regulators as built
 ---------------------------------
 
-The regulators were reviewed as built by a reviewer with no part in them, who read the specification, the plan and the
-regulators' description and schematics, and probed the core's schematic with ngspice at the three corners. The
-findings, with the commit of the design they were found on (05f4d3e), follow.
+The regulators as built were examined against the specification and the plan from their description and schematics
+alone, with short ngspice probes of the core's schematic at the three corners, by a review that had no part in their
+design. The findings, with the commit of the design they were found on (05f4d3e), follow.
 
 .. list-table::
    :header-rows: 1

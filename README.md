@@ -10,10 +10,11 @@ The first subcell is the mirror: a reference group R and two matched groups A an
 degeneration, inside a ring of dummy units and a p+ guard ring. doc/mirror.rst describes it. Its sizes come from the
 sizing mode (doc/sizing.rst), which reads the kit's mismatch coefficients from the model files under PDK_ROOT and
 chooses the unit count and the resistor segments from a three-sigma target of D. doc/theory.rst holds the equations of
-the reference as code. doc/geometry.rst describes the geometry check of the drawn mirror. The steering and bias
-subcells and the core that joins them to the mirror are drawn and extracted, with a regulation amplifier for each lower
-cascode in the steering, and the core's benches run on its extracted netlist (doc/core.rst). The clock subcell makes the switch gates from CLK and is drawn, extracted and
-characterised on its own bench (doc/clock.rst). The assembled divider follows.
+the reference as code. doc/geometry.rst describes the geometry check of the drawn mirror. The steering and bias subcells
+and the core that joins them to the mirror are drawn and extracted, with a regulation amplifier for each lower cascode
+in the steering, and the core's benches run on its extracted netlist (doc/core.rst). The clock subcell makes the switch
+gates from CLK and is drawn, extracted and characterised on its own bench (doc/clock.rst). The assembled divider
+follows.
 
 ## Setting up
 
@@ -73,8 +74,8 @@ regulators.
 | pad.load_capacitance | load on the output pad, F | positive |
 
 The input current and commutation rate are held to the binding point, because it is the only one with a recorded
-sign-off run. A missing or misspelt field, a garbled file or a value outside its band stops `scadiv build` with a message
-that names the field, and nothing is written.
+sign-off run. A missing or misspelt field, a garbled file or a value outside its band stops `scadiv build` with a
+message that names the field, and nothing is written.
 
 ## Commands
 
