@@ -296,12 +296,10 @@ at typical (seed 5), the averaged error of the transient must equal \|I3/I4 - 1\
 Results
 -------
 
-The rows run on the extracted core of the default chip in ``signoff run signoff/divider.toml``. The compliance, loop,
-hold and offset figures below come from the CI run of commit d63f2ba under ``taskset -c 0,1``, which was stopped
-before its ratio and start-up rows ended (README, "CI"). The ratio, supply and start-up figures come from a run of
-commit f3b2b64 on six cores of the development machine, whose ratio bench let five periods settle where the present
-bench lets four (0.2 ppm apart, see Benches). The held slopes are printed by the compliance bench into its
-command.log. At slow_cold both held figures come from the held transient, because the DC sweeps fell back on it.
+The rows run on the extracted core of the default chip in ``signoff run signoff/divider.toml``, and the figures below
+come from the CI run of commit d63f2ba under ``taskset -c 0,1`` (README, "CI"). The held slopes are printed by the
+compliance bench into its command.log. At slow_cold both held figures come from the held transient, because the DC
+sweeps fell back on it.
 
 =====================================  ===============  ===============  ===============  ==========  =======
 figure                                 typical          slow_cold        fast_hot         limit       row
@@ -318,14 +316,14 @@ loop unity-gain frequency              4.7 MHz          5.2 to 5.7 MHz   3.7 to 
 held movement of S3, 1.0 to 1.1 V      0.014 mV/V       0.006 mV/V       0.028 mV/V       1 mV/V      met
 regulator offset, sigma of 60 samples  0.66 mV (XR3),                                     0.8 mV      met
                                        0.70 mV (XR4)
-ratio at 0.1 ns overlap                8.49 ppm         8.63 ppm         8.79 ppm         200 ppm     met
-ratio at 0.3 ns overlap                0.35 ppm         1.47 ppm         0.29 ppm         200 ppm     met
-ratio at 0.5 ns overlap                0.49 ppm         1.57 ppm         0.25 ppm         200 ppm     met
-ratio, 6 mismatch samples at 0.3 ns    5.2 to 35.3      3.0 to 35.3                       200 ppm     met
+ratio at 0.1 ns overlap                7.79 ppm         8.03 ppm         8.11 ppm         200 ppm     met
+ratio at 0.3 ns overlap                1.28 ppm         2.20 ppm         0.81 ppm         200 ppm     met
+ratio at 0.5 ns overlap                1.42 ppm         2.32 ppm         0.88 ppm         200 ppm     met
+ratio, 6 mismatch samples at 0.3 ns    4.4 to 36.5      1.4 to 36.2                       200 ppm     met
                                        ppm              ppm
-supply, VDD with IIN from it           232.0 uA         231.4 uA         233.2 uA         260 uA      met
-start-up settling after IIN            3 us             4 us             2 us             20 us       met
-largest HBT VCE in start-up            1.245 V          1.080 V          1.404 V          1.5 V       met
+supply, VDD with IIN from it           230.3 uA         229.4 uA         231.6 uA         260 uA      met
+start-up settling after IIN            4 us             4 us             2 us             20 us       met
+largest HBT VCE in start-up            1.253 V          1.087 V          1.404 V          1.5 V       met
 =====================================  ===============  ===============  ===============  ==========  =======
 
 The commutating slope does not repeat from run to run. At typical it was 7.18, 19.10 and 21.38 ppm/V in the runs of
@@ -344,7 +342,7 @@ there, so that the share of each switch's channel charge that stays with its out
 The loop gain at fast_hot is 17 dB below the other corners. Before the clamp XK had its own NWell on the output it was
 77.4 to 77.7 dB there (the first extracted run of the regulators, commit 7211366), so the clamp and its well load the
 output at 125 C, below the clamp's threshold. The ratio under mismatch comes from the regulators' offsets, as the plan's
-budget gives it. Its largest sample, 35.3 ppm, lies in the budget's 95 ppm of collector charge and overlap at three
+budget gives it. Its largest sample, 36.5 ppm, lies in the budget's 95 ppm of collector charge and overlap at three
 sigma.
 
 The start-up settles in 2 to 4 us, against 1 us with plain cascodes, because the regulators' shared IB node settles

@@ -48,9 +48,8 @@ reruns only the row that it names, at all of that row's corners, on one core, so
 row that its part must fail.
 
 With the regulated lower cascodes CI does not end within 60 minutes. A clean clone of commit d63f2ba run with an empty
-HOME under `taskset -c 0,1` had spent the times below when it was stopped; the spec's ratio and start-up rows and the
-faults had not ended. The last run that ended within the hour was of commit a97997b (33 min 48 s), before the
-regulators.
+HOME under `taskset -c 0,1` had reached its faults after 56 minutes. The last run that ended within the hour was of
+commit a97997b (33 min 48 s), before the regulators.
 
 | part | runs | time |
 |---|---|---|
@@ -58,9 +57,8 @@ regulators.
 | `make test` | 483 tests | 504 s |
 | `make check-geometry`, `make mc-proof` | 80 mirror samples | about 70 s |
 | lock, DRC, LVS, extraction | five cells | 76 s |
-| spec, first 21 minutes | mirror 120 samples, regulator offset 60 samples, compliance 3 corners (255 to 413 s each), loop 9 runs (20 to 983 s each, the longest at typical and 1.0 V), hold 3 corners | about 1 270 s |
-| spec, ratio | 21 runs of 73 to 89 s each, two at a time | |
-| spec, start-up and clock, faults | not ended when the run was stopped | |
+| spec | mirror 120 samples, regulator offset 60 samples, compliance 3 corners (255 to 413 s each), loop 9 runs (20 to 983 s each, the longest at typical and 1.0 V), hold 3 corners, ratio 21 runs (73 to 89 s each), start-up 3 corners, clock 5 points | 2 625 s |
+| faults | as before, with regulator_bypassed (core_s3_movement, 3 corners) | see the closing note of the issue |
 
 ## Configuration
 
