@@ -276,7 +276,7 @@ regulated lower cascodes are built (doc/core.rst, "Regulators"), and every findi
        read the chip no longer build it again after ``make all`` (doc/core.rst, doc/clock.rst).
      - Not covered with the regulators. A clean-clone CI run of commit 9565bf5 under ``taskset -c 0,1`` with R-C
        extraction took 34 min 30 s. The run of commit d63f2ba, with the regulators, their loop, hold and offset benches
-       and four settling periods in the ratio bench, had not ended after 60 minutes (README, "CI"): the ratio rows take
+       and four settling periods in the ratio bench, took 63 min 44 s (README, "CI"): the ratio rows take
        about 85 s a run on the regulated core, and the loop bench 20 to 983 s a run, the longest at typical with both
        outputs at 1.0 V, where ngspice's operating points of the R-C core need gmin stepping or its transient
        operating point.

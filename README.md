@@ -48,8 +48,8 @@ reruns only the row that it names, at all of that row's corners, on one core, so
 row that its part must fail.
 
 With the regulated lower cascodes CI does not end within 60 minutes. A clean clone of commit d63f2ba run with an empty
-HOME under `taskset -c 0,1` had reached its faults after 56 minutes. The last run that ended within the hour was of
-commit a97997b (33 min 48 s), before the regulators.
+HOME under `taskset -c 0,1` took 63 min 44 s and ended with SIGNOFF OPEN and exit 0. The last run that ended within the
+hour was of commit a97997b (33 min 48 s), before the regulators.
 
 | part | runs | time |
 |---|---|---|
@@ -58,7 +58,7 @@ commit a97997b (33 min 48 s), before the regulators.
 | `make check-geometry`, `make mc-proof` | 80 mirror samples | about 70 s |
 | lock, DRC, LVS, extraction | five cells | 76 s |
 | spec | mirror 120 samples, regulator offset 60 samples, compliance 3 corners (255 to 413 s each), loop 9 runs (20 to 983 s each, the longest at typical and 1.0 V), hold 3 corners, ratio 21 runs (73 to 89 s each), start-up 3 corners, clock 5 points | 2 625 s |
-| faults | as before, with regulator_bypassed (core_s3_movement, 3 corners: 19.6, 28.0 and 16.4 mV/V at typical, slow_cold and fast_hot, so caught); startup_strong (1.788 V at typical, 1.545 V at slow_cold) sets the group's time | about 14 minutes |
+| faults | as before, with regulator_bypassed (core_s3_movement, 3 corners: 19.6, 28.0 and 16.4 mV/V at typical, slow_cold and fast_hot, so caught); startup_strong (1.788 V at typical, 1.545 V at slow_cold) sets the group's time | 541 s |
 
 ## Configuration
 
