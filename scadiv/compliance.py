@@ -251,10 +251,16 @@ def main(argv=None):
     if missing:
         print(f"compliance: no {', '.join(missing)} given or set by signoff", file=sys.stderr)
         return 1
+    return report("compliance", lambda: measure(arguments.folder, arguments.header, arguments.netlist,
+                                                 float(arguments.iin)))
+
+
+def report(program, run):
+    """Prints the figures that run returns as name = value, or the bench's error; the exit status for signoff."""
     try:
-        found = measure(arguments.folder, arguments.header, arguments.netlist, float(arguments.iin))
+        found = run()
     except BenchError as error:
-        print(f"compliance: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
         print(f"{name} = {value:.6g}")

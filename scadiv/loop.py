@@ -150,14 +150,8 @@ def main(argv=None):
     if not (math.isfinite(arguments.level) and LOWEST - 1e-9 <= arguments.level <= HIGHEST + 1e-9):
         print(f"loop: the level {arguments.level} V lies outside {LOWEST} to {HIGHEST} V", file=sys.stderr)
         return 1
-    try:
-        found = measure(arguments.folder, arguments.header, arguments.netlist, float(arguments.iin), arguments.level)
-    except BenchError as error:
-        print(f"loop: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return compliance.report("loop", lambda: measure(arguments.folder, arguments.header, arguments.netlist,
+                                                      float(arguments.iin), arguments.level))
 
 
 if __name__ == "__main__":
