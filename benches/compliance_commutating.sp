@@ -16,7 +16,8 @@ V4 OUT4 0 {vout}
 Vswa SWA 0 PULSE({vdd} 0 {period/2 + overlap} {edge} {edge} {period/2 - overlap - edge} {period})
 Vswb SWB 0 PULSE(0 {vdd} {period/2} {edge} {edge} {period/2 + overlap - edge} {period})
 
-.option reltol=1e-5
+* KLU and one OpenMP thread (doc/core.rst, "Solver")
+.option reltol=1e-5 klu num_threads=1
 .csparam period={period} hold={hold} t_stop={9 * step} half={iin / 2}
 
 .control

@@ -10,7 +10,8 @@ V4 OUT4 0 {level4}
 Vswa SWA 0 {vdd}
 Vswb SWB 0 0
 
-.option reltol=1e-5
+* one OpenMP thread, and Sparse 1.3, where KLU stalled a sweep (doc/core.rst, "Solver")
+.option reltol=1e-5 num_threads=1
 .csparam swept={swept}
 
 .control

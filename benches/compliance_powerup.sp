@@ -11,7 +11,8 @@ V4 OUT4 0 {level4}
 Vswa SWA 0 {vdd}
 Vswb SWB 0 0
 
-.option reltol=1e-5 method=gear
+* KLU and one OpenMP thread (doc/core.rst, "Solver")
+.option reltol=1e-5 method=gear klu num_threads=1
 .csparam t_up={up}
 
 .control

@@ -10,7 +10,8 @@ Vswb SWB 0 0
 
 * V3 and V4 come from scadiv.compliance, which steps the swept output from 2.6 V down to 1.0 V in 0.1 V steps, one
 * every dwell after t_up, and reads each level at its end; steps of up to 200 ns let each level end at its DC state
-.option reltol=1e-5 method=gear
+* KLU and one OpenMP thread (doc/core.rst, "Solver")
+.option reltol=1e-5 method=gear klu num_threads=1
 .csparam t_stop={t_up + 17 * dwell}
 
 .control

@@ -14,7 +14,8 @@ V4 OUT4 0 PWL(0 {low} {t_up + dwell} {low} {t_up + dwell + ramp} {high})
 Vswa SWA 0 {vdd}
 Vswb SWB 0 0
 
-.option reltol=1e-5 method=gear
+* KLU and one OpenMP thread (doc/core.rst, "Solver")
+.option reltol=1e-5 method=gear klu num_threads=1
 .csparam t_low={t_up} t_three={t_up + dwell} t_four={t_up + 2 * dwell} step={high - low} current={iin}
 
 .control

@@ -19,7 +19,8 @@ Ip4 0 GL4 0 ac 0
 
 * the tighter abstol and vntol made every operating point of the R-C core converge to one level at typical, where
 * the defaults left I3 + I4 up to 1.4 % apart between points of one bias
-.option reltol=1e-5 abstol=1e-14 vntol=1e-9
+* KLU and one OpenMP thread (doc/core.rst, "Solver")
+.option reltol=1e-5 abstol=1e-14 vntol=1e-9 klu num_threads=1
 
 .control
 set numdgt=15

@@ -13,6 +13,9 @@ Vcb CB 0 0.75
 * "timestep too small", IIN at nan); a nodeset on the base at 0.9 V, within 0.15 V of its level at every corner, mends it
 .nodeset v(IIN)=0.9
 
+* one OpenMP thread (doc/core.rst, "Solver")
+.option num_threads=1
+
 .control
 op
 let ia = -i(vca)

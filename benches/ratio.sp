@@ -18,7 +18,8 @@ Vswa SWA 0 PULSE({vdd} 0 {period/2 + overlap} {edge} {edge} {period/2 - overlap 
 Vswb SWB 0 PULSE(0 {vdd} {period/2} {edge} {edge} {period/2 + overlap - edge} {period})
 
 * reltol 1e-5 leaves the schematic's error at typical and 0.3 ns at 1.3e-7 ppm, against under 1e-5 ppm at 1e-6
-.option reltol=1e-5
+* KLU and one OpenMP thread (doc/core.rst, "Solver")
+.option reltol=1e-5 klu num_threads=1
 .csparam t_start={settle * period} t_stop={(settle + periods) * period} span={periods * period}
 
 .control

@@ -20,6 +20,9 @@ Iib VDD IB 1.25u
 
 .nodeset v(xsteering.s3)=0.766 v(xsteering.s4)=0.766 v(gl3)=1.8 v(gl4)=1.8
 
+* one OpenMP thread (doc/core.rst, "Solver")
+.option num_threads=1
+
 .control
 op
 let offset3_mv = (v(xsteering.s3) - v(vs)) * 1e3

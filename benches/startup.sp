@@ -19,7 +19,8 @@ Vswa SWA 0 PULSE({vdd} 0 {period/2 + overlap + held} {edge} {edge} {period/2 - o
 Vswb SWB 0 PULSE(0 {vdd} {period/2 + held} {edge} {edge} {period/2 + overlap - edge} {period})
 
 * reltol 1e-4 moved the largest VCE by 3.4 mV at slow_cold and under 1 mV elsewhere against 1e-5, in 60 % of the time
-.option reltol=1e-4 method=gear
+* KLU and one OpenMP thread (doc/core.rst, "Solver")
+.option reltol=1e-4 method=gear klu num_threads=1
 .csparam period={period} t_iin={t_iin} t_down={t_down} t_stop={t_stop} t_hold={t_hold}
 
 .control

@@ -293,6 +293,46 @@ slow_cold in its first 20 ps (timestep too small at G1).
 tests/test_core_benches.py compares the ratio bench with a second simulation. With the gates held and a mismatch sample
 at typical (seed 5), the averaged error of the transient must equal \|I3/I4 - 1\| of an operating point within 5 ppm.
 
+Solver
+------
+
+Every deck sets ``.option num_threads=1``, and scadiv.spice writes the same line after the title of each deck that it
+runs. ngspice 45 as installed starts two OpenMP threads whatever OMP_NUM_THREADS says, and the second spins at full
+load beside the first: the ratio deck of the extracted core at typical and 0.3 ns took 36.5 s with two threads and
+36.2 s with one on an idle machine, and on the two cores of CI two runs at once kept four threads busy.
+
+The decks of the core and the clock deck run on KLU in place of ngspice's default Sparse 1.3, except the held DC sweeps
+of the compliance bench. Each figure below comes from one deck run with each solver on the same extracted netlist, the
+netlists of two ``signoff run`` of the working tree of this change.
+
+=========================================  =======================  =======================  ===========
+deck, corner                               Sparse 1.3               KLU                      time, KLU
+=========================================  =======================  =======================  ===========
+ratio, typical, 0.3 ns                     1.2946 ppm, 230.0173 uA  1.2857 ppm, 230.0173 uA  36 s of 89
+loop, operating point, typical, 1.0 V      I3 101.26396 uA          I3 101.26396 uA          18 s of 47
+loop, fast_hot, 1.0 V                      64.86 deg, 59.97 dB      64.86 deg, 59.97 dB
+hold, typical, fast_hot, slow_cold         0.009, 0.021, 0.006      the same
+                                           mV/V
+start-up, typical                          4 us, 1.24786 V          4 us, 1.24786 V
+clock, typical                             0.21781 to 0.224336 ns   0.217809 to 0.224334 ns
+compliance, fast_hot, commutating          18.29 ppm/V              18.34 ppm/V
+=========================================  =======================  =======================  ===========
+
+The held DC sweeps stay on Sparse 1.3: with KLU the sweep of OUT4 at typical ran for 529 s before its operating point
+failed, where Sparse 1.3 reached ngspice's transient operating point in 189 s. The bench refuses both and falls back on
+its held transient.
+
+The loop deck's operating point fails Newton's method from the power-up levels at typical and fast_hot, with either
+solver. ngspice then tries gmin stepping, source stepping and last its transient operating point, which it leaves
+unrefined, and each ``ac`` analysis repeats the search. The deck takes the point that it prints where I3 + I4 passes the
+guard of 2 %, whichever way it was reached. In the run of LOOPRUN, the points at typical and 1.0 V and at fast_hot and
+2.5 V came from the transient operating point, with I3 + I4 of 201.38 and 202.57 uA, where gmin stepping and the
+power-up transient give 202.05 and 202.26 uA; the other points converged by Newton's method (slow_cold) or by gmin
+stepping to the transient's levels. With vntol at its default of 1 uV in place of 1 nV, 16 of the 18 operating points of
+two earlier netlists converged to the transient's levels without the transient operating point, and two stopped with
+every node at NaN, so neither setting serves every point. The loop figures at those two points therefore stand on an
+operating point 0.33 and 0.15 % off in current, an open weakness of the bench (signoff/pending, plan:bench:loop_op).
+
 Results
 -------
 
@@ -326,14 +366,16 @@ start-up settling after IIN            4 us             4 us             2 us   
 largest HBT VCE in start-up            1.253 V          1.087 V          1.404 V          1.5 V       met
 =====================================  ===============  ===============  ===============  ==========  =======
 
-The commutating slope does not repeat from run to run. At typical it was 7.18, 19.10 and 21.38 ppm/V in the runs of
-commits f3b2b64, 97a89c9 and d63f2ba, whose cores are the same and whose compliance decks are the same, and 22.19, 36.85
-and 22.04 ppm/V at slow_cold. The averaged charge of single levels differs by up to 3e-16 C over two periods between
-the runs, which is 1.5 ppm of the current. Each run extracts the core afresh, and the ratio error at typical and 0.3 ns
-differed by 0.75 ppm between the netlists of two runs, so the netlists may not be the same, but no run has shown the
-cause. The largest step lies between 1.1 and 1.0 V at slow_cold and between 1.3 and 1.2 V at fast_hot in all three runs.
-At typical it lay between 1.1 and 1.0 V, 1.2 and 1.1 V, and 2.4 and 2.3 V in the three runs, so there the scatter
-sets it.
+The commutating slope did not repeat from run to run while the steering's tracks followed a set's order. At typical it
+was 7.18, 19.10 and 21.38 ppm/V in the runs of commits f3b2b64, 97a89c9 and d63f2ba, and 22.19, 36.85 and 22.04 ppm/V at
+slow_cold. The cores were not the same: the routing channel of the steering packed nets of one reach in the order of a
+Python set, which changes from process to process, so the Metal4 tracks of VS, IB and VDD changed places between builds
+of one commit. Two builds of commit 0ec272a with PYTHONHASHSEED 1 and 2 gave steering and core layouts that KLayout's
+LayoutDiff found different, and the extracted netlists of two runs differed in the resistances of the VDD wires (32.80
+against 32.88 ohm on one piece). The channel now takes nets of one reach by name: two builds with PYTHONHASHSEED 1 and 2
+give the same layouts, and tests/test_clock_layout.py packs five nets of one reach under eight hash seeds and requires
+one order. Whether the track order accounts for all of the earlier scatter is not shown. The largest step lay between
+1.1 and 1.0 V at slow_cold and between 1.3 and 1.2 V at fast_hot in all three earlier runs.
 
 The commutating slope, 150 to 271 ppm/V with plain cascodes, now lies under 40 % of the limit in every run. It is still
 set by the steps at the bottom of the range, where the lower cascode works in triode, while S3 itself does not move (the

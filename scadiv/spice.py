@@ -52,8 +52,11 @@ def batch(folder, name, text, log, timeout=None):
     """text as NAME.sp in the folder, run there by batch ngspice on one thread, its output kept in the folder as log.
     ngspice can't be started, or a run that passes timeout seconds, raises SpiceError."""
     folder = Path(folder)
-    (folder / f"{name}.sp").write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    # ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says, and the second kept a core spinning, so the
+    # line after the title sets one (doc/core.rst, "Solver")
+    title, _, body = text.partition("\n")
+    (folder / f"{name}.sp").write_text(f"{title}\n.option num_threads=1\n{body}")
+    environment = dict(os.environ, PDK="ihp-sg13g2")
     try:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, capture_output=True,
                               text=True, timeout=timeout)

@@ -1,3 +1,6 @@
+import os
+import subprocess
+import sys
 from collections import Counter
 
 import pytest
@@ -66,6 +69,24 @@ def test_a_top_stub_over_a_bottom_stub_puts_its_net_higher():
     terminals = {"top": [Terminal("A", 3, pad, 0.0), Terminal("A", 3, pad, 3.0)],
                  "bottom": [Terminal("B", 3, pad, 0.3), Terminal("B", 3, pad, 2.0)]}
     assert channel.pack(terminals, 0.3, 0.3) == [["A"], ["B"]]
+
+
+PACK_NETS = """
+from scadiv.layout.channel import Terminal, pack
+from scadiv.layout.draw import Box
+pad = Box(0, 0, 0.5, 0.5)
+terminals = {"top": [Terminal(net, 3, pad, x) for net in ("VS", "IB", "VDD", "G1", "G2") for x in (0.0, 9.0)],
+             "bottom": []}
+print(pack(terminals, 0.3, 0.3))
+"""
+
+
+def test_nets_of_one_reach_take_the_same_tracks_under_any_hash_seed():
+    # the steering's VS, IB and VDD tracks changed places between two builds while ties followed the set's order
+    outputs = {subprocess.run([sys.executable, "-c", PACK_NETS], cwd=ROOT,
+                              env=dict(os.environ, PYTHONHASHSEED=str(seed)), capture_output=True, text=True,
+                              check=True).stdout for seed in range(1, 9)}
+    assert outputs == {"[['G1'], ['G2'], ['IB'], ['VDD'], ['VS']]\n"}
 
 
 def test_stubs_that_block_each_other_are_refused():

@@ -21,6 +21,12 @@ def test_a_run_keeps_its_deck_and_log(tmp_path):
     assert (tmp_path / "run" / "deck.sp").is_file() and (tmp_path / "run" / "run.log").is_file()
 
 
+def test_a_run_sets_one_thread_after_its_title(tmp_path):
+    spice.run(tmp_path / "run", "* two volts\nV1 a 0 2\nR1 a 0 1k\n.control\nop\n.endc\n.end\n", 60)
+    assert (tmp_path / "run" / "deck.sp").read_text().splitlines()[:3] == ["* two volts", ".option num_threads=1",
+                                                                           "V1 a 0 2"]
+
+
 def test_an_error_marks_the_run_failed(tmp_path):
     done = spice.run(tmp_path / "run", "* broken\nX1 a 0 nothing\n.control\nop\n.endc\n.end\n", 60)
     assert done.failed

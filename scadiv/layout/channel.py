@@ -36,7 +36,8 @@ def pack(terminals, track, space):
     rows = []
     left = set(reach)
     while left:
-        ready = sorted((net for net in left if not above.get(net, set()) & left), key=lambda net: reach[net])
+        # nets of the same reach go by name, so that the order does not follow the set's, which changes between runs
+        ready = sorted((net for net in left if not above.get(net, set()) & left), key=lambda net: (reach[net], net))
         if not ready:
             raise ValueError(f"the stubs of {', '.join(sorted(left))} block each other in the channel")
         row, edge = [], float("-inf")
