@@ -11,7 +11,7 @@ export PDK = ihp-sg13g2
 BUILT := build/$(CHIP)/core.gds
 SOURCES := $(shell find scadiv -type f -not -name '*.pyc') configs/$(CHIP).toml
 
-.PHONY: all size test signoff mc-proof mc extract op-loop crossings check-geometry clean
+.PHONY: all size test signoff mc-proof mc extract op-loop crossings check-geometry picture clean
 
 all: size
 	$(PYTHON) -m scadiv build configs/$(CHIP).toml
@@ -54,6 +54,10 @@ crossings: $(BUILT)
 
 check-geometry: $(BUILT)
 	$(PYTHON) -m scadiv.geometry build/$(CHIP)/mirror.gds build/$(CHIP)/floorplan.json build/$(CHIP)/sizing.json
+
+# the picture of the divider in doc/divider.rst
+picture: $(BUILT)
+	$(PYTHON) -m scadiv.picture build/$(CHIP)/divider.gds doc/divider.png
 
 clean:
 	rm -rf build

@@ -19,26 +19,83 @@ bias       built      replica leg, PMOS mirror, rppd level resistors, start-up p
 core       built      mirror, steering and bias with the switch gates SWA and SWB as pins (doc/core.rst)
 clock      built      toggle flip-flop, non-overlap generator, level shifters to VDD, switch drivers
                       (doc/clock.rst)
-divider    not built  the top cell
+divider    built      the core and the clock, wired and labelled (below)
 =========  =========  =================================================================================
 
 Every subcell that is not built stands in signoff/pending, and so does every locked row that needs it.
 
+Floorplan
+---------
+
+The divider cell holds the core (doc/core.rst, "Layout of the core") and the clock, each placed once. The clock sits
+2 um over the steering's ring, inside the core's width, and its ring is joined to the steering's by two Metal1 straps.
+SWA, SWB and VDD leave the clock's Metal4 channel on three TopMetal1 columns, 3.4 um apart, that run down over the
+steering to the switch gates' lines and to the steering's VDD track. Each regulator's output (A3, A4) is joined to its
+lower cascode's gate (GL3, GL4) on Metal5 inside the steering, which is the join that the core leaves to the level
+above it. The placement is searched, not fixed: ``scadiv build`` moves the clock along the steering until the three
+columns find room to land, and stops with an error where none does.
+
+======  =========================================================================================
+pin     label in the top cell
+======  =========================================================================================
+CLK     the clock's CLK track, Metal4
+EN      the clock's EN track, Metal4
+VDDL    the clock's VDDL track, Metal4
+IIN     the mirror's left IIN bus, Metal5
+OUT3    the drain bus of the upper cascode XU3, Metal2
+OUT4    the drain bus of the upper cascode XU4, Metal2
+VDD     the bias's VDD track, Metal4
+VSS     the mirror's VSS bus over the lower side of its guard ring, Metal2, on the mirror's centre line
+======  =========================================================================================
+
+The VSS pin lies on the mirror's centre line, so the return currents of A and B enter the bus at one point the same
+distance from each group's segments.
+
+.. figure:: divider.png
+   :width: 100 %
+
+   The divider of the default chip, drawn by ``make picture`` (``python3 -m scadiv.picture``) from
+   build/default/divider.gds with the kit's layer colours, metals, wells and actives shown. The mirror is at the
+   bottom with its resistor row under it, the bias on its right, the steering over both and the clock over the
+   steering's left half.
+
 Area
 ----
 
-The locked limit on the divider is 20 000 um2. The drawn parts already pass it, so the area row stands in
-signoff/pending with the figures below from ``signoff run signoff/divider.toml``.
+The locked limit on the divider is 20 000 um2. ``signoff run signoff/divider.toml`` measures every cell, and the
+divider misses the limit by 30 429 um2. The row stands in signoff/pending with the figure below.
 
-=========  ===========  ============================================================
-cell       area, um2    note
-=========  ===========  ============================================================
-mirror     13 630       unit grid with its dummy ring, guard ring and resistor row
-steering   6 551        the lower cascodes in one row of 32 fingers each
-bias       4 349
-core       31 563       the three above, placed with room beside the steering
-clock      1 868        about 1 000 planned
-=========  ===========  ============================================================
+=============================  =========  ==========  ===============================================
+part                           area, um2  budget      note
+=============================  =========  ==========  ===============================================
+mirror                         13 630     13 630      unit grid, dummy ring, guard ring, resistor row
+steering with its regulators   14 746     2 400       292.9 by 50.35 um, wider than the mirror
+bias                           4 738      1 600
+clock                          1 868      1 400
+gaps and top-level wiring      15 447     900         the divider's area less the four parts
+divider                        50 429     19 930      limit 20 000
+=============================  =========  ==========  ===============================================
+
+The figures come from ``signoff run signoff/divider.toml --only drc,lvs,pex`` on the build of the commit that adds the
+divider cell. The steering sets the divider's width: its regulators lie beside the cascode columns, and each regulator's
+folding sinks XNV and XNS (W 6 um, L 40 um, three fingers) are laid with their 40 um gates along the row. The gate area
+of the steering's devices alone is about 2 300 um2, so its budget cannot be met with the regulators as sized.
+
+Attempts on the area
+~~~~~~~~~~~~~~~~~~~~
+
+1. The parts as drawn for the regulated core, with the clock placed over the steering inside the core's width:
+   50 429 um2.
+
+The plan's fallback is a mirror of k = 48 at V_RE = 0.30 V. The sizing mode cannot draw it yet, because the floorplan
+fills whole rows and 48 units in each of A and B do not fill 8 rows. For 48 units with segments of the drawn family
+(rppd 2 um wide, 21.385 um a leg, 3 bends) ``sizing.predict`` gives a three-sigma D of 0.726 % at fast_hot and 0.548 %
+at typical, against the limit of 1 %. The sizing mode's plain-stack estimate of the lowest output at V_RE = 0.30 V is
+1.010 V, 10 mV over the 1.0 V that the compliance row needs. That estimate does not model the regulated cascodes. On the
+extracted regulated core at slow_cold the smallest HBT VCE over the compliance sweeps is 0.518 V against the 0.4 V of
+vce_min (doc/core.rst, "Results"), and the reference level VS, which tracks V_RE, would rise by about 50 mV, which comes
+off the cascodes' headroom at OUT = 1.0 V, where the commutating slope already takes its largest steps. The step is
+proposed here and not taken.
 
 Rules for the parts not built yet
 ---------------------------------

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from scadiv import config, kit, mc, netlist, sizing
-from scadiv.layout import bias, clock, core, mirror, steering
+from scadiv.layout import bias, clock, core, divider, mirror, steering
 from scadiv.layout.pcell import PCellError, PCells
 
 
@@ -96,10 +96,14 @@ def build(arguments):
     steering_layout = steering.write(steering_sizes, pcells, folder / "steering.gds")
     (folder / "bias.spice").write_text(bias_text)
     bias_layout = bias.write(bias_sizes, pcells, folder / "bias.gds")
-    core.write(layout, steering_layout, bias_layout, folder / "core.gds")
-    (folder / "core.spice").write_text(netlist.core(mirror_text, steering_text, bias_text, arguments.config))
-    (folder / "clock.spice").write_text(netlist.clock(sizing.BINDING_CLOCK, arguments.config))
-    clock.write(sizing.BINDING_CLOCK, pcells, folder / "clock.gds")
+    core_layout = core.write(layout, steering_layout, bias_layout, folder / "core.gds")
+    core_text = netlist.core(mirror_text, steering_text, bias_text, arguments.config)
+    (folder / "core.spice").write_text(core_text)
+    clock_text = netlist.clock(sizing.BINDING_CLOCK, arguments.config)
+    (folder / "clock.spice").write_text(clock_text)
+    clock_layout = clock.write(sizing.BINDING_CLOCK, pcells, folder / "clock.gds")
+    divider.write(core_layout, clock_layout, folder / "divider.gds")
+    (folder / "divider.spice").write_text(netlist.divider(core_text, clock_text, arguments.config))
     (folder / "floorplan.json").write_text(json.dumps(layout.plan.as_dict(), indent=1) + "\n")
     (x0, y0), (x1, y1) = layout.cell.bounding_box()
     print(f"{chip.name}: mirror {x1 - x0:.2f} x {y1 - y0:.2f} um in {folder}")

@@ -38,3 +38,7 @@ def clock(sizes, source):
 def core(mirror_text, steering_text, bias_text, source):
     return environment().get_template("core.spice.j2").render(source=source, mirror=mirror_text,
                                                              steering=steering_text, bias=bias_text)
+
+
+def divider(core_text, clock_text, source):
+    return environment().get_template("divider.spice.j2").render(source=source, core=core_text, clock=clock_text)
