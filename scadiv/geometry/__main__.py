@@ -1,0 +1,5 @@
+import sys
+
+from scadiv.geometry.command import main
+
+sys.exit(main())
