@@ -53,7 +53,8 @@ crossings: $(BUILT)
 	$(PYTHON) -m scadiv.crossings build/$(CHIP)/core.spice
 
 check-geometry: $(BUILT)
-	$(PYTHON) -m scadiv.geometry build/$(CHIP)/mirror.gds build/$(CHIP)/floorplan.json build/$(CHIP)/sizing.json
+	$(PYTHON) -m scadiv.geometry build/$(CHIP)/mirror.gds build/$(CHIP)/floorplan.json build/$(CHIP)/sizing.json \
+		--feed build/$(CHIP)/divider.gds
 
 # the picture of the divider in doc/divider.rst
 picture: $(BUILT)

@@ -6,12 +6,13 @@ from scadiv import kit
 from scadiv.geometry.plan import (CENTROID_LIMIT, GROUPS, MOMENT_LIMIT, Finding, Plan, check_congruence, check_guard,
                                   check_neighbours, check_plan, check_ring, classify, compare_centroids,
                                   compare_moments, moments, place)
-from scadiv.geometry.reading import Drawn, GeometryError
+from scadiv.geometry.reading import Drawn, GeometryError, feed_points
 from scadiv.geometry.returns import RETURN_LIMIT_PCT, estimate_returns, read_sizing, return_error, sensitivity
 
 
-def check(gds, floorplan, sizing_path, pdk_root=None):
-    """Report lines and findings of the whole check."""
+def check(gds, floorplan, sizing_path, pdk_root=None, feed=None):
+    """Report lines and findings of the whole check; with feed, a layout that holds the mirror, the returns are
+    estimated from the VSS pins of its top cell."""
     try:
         table = kit.layers(pdk_root=pdk_root)
         wires = kit.interconnect(pdk_root=pdk_root)
@@ -20,6 +21,7 @@ def check(gds, floorplan, sizing_path, pdk_root=None):
     plan = Plan.read(floorplan)
     record, input_current, segment_ohms = read_sizing(sizing_path)
     drawn = Drawn(gds, table)
+    feeds = feed_points(feed, table) if feed else None
 
     lines, findings = [f"geometry of {gds} against {floorplan}"], []
     nets, found = classify(drawn)
@@ -72,9 +74,13 @@ def check(gds, floorplan, sizing_path, pdk_root=None):
     if "A" in nets and "B" in nets and "R" in nets and all(row.values()):
         currents = {"A": input_current / 2, "B": input_current / 2, "R": input_current}
         voltages, nodes = estimate_returns(drawn, nets, wires.sheet, {name: ohms for name, (_, _, ohms) in
-                                                                      wires.via.items()}, currents, segment_ohms)
+                                                                      wires.via.items()}, currents, segment_ohms, feeds)
         corner, error, finding = return_error(voltages, sensitivity(record), {"A": "EA", "B": "EB"})
-        lines.append(f"returns     A {1000 * voltages['A']:.4f} mV, B {1000 * voltages['B']:.4f} mV above the VSS pins "
+        if feeds:
+            where = ", ".join(f"({point.x:.3f}, {point.y:.3f}) on Metal{level}" for level, point in feeds)
+            lines.append(f"feed        VSS from the top cell of {feed} at {where}")
+        pins = "the VSS pins" if feeds is None else "the fed VSS"
+        lines.append(f"returns     A {1000 * voltages['A']:.4f} mV, B {1000 * voltages['B']:.4f} mV above {pins} "
                      f"({nodes} nodes); A - B = {1e6 * (voltages['A'] - voltages['B']):.2f} uV, D {error:+.4f} % at "
                      f"{corner} (limit {RETURN_LIMIT_PCT:g} %)")
         findings += [finding] if finding else []
@@ -93,9 +99,10 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("floorplan")
     parser.add_argument("sizing")
+    parser.add_argument("--feed", help="a layout that holds the mirror, whose top cell's VSS pins feed it")
     arguments = parser.parse_args(argv)
     try:
-        lines, findings = check(arguments.gds, arguments.floorplan, arguments.sizing)
+        lines, findings = check(arguments.gds, arguments.floorplan, arguments.sizing, feed=arguments.feed)
     except GeometryError as error:
         print(f"geometry: can't check: {error}", file=sys.stderr)
         print("GEOMETRY FAIL (the check could not run)")

@@ -226,3 +226,45 @@ class Drawn:
         layer = (self.via if via else self.metal)[level]
         region = self.l2n.shapes_of_net(self.nets[net], layer, True)
         return self._boxes(region, db.DCplxTrans(), f"{'Via' if via else 'Metal'}{level} of net {net}")
+
+
+def feed_points(path, layer_table, name="mirror"):
+    """The VSS labels of the top cell of a layout that holds the mirror once, as (metal level, point) in the mirror's
+    own coordinates: where the cell above feeds the mirror's VSS."""
+    path = Path(path)
+    if not path.is_file():
+        raise GeometryError(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise GeometryError(f"{path}: can't be read as GDS ({str(error).strip()[:200]})") from error
+    tops = list(layout.top_cells())
+    if len(tops) != 1:
+        raise GeometryError(f"{path}: the top cells are {[cell.name for cell in tops]}, not one")
+    top = tops[0]
+
+    placements = []
+    found = top.begin_instances_rec()
+    while not found.at_end():
+        if found.inst_cell().name == name:
+            placements.append(found.dtrans() * found.current_inst_element().inst().dcplx_trans)
+        found.next()
+    if len(placements) != 1:
+        raise GeometryError(f"{path}: {top.name} holds {len(placements)} instances of {name}, not one")
+    inverse = placements[0].inverted()
+
+    points = []
+    for level in range(1, METALS + 1):
+        key = f"Metal{level}.text"
+        if key not in layer_table:
+            raise GeometryError(f"the kit names no layer {key}")
+        index = layout.find_layer(*layer_table[key])
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text() and shape.text_string == "VSS":
+                points.append((level, inverse * shape.dtext.position()))
+    if not points:
+        raise GeometryError(f"{path}: {top.name} carries no VSS label on Metal1 to Metal{METALS}")
+    return points

@@ -148,9 +148,10 @@ def return_network(drawn, nets, sheets, vias):
     return network
 
 
-def estimate_returns(drawn, nets, sheets, vias, currents, segment_ohms):
+def estimate_returns(drawn, nets, sheets, vias, currents, segment_ohms, feeds=None):
     """Mean potential of the emitter windows of A and B above the VSS pins, in V, with each group's current shared
-    equally by its windows and R's current let into VSS at the ground ends of its segments."""
+    equally by its windows and R's current let into VSS at the ground ends of its segments. The pins are the mirror's
+    own VSS labels, or feeds, (level, point) in the mirror's coordinates, where the cell above feeds VSS."""
     network = return_network(drawn, nets, sheets, vias)
     injections = {}
 
@@ -174,7 +175,7 @@ def estimate_returns(drawn, nets, sheets, vias, currents, segment_ohms):
         elif segment.group == "R":
             inject(ground, currents["R"] / len(references))
     grounds = set()
-    for level, point in drawn.labels.get("VSS", []):
+    for level, point in drawn.labels.get("VSS", []) if feeds is None else feeds:
         grounds.add(network.cell_at(("VSS", level), (point.x, point.y)))
     if not grounds:
         raise GeometryError("VSS carries no label, so the returns have no reference")

@@ -13,8 +13,8 @@ chooses the unit count and the resistor segments from a three-sigma target of D.
 the reference as code. doc/geometry.rst describes the geometry check of the drawn mirror. The steering and bias subcells
 and the core that joins them to the mirror are drawn and extracted, with a regulation amplifier for each lower cascode
 in the steering, and the core's benches run on its extracted netlist (doc/core.rst). The clock subcell makes the switch
-gates from CLK and is drawn, extracted and characterised on its own bench (doc/clock.rst). The assembled divider
-follows.
+gates from CLK and is drawn, extracted and characterised on its own bench (doc/clock.rst). The divider cell places the
+core and the clock together and is drawn and extracted (doc/divider.rst), and its locked rows have no bench on it yet.
 
 ## Setting up
 
@@ -89,6 +89,7 @@ message that names the field, and nothing is written.
 | `make crossings` | the core's compliance bench at ff with bcs at -40 C and at ss with wcs at 125 C and 3.0 V, and its ratio bench with 3 mV on one lower cascode's gate against the plan's budget (doc/core.rst) |
 | `make check-geometry` | the geometry check of the mirror's GDS against its floorplan (doc/geometry.rst) |
 | `make signoff` | `signoff run signoff/divider.toml` |
+| `make picture` | doc/divider.png, the picture of the built divider, by `python3 -m scadiv.picture` |
 
 PCells are made by `klayout -zz` with KLAYOUT_PATH at the kit's klayout folder, one GDS each in build/pcells/, and reused
 while their parameters are unchanged. Each klayout run has a temporary folder of its own, because the kit writes its
