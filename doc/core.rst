@@ -188,8 +188,8 @@ labelled in the top cell on the subcells' metal.
 =========  ======================  ======================  ==========================================
 check      bias                    core                    run
 =========  ======================  ======================  ==========================================
-drc        clean                   clean                   ``signoff run signoff/divider.toml --only
-lvs        16 devices, 7 ports     293 devices, 11 ports   drc,lvs,pex`` at the merges of the
+drc        clean                   clean                   signoff run signoff/divider.toml with
+lvs        16 devices, 7 ports     293 devices, 11 ports   --only drc,lvs,pex at the merges of the
 pex        204.5 fF of wiring, 85  2 933 fF of wiring,     regulators' layouts (commits e01f09a and
            wire resistors          2 100 wire resistors    b9d9b81)
 area       4 738 um2               44 130 um2

@@ -97,12 +97,13 @@ Findings of the plan's review
      - medium
      - Returns drawn mirror-equal, second moments compared, return resistance estimated from the drawn squares, 60
        samples for the mean.
-     - Covered for the mirror alone. The geometry check compares second moments and estimates the returns from the
-       drawn metal (doc/geometry.rst). The unequal_returns fault gives -0.133 % of D there and fails it, while
+     - Covered. The geometry check compares second moments and estimates the returns from the drawn metal
+       (doc/geometry.rst). Fed from the mirror's own label, the segments_at_row_ends fault (then named unequal_returns)
+       gives -0.133 % of D and fails it, while
        ``signoff run`` on the same patch passes (mirror_d 0.901 %, mirror_d_mean 0.057 %). The comb share of that
        estimate, 153 uV, is the 0.06 % of this finding, and the VSS side adds 206 uV. tests/test_geometry.py compares
-       both shares with a hand calculation from the drawn squares. The returns with the divider's own VSS feed stand
-       open (signoff/pending: plan:check:geometry_feed).
+       both shares with a hand calculation from the drawn squares. With the divider's own VSS pin on the centre line
+       the same case gives 23.66 uV, -0.0089 % of D, and fails the check on the row's second moment alone.
 
 Second reading of the plan
 --------------------------
@@ -210,15 +211,20 @@ Review of the mirror as planned now
        fast_hot).
      - medium
      - The top cell joins VSS symmetrically (doc/divider.rst), and the geometry check includes the bus and its taps.
-     - Nothing yet. The top cell and the geometry check are not built (signoff/pending: plan:cell:divider,
-       plan:check:geometry).
+     - Covered. The divider's VSS pin lies on the mirror's centre line on its Metal2 VSS bus (doc/divider.rst,
+       "Floorplan"), and ``make check-geometry`` estimates the returns from that pin (``--feed``, doc/geometry.rst):
+       -6.13 uV, +0.0023 % of D at fast_hot as drawn. Because A's and B's segments alternate about the centre line, a
+       tap anywhere on the bus moves both returns alike; the mirror's own label at the left side of its guard ring gave
+       -6.1 uV. The narrow_comb fault (B's resistor bus half as wide) fails the check on the returns.
    * - M6
      - The plan's centroid and moment test can't judge the resistor row as now drawn.
      - Applied to all groups it fails a good row, because R sits nearer the centre (13.25 against 29.25 square pitches).
        Left out, nothing catches B's segments moved to the row ends (49.25 against 29.25).
      - medium
      - On the row the check compares A with B only, centroid, second moment and the exchange under the mirror.
-     - Nothing yet (signoff/pending: plan:check:geometry, plan:fault:unequal_returns).
+     - Covered. The segments_at_row_ends fault moves B's segments to the row ends, and the check fails it on the
+       row's second moment (432 % apart). Fed from the divider's pin its returns differ by 23.66 uV only, so the row
+       rule is the one that catches it (doc/geometry.rst, "Results").
    * - M7
      - The mirror_d figure is the mean plus three sigma, not three sigma alone.
      - 0.032 + 3 x 0.305 = 0.948 % is the figure at fast_hot, where three sigma alone is 0.915 %.

@@ -53,9 +53,9 @@ plan            a site holds another group or Nx than the floorplan, or a planne
 centroids       the emitter-window centroids of any two of A, B and R lie apart                  10 nm
 moments         a second moment of B or R differs from A's (xx and yy relative to A's own, xy    1 %
                 relative to the square root of A's xx times yy)
-row             A's and B's segment centroids lie apart, or their second moments differ         10 nm, 1 % of A's xx
+row             A's and B's segment centroids lie apart, or their second moments differ          10 nm, 1 % of A's xx
                 (relative to A's xx, because the row has no height)
-returns         the mean return voltage of A's and B's emitters differs by more than 0.03 % of  0.03 % of D
+returns         the mean return voltage of A's and B's emitters differs by more than 0.03 % of   0.03 % of D
                 D at the steepest corner of the prediction
 guard           no polygon of p+ active (Activ and pSD) outside the array, or of Metal1, has a    0.15 um
                 hole that holds the whole array, after the ring is shrunk by half the kit's
@@ -79,8 +79,12 @@ every edge of that net's shapes and of the via cuts that land on it, so a grid c
 neighbouring cells are joined by the conductance of the strip between their centres. Each via cut joins the cells above
 and below it with the kit's resistance of one cut. A degeneration segment is a resistor of the sizing's segment_ohms
 between two nodes, each joined to the Metal1 of its pin. Each group's current (I = 100 uA for A and B) is let in equally
-at its emitter windows on Metal1, R's 200 uA at the VSS ends of its eight segments, and VSS is held at 0 V at its label.
-The mirror alone is labelled on the left side of the guard ring, so the check takes its return to that pin.
+at its emitter windows on Metal1, R's 200 uA at the VSS ends of its eight segments, and VSS is held at 0 V at its pin.
+``make check-geometry`` passes ``--feed build/CHIP/divider.gds``, and the check then holds VSS at the divider's VSS pin,
+which lies on the mirror's centre line on its Metal2 VSS bus, taken into the mirror's coordinates through the mirror's
+placement in the divider. A feed layout that is missing, holds the mirror other than once or carries no VSS label stops
+the check as unreadable. Without ``--feed`` the check takes the mirror's own VSS label on the left side of its guard
+ring.
 
 The mean emitter voltage of a group stands for a voltage in series with all its units, so D moves by
 -(V_A - V_B)/(V_RE + n Vt). The check takes V_RE and n Vt from the prediction of sizing.json at the corner where that slope
@@ -97,17 +101,22 @@ Results
 All figures come from ``make check-geometry`` on the default chip, with the named patch applied in a copy where there is
 one.
 
-==========================  ==============  =========================  =======================================
-layout                      A - B           D from the returns         other findings
-==========================  ==============  =========================  =======================================
-as drawn                    -6.1 uV         +0.0023 %                  none; moments agree within 0.39 %
-unequal_returns.patch       +351.5 uV       -0.133 %                   row: B's xx 432 % above A's
-==========================  ==============  =========================  =======================================
+==============================  ===========  =========  ==============  =========================================
+layout                          VSS held at  A - B      D from returns  other findings
+==============================  ===========  =========  ==============  =========================================
+as drawn                        divider pin  -6.13 uV   +0.0023 %       none; moments agree within 0.39 %
+narrow_comb.patch               divider pin  -662.3 uV  +0.2504 %       none
+segments_at_row_ends.patch      divider pin  +23.66 uV  -0.0089 %       row: B's xx 432 % above A's
+as drawn                        mirror's     -6.1 uV    +0.0023 %       none
+                                label
+segments_at_row_ends.patch      mirror's     +351.5 uV  -0.133 %        row: B's xx 432 % above A's
+                                label
+==============================  ===========  =========  ==============  =========================================
 
-In the unequal case B's segments stand at both ends of the row and A's near the middle, with both centroids on the
-centre line. The share of each metal is the change of A - B when that metal's sheet resistance is doubled, and it is
-compared with a hand calculation from the drawn squares in tests/test_geometry.py
-(test_returns_against_the_drawn_squares).
+In the narrow_comb case B's Metal4 resistor bus is 0.5 um wide where A's is 1 um. In the row-ends case B's segments
+stand at both ends of the row and A's near the middle, with both centroids on the centre line. The share of each metal
+is the change of A - B when that metal's sheet resistance is doubled, and it is compared with a hand calculation from
+the drawn squares in tests/test_geometry.py (test_returns_against_the_drawn_squares).
 
 =========================================  ============  ============  =======================================
 share                                      hand formula  check         drawn squares
@@ -120,29 +129,33 @@ side                                                                   Metal2, e
 
 Finding DR8 gave about 0.06 % of D for this layout. The combs alone give 153 uV, or 0.058 % at fast_hot, which agrees. The
 VSS side adds about 206 uV with the mirror fed from its one VSS label, because B's two right-hand segments sit at the far
-end of the bottom side from that pin. Once the divider joins the mirror's VSS symmetrically the VSS share will change, and
-the check will run on the divider's own feed.
+end of the bottom side from that pin. Fed from the divider's pin on the centre line, the VSS side takes back most of the
+combs' share, and A - B falls to 23.66 uV, under the limit. That case is then caught by the row's second moment alone,
+and the returns are held by the narrow_comb case, whose asymmetry lies in the wiring and not in the placement.
 
 Planted faults
 --------------
 
-Each fault is a patch in tests/faults/ and a ``[[fault]]`` of signoff/divider.toml, which signoff applies to a copy of the
-project. tests/test_geometry.py builds the same cases from source and edits the GDS with klayout.db.
+Each fault is a patch in tests/faults/ and a ``[[fault]]`` of signoff/divider.toml, which signoff applies to a copy of
+the project. tests/test_geometry.py builds the dummy, guard and row-ends cases from source and edits the GDS with
+klayout.db; the narrow_comb case runs as a fault only.
 
-==================  =======================================================  ============================================
-fault               patch                                                    make check-geometry prints
-==================  =======================================================  ============================================
-edge_dummy          the dummy at row 0, column 7 left out of the floorplan   ring: the ring site at row 0, column 7
-                                                                             holds no unit, and three missing neighbours
-corner_dummy        the dummy at row 9, column 25 left out                   ring: the ring site at row 9, column 25
-                                                                             holds no unit, and the one diagonal
-                                                                             neighbour of the A unit at row 8, column 24
-guard_open          the top side of the guard ring left out                  guard: not closed on Activ and pSD, and on
-                                                                             Metal1; the top row's dummies lose VSS
-unequal_returns     B's segments at the ends of the row (BBRRAARRRRAARRBB)   returns: 351.5 uV, -0.1329 % of D; row
-resistor_short      one segment of A drawn and netlisted 20 % short          fails mirror_d_mean in signoff, not this
-                    (l = 14.01 um)                                           check
-==================  =======================================================  ============================================
+====================  ====================================================  ============================================
+fault                 patch                                                 make check-geometry prints
+====================  ====================================================  ============================================
+edge_dummy            the dummy at row 0, column 7 left out of the          ring: the ring site at row 0, column 7
+                      floorplan                                             holds no unit, and three missing neighbours
+corner_dummy          the dummy at row 9, column 25 left out                ring: the ring site at row 9, column 25
+                                                                            holds no unit, and the one diagonal
+                                                                            neighbour of the A unit at row 8, column 24
+guard_open            the top side of the guard ring left out               guard: not closed on Activ and pSD, and on
+                                                                            Metal1; the top row's dummies lose VSS
+segments_at_row_ends  B's segments at the ends of the row                   row: the second moment xx of B differs from
+                      (BBRRAARRRRAARRBB)                                    A's by 432.45 %
+narrow_comb           B's Metal4 resistor bus 0.5 um wide, A's 1 um         returns: -662.3 uV, +0.2504 % of D
+resistor_short        one segment of A drawn and netlisted 20 % short       fails mirror_d_mean in signoff, not this
+                      (l = 14.01 um)                                        check
+====================  ====================================================  ============================================
 
 The tests add a unit moved by 20 nm and by 3 nm (both fail) and by 2 nm (passes), a truncated GDS and each input missing.
 

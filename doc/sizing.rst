@@ -33,7 +33,7 @@ rppd sheet resistance                  260, 234 and 286 ohm per square   cornerR
 rppd width                             w + 0.006 um, then xw 0.006 um    subcircuit rppd and its res_rppd card
 rppd end resistance                    35 ohm um at each end             rzspec of subcircuit rppd
 rppd temperature coefficients          170e-6, 0.4e-6; ends -950e-6      tc1, tc2 and tc1rc of res_rppd
-rppd mismatch                          1.5 %um, 0.01 um^1.5, 0.01 um^1.5  smm_rsh, smm_w and smm_l of res_rppd
+rppd mismatch                          1.5 %um; w and l 0.01 um^1.5      smm_rsh, smm_w and smm_l of res_rppd
 npn13G2 area sigma                     10 % for each instance            agauss of qarea in subcircuit npn13G2
 npn13G2 emission coefficient           1.018                             nf of npn13G2_NX_vbic
 npn13G2 VCE range                      0.4 to 2.0 V measured, 1.6 V max  comment above npn13G2, vce_max

@@ -1,5 +1,6 @@
 import json
 
+import gdstk
 import klayout.db as db
 import numpy as np
 import pytest
@@ -393,3 +394,39 @@ def test_returns_against_the_drawn_squares(unequal):
     assert comb == pytest.approx(153e-6, rel=0.01)  # the figures of doc/geometry.rst
     assert metal4 == pytest.approx(comb, rel=0.03)
     assert guard == pytest.approx(vss, rel=0.03)
+
+
+def feed_layout(path, placements=((10.0, 5.0),), label=(15.0, 7.0)):
+    """A top cell with the mirror placed at each point and a VSS label on Metal2 text where given."""
+    library = gdstk.Library("scadiv", unit=1e-6, precision=1e-9)
+    mirror = gdstk.Cell("mirror")
+    mirror.add(gdstk.rectangle((0, 0), (20, 4), layer=10, datatype=0))
+    top = gdstk.Cell("divider")
+    for origin in placements:
+        top.add(gdstk.Reference(mirror, origin))
+    if label:
+        top.add(gdstk.Label("VSS", label, layer=10, texttype=25))
+    library.add(top, mirror)
+    library.write_gds(str(path))
+    return path
+
+
+def test_the_feed_is_read_in_the_mirrors_coordinates(tmp_path):
+    (level, point), = geometry.feed_points(feed_layout(tmp_path / "top.gds"), kit.layers())
+    assert level == 2 and (point.x, point.y) == pytest.approx((5.0, 2.0))
+
+
+@pytest.mark.parametrize("placements, label, message", [
+    (((10.0, 5.0),), None, "carries no VSS label"),
+    (((10.0, 5.0), (40.0, 5.0)), (15.0, 7.0), "holds 2 instances of mirror"),
+    ((), (15.0, 7.0), "the top cells are"),
+])
+def test_a_feed_that_cant_be_placed_fails(tmp_path, placements, label, message):
+    path = feed_layout(tmp_path / "top.gds", placements, label)
+    with pytest.raises(geometry.GeometryError, match=message):
+        geometry.feed_points(path, kit.layers())
+
+
+def test_a_missing_feed_layout_fails(tmp_path):
+    with pytest.raises(geometry.GeometryError, match="no such file"):
+        geometry.feed_points(tmp_path / "none.gds", kit.layers())

@@ -2,8 +2,8 @@
 
 from scadiv.geometry.command import check, main
 from scadiv.geometry.plan import Finding, Plan, classify, compare_centroids, compare_moments, moments
-from scadiv.geometry.reading import Drawn, GeometryError
+from scadiv.geometry.reading import Drawn, GeometryError, feed_points
 from scadiv.geometry.returns import estimate_returns, return_error, sensitivity
 
 __all__ = ["Drawn", "Finding", "GeometryError", "Plan", "check", "classify", "compare_centroids", "compare_moments",
-           "estimate_returns", "main", "moments", "return_error", "sensitivity"]
+           "estimate_returns", "feed_points", "main", "moments", "return_error", "sensitivity"]
