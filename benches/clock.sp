@@ -22,8 +22,8 @@ Cwb SWB VSS 20f
 Vclk CLK 0 PULSE(0 {vddl} 0 {edge} {edge} {period/2 - edge} {period})
 Ven EN 0 PWL(0 {vddl} {t_enable} {vddl} {t_enable + edge} 0)
 
-* KLU and one OpenMP thread (doc/core.rst, "Solver")
-.option klu num_threads=1
+* one OpenMP thread, and Sparse 1.3, where KLU stopped a run (doc/core.rst, "Solver")
+.option num_threads=1
 .csparam t_stop={t_stop}
 
 .control

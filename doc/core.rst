@@ -144,7 +144,7 @@ dB on the schematic.
 
 The gate capacitor sets the loop's unity-gain frequency near 5 MHz, well above the 2 MHz of the commutation edges, so
 that the loop settles within a tenth of a half period. The mirror load's pole and the folding nodes lie above it. The
-phase margin is 64.8 to 67.0 degrees on the extracted core at every corner and output level (Results).
+phase margin is 64.7 to 66.4 degrees on the extracted core at every corner and output level (Results).
 
 Bias
 ----
@@ -301,8 +301,8 @@ runs. ngspice 45 as installed starts two OpenMP threads whatever OMP_NUM_THREADS
 load beside the first: the ratio deck of the extracted core at typical and 0.3 ns took 36.5 s with two threads and
 36.2 s with one on an idle machine, and on the two cores of CI two runs at once kept four threads busy.
 
-The decks of the core and the clock deck run on KLU in place of ngspice's default Sparse 1.3, except the held DC sweeps
-of the compliance bench. Each figure below comes from one deck run with each solver on the same extracted netlist, the
+The decks of the core run on KLU in place of ngspice's default Sparse 1.3, except the held DC sweeps of the compliance
+bench. Each figure below comes from one deck run with each solver on the same extracted netlist, the
 netlists of two ``signoff run`` of the working tree of this change.
 
 =========================================  =======================  =======================  ===========
@@ -320,12 +320,14 @@ compliance, fast_hot, commutating          18.29 ppm/V              18.34 ppm/V
 
 The held DC sweeps stay on Sparse 1.3: with KLU the sweep of OUT4 at typical ran for 529 s before its operating point
 failed, where Sparse 1.3 reached ngspice's transient operating point in 189 s. The bench refuses both and falls back on
-its held transient.
+its held transient. The clock deck stays on Sparse 1.3 too. With KLU the planted fault shifter_weak stopped the clock
+deck at ss_shifter at 411 ns (timestep too small) in the CI run of commit 6cebe2f, so clock_toggle gave no value and
+the fault was not caught, where Sparse 1.3 runs the same deck and netlist to its end.
 
 The loop deck's operating point fails Newton's method from the power-up levels at typical and fast_hot, with either
 solver. ngspice then tries gmin stepping, source stepping and last its transient operating point, which it leaves
 unrefined, and each ``ac`` analysis repeats the search. The deck takes the point that it prints where I3 + I4 passes the
-guard of 2 %, whichever way it was reached. In the run of LOOPRUN, the points at typical and 1.0 V and at fast_hot and
+guard of 2 %, whichever way it was reached. In the CI run of commit 6cebe2f, the points at typical and 1.0 V and at fast_hot and
 2.5 V came from the transient operating point, with I3 + I4 of 201.38 and 202.57 uA, where gmin stepping and the
 power-up transient give 202.05 and 202.26 uA; the other points converged by Newton's method (slow_cold) or by gmin
 stepping to the transient's levels. With vntol at its default of 1 uV in place of 1 nV, 16 of the 18 operating points of
@@ -337,33 +339,35 @@ Results
 -------
 
 The rows run on the extracted core of the default chip in ``signoff run signoff/divider.toml``, and the figures below
-come from the CI run of commit d63f2ba under ``taskset -c 0,1`` (README, "CI"). The held slopes are printed by the
-compliance bench into its command.log. At slow_cold both held figures come from the held transient, because the DC
-sweeps fell back on it.
+come from the CI run of commit 6cebe2f under ``taskset -c 0,1`` (README, "CI"). The held slopes are printed by the
+compliance bench into its command.log. At typical and slow_cold the held figure of OUT4 comes from the held transient,
+because its DC sweep fell back on it. A second run of the same commit's benches on the same sources (the working tree
+before the commit) gave the same figures to every printed digit.
 
 =====================================  ===============  ===============  ===============  ==========  =======
 figure                                 typical          slow_cold        fast_hot         limit       row
 =====================================  ===============  ===============  ===============  ==========  =======
-compliance, held                       0.227 ppm/V      0.092 ppm/V      0.231 ppm/V      100 ppm/V
-compliance, commutating at 0.3 ns      21.38 ppm/V      22.04 ppm/V      18.24 ppm/V      100 ppm/V   met
-smallest HBT VCE                       0.489 V          0.517 V          0.453 V          0.4 V       met
-largest HBT VCE                        0.682 V          0.776 V          0.538 V          1.5 V       met
-loop phase margin at 1.0/1.75/2.5 V    64.1/65.8/66.2   64.3/65.8/65.8   64.3/64.9/64.9   60 deg      met
+compliance, held                       0.169 ppm/V      0.068 ppm/V      0.226 ppm/V      100 ppm/V
+compliance, commutating at 0.3 ns      27.81 ppm/V      29.76 ppm/V      18.05 ppm/V      100 ppm/V   met
+largest commutating step               1.1 to 1.0 V     1.1 to 1.0 V     1.3 to 1.2 V
+smallest HBT VCE                       0.490 V          0.519 V          0.453 V          0.4 V       met
+largest HBT VCE                        0.682 V          0.776 V          0.537 V          1.5 V       met
+loop phase margin at 1.0/1.75/2.5 V    65.1/66.3/66.4   64.9/66.2/66.3   64.7/65.5/66.1   60 deg      met
                                        deg              deg              deg
-loop gain at 1.0/1.75/2.5 V            80.1/80.6/80.5   78.0/79.0/79.0   60.0/61.1/61.1   40 dB       met
+loop gain at 1.0/1.75/2.5 V            79.9/80.6/80.6   78.0/79.0/79.0   60.0/61.1/61.0   40 dB       met
                                        dB               dB               dB
-loop unity-gain frequency              4.7 MHz          5.2 to 5.7 MHz   3.7 to 3.8 MHz
-held movement of S3, 1.0 to 1.1 V      0.014 mV/V       0.006 mV/V       0.028 mV/V       1 mV/V      met
+loop unity-gain frequency              4.7 to 4.8 MHz   5.3 to 5.7 MHz   3.7 to 3.8 MHz
+held movement of S3, 1.0 to 1.1 V      0.010 mV/V       0.006 mV/V       0.020 mV/V       1 mV/V      met
 regulator offset, sigma of 60 samples  0.66 mV (XR3),                                     0.8 mV      met
                                        0.70 mV (XR4)
-ratio at 0.1 ns overlap                7.79 ppm         8.03 ppm         8.11 ppm         200 ppm     met
-ratio at 0.3 ns overlap                1.28 ppm         2.20 ppm         0.81 ppm         200 ppm     met
-ratio at 0.5 ns overlap                1.42 ppm         2.32 ppm         0.88 ppm         200 ppm     met
-ratio, 6 mismatch samples at 0.3 ns    4.4 to 36.5      1.4 to 36.2                       200 ppm     met
+ratio at 0.1 ns overlap                8.26 ppm         8.53 ppm         8.56 ppm         200 ppm     met
+ratio at 0.3 ns overlap                0.55 ppm         1.64 ppm         0.09 ppm         200 ppm     met
+ratio at 0.5 ns overlap                0.73 ppm         1.75 ppm         0.007 ppm        200 ppm     met
+ratio, 6 mismatch samples at 0.3 ns    5.1 to 35.7      3.0 to 35.6                       200 ppm     met
                                        ppm              ppm
-supply, VDD with IIN from it           230.3 uA         229.4 uA         231.6 uA         260 uA      met
-start-up settling after IIN            4 us             4 us             2 us             20 us       met
-largest HBT VCE in start-up            1.253 V          1.087 V          1.404 V          1.5 V       met
+supply, VDD with IIN from it           230.8 uA         230.0 uA         232.1 uA         260 uA      met
+start-up settling after IIN            3 us             4 us             2 us             20 us       met
+largest HBT VCE in start-up            1.245 V          1.080 V          1.404 V          1.5 V       met
 =====================================  ===============  ===============  ===============  ==========  =======
 
 The commutating slope did not repeat from run to run while the steering's tracks followed a set's order. At typical it
@@ -384,7 +388,7 @@ there, so that the share of each switch's channel charge that stays with its out
 The loop gain at fast_hot is 17 dB below the other corners. Before the clamp XK had its own NWell on the output it was
 77.4 to 77.7 dB there (the first extracted run of the regulators, commit 7211366), so the clamp and its well load the
 output at 125 C, below the clamp's threshold. The ratio under mismatch comes from the regulators' offsets, as the plan's
-budget gives it. Its largest sample, 36.5 ppm, lies in the budget's 95 ppm of collector charge and overlap at three
+budget gives it. Its largest sample, 35.7 ppm, lies in the budget's 95 ppm of collector charge and overlap at three
 sigma.
 
 The start-up settles in 2 to 4 us, against 1 us with plain cascodes, because the regulators' shared IB node settles

@@ -274,12 +274,9 @@ regulated lower cascodes are built (doc/core.rst, "Regulators"), and every findi
        compliance transient starts from an operating point, the ratio bench settles three periods in place of six, the
        clock bench takes steps of up to 1 ns with trtol 1, the start-up bench steps of up to 10 ns, and targets that
        read the chip no longer build it again after ``make all`` (doc/core.rst, doc/clock.rst).
-     - Not covered with the regulators. A clean-clone CI run of commit 9565bf5 under ``taskset -c 0,1`` with R-C
-       extraction took 34 min 30 s. The run of commit d63f2ba, with the regulators, their loop, hold and offset benches
-       and four settling periods in the ratio bench, took 63 min 44 s (README, "CI"): the ratio rows take
-       about 85 s a run on the regulated core, and the loop bench 20 to 983 s a run, the longest at typical with both
-       outputs at 1.0 V, where ngspice's operating points of the R-C core need gmin stepping or its transient
-       operating point.
+     - Covered. A clean-clone CI run of commit 6cebe2f under ``taskset -c 0,1`` took 33 min 11 s (README, "CI"),
+       against 63 min 44 s for commit d63f2ba. The loop bench at typical and 1.0 V took 84 s and a ratio run 31 to
+       39 s, because every deck runs on one OpenMP thread and the decks of the core on KLU (doc/core.rst, "Solver").
    * - DR10
      - An amplifier offset of 0.5 mV sigma does not fit the steering's area.
      - The kit's delvto of 4.5 mV um for sg13_hv_pmos needs 162 to 324 um2 for each input device at 0.5 mV; the overlap

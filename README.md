@@ -47,18 +47,18 @@ run signoff/divider.toml`, and prints signoff/pending. It must end within 60 min
 reruns only the row that it names, at all of that row's corners, on one core, so each fault is aimed at the cheapest
 row that its part must fail.
 
-With the regulated lower cascodes CI does not end within 60 minutes. A clean clone of commit d63f2ba run with an empty
-HOME under `taskset -c 0,1` took 63 min 44 s and ended with SIGNOFF OPEN and exit 0. The last run that ended within the
-hour was of commit a97997b (33 min 48 s), before the regulators.
+A clean clone of commit 6cebe2f run with an empty HOME under `taskset -c 0,1` took 33 min 11 s, against 63 min 44 s
+for commit d63f2ba before it. Every deck now runs on one OpenMP thread and the decks of the core on KLU (doc/core.rst,
+"Solver"), and the steering is drawn the same in every build. That run ended with SIGNOFF FAIL and exit 1: KLU stopped
+the clock deck of the planted fault shifter_weak at ss_shifter, so the fault was not caught. The clock deck is back on
+Sparse 1.3 since, which the next run must show.
 
 | part | runs | time |
 |---|---|---|
-| install, `make all` | PCells, layouts and netlists | 80 s |
-| `make test` | 483 tests | 504 s |
-| `make check-geometry`, `make mc-proof` | 80 mirror samples | about 70 s |
-| lock, DRC, LVS, extraction | five cells | 76 s |
-| spec | mirror 120 samples, regulator offset 60 samples, compliance 3 corners (255 to 413 s each), loop 9 runs (20 to 983 s each, the longest at typical and 1.0 V), hold 3 corners, ratio 21 runs (73 to 89 s each), start-up 3 corners, clock 5 points | 2 625 s |
-| faults | as before, with regulator_bypassed (core_s3_movement, 3 corners: 19.6, 28.0 and 16.4 mV/V at typical, slow_cold and fast_hot, so caught); startup_strong (1.788 V at typical, 1.545 V at slow_cold) sets the group's time | 541 s |
+| `make test` | 485 tests | 541 s |
+| spec | mirror 120 samples, regulator offset 60 samples, compliance 3 corners (102 to 239 s each), loop 9 runs (9 to 98 s each), hold 3 corners, ratio 21 runs (31 to 39 s each), start-up 3 corners (69 to 75 s each), clock 5 points | 1 105 s |
+| faults | nine patches; startup_strong (core_vce_startup at 3 corners) sets the group's time | 241 s |
+| the rest | install, `make all`, `make check-geometry`, `make mc-proof`, lock, DRC, LVS and extraction | 104 s |
 
 ## Configuration
 
