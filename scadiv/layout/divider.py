@@ -1,3 +1,5 @@
+import math
+
 import gdstk
 
 from scadiv.layout import draw, mirror
@@ -28,6 +30,7 @@ class DividerLayout:
         self.clock = clock_layout
         self.cell = gdstk.Cell("divider")
         self.drawn = {}
+        self.flip = False
 
     def build(self):
         self.cell.add(gdstk.Reference(self.core.cell, (0, 0)))
@@ -46,7 +49,10 @@ class DividerLayout:
         return self.core.in_steering(box)
 
     def in_clock(self, box):
-        return box.moved(*self.clock_at)
+        dx, dy = self.clock_at
+        if self.flip:
+            return Box(dx - box.x1, dy + box.y0, dx - box.x0, dy + box.y1)
+        return box.moved(dx, dy)
 
     def steering_pin(self, net):
         level, box = self.core.steering.pins[net]
@@ -149,39 +155,35 @@ class DividerLayout:
         return self.draw_landing(3, shapes)
 
     def place_clock(self):
-        """The clock's ring CLOCK_GAP over the steering's, moved along it until SWB, SWA and VDD each find room to
-        land on the steering under their TopMetal1 lines."""
+        """The clock's ring CLOCK_GAP over the steering's, moved along it, and turned over where that keeps it inside the
+        core's width, until SWB, SWA and VDD each find room to land on the steering under their TopMetal1 lines."""
         ring = self.in_steering(self.core.steering.ring)
         y = draw.snap(ring.y1 + CLOCK_GAP - self.clock.ring.y0)
-        tracks = self.clock.tracks
-        picks = self.pick_columns()
-        _, swb = self.steering_pin("SWB")
-        base = swb.centre[0] - picks["SWB"]
-        trials = [base] + [base + sign * 0.1 * step for step in range(1, 200) for sign in (1, -1)]
-        for dx in map(draw.snap, trials):
-            saved = {level: list(shapes) for level, shapes in self.drawn.items()}
-            polygons = len(self.cell.polygons)
-            pads = {}
-            for net in ("SWB", "SWA", "VDD"):
-                level, line = self.steering_pin(net)
-                x = draw.snap(dx + picks[net])
-                if not line.x0 + STUB / 2 <= x <= line.x1 - STUB / 2:
-                    break
-                pad = self.land(level, line, x)
-                if pad is None:
-                    break
-                pads[net] = pad
-            if len(pads) == 3:
+        (low, _), (high, _) = self.core.cell.bounding_box()
+        (left, _), (right, _) = self.clock.cell.bounding_box()
+        found = []
+        for flip in (False, True):
+            placed = self.search(flip, y)
+            if placed is None:
+                continue
+            self.undo()
+            dx = placed[0]
+            x0, x1 = (dx - right, dx - left) if flip else (dx + left, dx + right)
+            found.append((max(0.0, low - x0) + max(0.0, x1 - high), flip))
+            if not found[-1][0]:
                 break
-            self.drawn = saved
-            self.cell.remove(*self.cell.polygons[polygons:])
-        else:
+        if not found:
             raise ValueError("the clock finds no place over the steering where SWA, SWB and VDD can land")
+        self.flip = min(found)[1]
+        dx, pads = self.search(self.flip, y)
 
         self.clock_at = (dx, y)
-        self.cell.add(gdstk.Reference(self.clock.cell, self.clock_at))
+        if self.flip:
+            self.cell.add(gdstk.Reference(self.clock.cell, self.clock_at, rotation=math.pi, x_reflection=True))
+        else:
+            self.cell.add(gdstk.Reference(self.clock.cell, self.clock_at))
         for net, pad in pads.items():
-            track = self.in_clock(tracks[net])
+            track = self.in_clock(self.clock.tracks[net])
             x = pad.centre[0]
             top = Box(x - PAD / 2, track.centre[1] - PAD / 2, x + PAD / 2, track.centre[1] + PAD / 2)
             rect(self.cell, METAL[5], top)
@@ -190,6 +192,41 @@ class DividerLayout:
             self.top_via(top)
             rect(self.cell, TOP_METAL, Box(x - TOP_WIDTH / 2, pad.centre[1] - TOP_WIDTH / 2, x + TOP_WIDTH / 2,
                                            top.centre[1] + TOP_WIDTH / 2))
+
+    def search(self, flip, y):
+        """The first offset of the clock, outwards from SWB's column over the steering's SWB line, where all three
+        columns land; their landings stay drawn. None where no offset serves."""
+        picks = self.pick_columns()
+        sign = -1 if flip else 1
+        _, swb = self.steering_pin("SWB")
+        base = swb.centre[0] - sign * picks["SWB"]
+        trials = [base] + [base + side * 0.1 * step for step in range(1, 200) for side in (1, -1)]
+        for dx in map(draw.snap, trials):
+            saved = self.mark()
+            pads = {}
+            for net in ("SWB", "SWA", "VDD"):
+                level, line = self.steering_pin(net)
+                x = draw.snap(dx + sign * picks[net])
+                if not line.x0 + STUB / 2 <= x <= line.x1 - STUB / 2:
+                    break
+                pad = self.land(level, line, x)
+                if pad is None:
+                    break
+                pads[net] = pad
+            if len(pads) == 3:
+                self.last = saved
+                return dx, pads
+            self.undo(saved)
+        return None
+
+    def mark(self):
+        return {level: list(shapes) for level, shapes in self.drawn.items()}, len(self.cell.polygons)
+
+    def undo(self, saved=None):
+        """Takes back the shapes drawn since saved, or since the last search began."""
+        drawn, polygons = saved or self.last
+        self.drawn = drawn
+        self.cell.remove(*self.cell.polygons[polygons:])
 
     def pick_columns(self):
         """Where along the clock's own tracks SWB, SWA and VDD leave it, TOP_PITCH apart, as far right as they reach."""
