@@ -86,6 +86,18 @@ Attempts on the area
 
 1. The parts as drawn for the regulated core, with the clock placed over the steering inside the core's width:
    50 429 um2.
+2. The steering compacted to 117.7 by 74.0 um (8 709 um2): each regulator's sinks laid a finger to a row beside the
+   cascode columns, its PMOS over a middle channel and the shared supply devices on the centre line. With it the core
+   is 235.7 by 168.3 um (39 666 um2) and the divider 44 532 um2, and DRC, LVS and pex of every cell pass (``signoff run
+   signoff/divider.toml --only drc,lvs,pex`` on a trial merge with the divider cell). It is not taken: in a full
+   ``signoff run`` of the compacted core the loop bench's operating point at typical with both outputs at 1.0 V failed,
+   so core_loop_phase_margin and core_loop_gain gave no value there. With vntol at 1 uV that operating point, and the
+   one at 1.75 V, stopped with every node at NaN. The bench's operating point is the open item plan:bench:loop_op of
+   signoff/pending, and the compacted steering waits for it.
+
+The third step is not taken either. The clock would sit beside the steering over the bias, where a region of about 104
+by 80 um is free once the steering is compacted, so the divider would keep the core's box of 39 666 um2. Its SWA, SWB
+and VDD would then reach the steering on TopMetal1 runs that turn a corner, at 3.4 um pitch.
 
 The plan's fallback is a mirror of k = 48 at V_RE = 0.30 V. The sizing mode cannot draw it yet, because the floorplan
 fills whole rows and 48 units in each of A and B do not fill 8 rows. For 48 units with segments of the drawn family

@@ -50,8 +50,9 @@ row that its part must fail.
 A clean clone of commit 6cebe2f run with an empty HOME under `taskset -c 0,1` took 33 min 11 s, against 63 min 44 s
 for commit d63f2ba before it. Every deck now runs on one OpenMP thread and the decks of the core on KLU (doc/core.rst,
 "Solver"), and the steering is drawn the same in every build. That run ended with SIGNOFF FAIL and exit 1: KLU stopped
-the clock deck of the planted fault shifter_weak at ss_shifter, so the fault was not caught. The clock deck is back on
-Sparse 1.3 since, which the next run must show.
+the clock deck of the planted fault shifter_weak at ss_shifter, so the fault was not caught. With the clock deck back on
+Sparse 1.3, a clean clone of commit 4e1ef9c took 34 min 34 s (make test 496 s, spec 1 108 s, faults 370 s) and ended
+with SIGNOFF OPEN and exit 0.
 
 | part | runs | time |
 |---|---|---|
