@@ -23,7 +23,6 @@ def draw(gds, png, width=WIDTH):
     view.load_layout(str(gds), True)
     view.load_layer_props(str(properties))
     view.max_hier()
-    layout = view.cellview(0).layout()
     top = view.cellview(0).cell
     if top is None or top.bbox().empty():
         raise ValueError(f"{gds} holds no drawn cell")
@@ -36,7 +35,6 @@ def draw(gds, png, width=WIDTH):
     box = top.dbbox()
     height = max(1, round(width * box.height() / box.width()))
     view.save_image(str(png), width, height)
-    return layout.dbu
 
 
 def main(argv=None):

@@ -58,13 +58,7 @@ class Drawn:
     def __init__(self, path, layer_table):
         self.path = Path(path)
         self.table = layer_table
-        if not self.path.is_file():
-            raise GeometryError(f"{path}: no such file")
-        self.layout = db.Layout()
-        try:
-            self.layout.read(str(self.path))
-        except RuntimeError as error:
-            raise GeometryError(f"{path}: can't be read as GDS ({str(error).strip()[:200]})") from error
+        self.layout = read_gds(self.path)
         tops = [cell for cell in self.layout.top_cells()]
         if len(tops) != 1 or tops[0].name != "mirror":
             raise GeometryError(f"{path}: the top cells are {[cell.name for cell in tops]}, not mirror alone")
@@ -228,17 +222,23 @@ class Drawn:
         return self._boxes(region, db.DCplxTrans(), f"{'Via' if via else 'Metal'}{level} of net {net}")
 
 
-def feed_points(path, layer_table, name="mirror"):
-    """The VSS labels of the top cell of a layout that holds the mirror once, as (metal level, point) in the mirror's
-    own coordinates: where the cell above feeds the mirror's VSS."""
-    path = Path(path)
-    if not path.is_file():
+def read_gds(path):
+    """A layout read from path; a missing file or one that is not GDS can't be checked."""
+    if not Path(path).is_file():
         raise GeometryError(f"{path}: no such file")
     layout = db.Layout()
     try:
         layout.read(str(path))
     except RuntimeError as error:
         raise GeometryError(f"{path}: can't be read as GDS ({str(error).strip()[:200]})") from error
+    return layout
+
+
+def feed_points(path, layer_table, name="mirror"):
+    """The VSS labels of the top cell of a layout that holds the mirror once, as (metal level, point) in the mirror's
+    own coordinates: where the cell above feeds the mirror's VSS."""
+    path = Path(path)
+    layout = read_gds(path)
     tops = list(layout.top_cells())
     if len(tops) != 1:
         raise GeometryError(f"{path}: the top cells are {[cell.name for cell in tops]}, not one")

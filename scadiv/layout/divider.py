@@ -3,7 +3,7 @@ import math
 import gdstk
 
 from scadiv.layout import draw, mirror
-from scadiv.layout.draw import METAL, VIA, Box, rect
+from scadiv.layout.draw import METAL, Box, rect
 
 # the clock over the steering, its SWA, SWB and VDD tracks led down to the steering on TopMetal1; each regulator's
 # output joined to its lower cascode's gate on Metal5 inside the steering
@@ -161,21 +161,27 @@ class DividerLayout:
         y = draw.snap(ring.y1 + CLOCK_GAP - self.clock.ring.y0)
         (low, _), (high, _) = self.core.cell.bounding_box()
         (left, _), (right, _) = self.clock.cell.bounding_box()
-        found = []
-        for flip in (False, True):
-            placed = self.search(flip, y)
-            if placed is None:
-                continue
-            self.undo()
-            dx = placed[0]
+
+        def overhang(flip, dx):
             x0, x1 = (dx - right, dx - left) if flip else (dx + left, dx + right)
-            found.append((max(0.0, low - x0) + max(0.0, x1 - high), flip))
-            if not found[-1][0]:
-                break
-        if not found:
+            return max(0.0, low - x0) + max(0.0, x1 - high)
+
+        self.flip = False
+        placed = self.search(False, y)
+        if placed is None or overhang(False, placed[0]):
+            # turned over, the clock's outputs face the other way; it is kept only where it sticks out less
+            if placed:
+                self.undo()
+            turned = self.search(True, y)
+            if turned and (placed is None or overhang(True, turned[0]) < overhang(False, placed[0])):
+                self.flip, placed = True, turned
+            elif placed:
+                if turned:
+                    self.undo()
+                placed = self.search(False, y)
+        if placed is None:
             raise ValueError("the clock finds no place over the steering where SWA, SWB and VDD can land")
-        self.flip = min(found)[1]
-        dx, pads = self.search(self.flip, y)
+        dx, pads = placed
 
         self.clock_at = (dx, y)
         if self.flip:
