@@ -17,16 +17,19 @@ Ip3 0 GL3 0 ac 0
 Vp4 A4 GL4 0 ac 0
 Ip4 0 GL4 0 ac 0
 
-* the tighter abstol and vntol made every operating point of the R-C core converge to one level at typical, where
-* the defaults left I3 + I4 up to 1.4 % apart between points of one bias
+* the operating point is ngspice's transient one, by Gear from zero for 40 us in steps of 100 ns, with Newton's method,
+* gmin and source stepping skipped: from the power-up levels Newton's method failed at typical and fast_hot on the
+* R-C core, and the trapezoidal transient operating point rang, 3 % off in I3 (doc/core.rst, "Solver"); each ac
+* analysis repeats it
 * KLU and one OpenMP thread (doc/core.rst, "Solver")
-.option reltol=1e-5 abstol=1e-14 vntol=1e-9 klu num_threads=1
+.option reltol=1e-5 abstol=1e-14 vntol=1e-9 method=gear klu num_threads=1
 
 .control
 set numdgt=15
 set wr_vecnames
 set wr_singlescale
 
+optran 0 0 0 100n 40u 0
 op
 let i3 = -i(v3)
 let i4 = -i(v4)

@@ -15,9 +15,14 @@ from scadiv.compliance import BenchError
 LOWEST = 1.0
 HIGHEST = 2.5
 
-# the shared IB node of the regulators settles with a time constant of about 1 us, and on the R-C core at typical the
-# operating points failed Newton from levels taken at 5 us, where IB still lay 60 mV below its final level
+# the power-up run names the nets (flattened or not) and gives the current that the loop deck's own operating point must
+# reach; the shared IB node of the regulators settles with a time constant of about 1 us, and at 5 us IB still lay 60 mV
+# below its final level on the R-C core at typical
 UP = 12e-6
+
+# the loop deck's I3 + I4 against the power-up run's at its end: the trapezoidal transient operating point that ngspice
+# fell back on was 0.33 % off at typical, where the Gear one agrees to 1e-8 (doc/core.rst, "Solver")
+AGREE = 5e-4
 
 
 
@@ -103,6 +108,24 @@ def figures(loops):
             "unity_mhz": min(unity for _, unity, _ in loops.values()) / 1e6}
 
 
+def powered(vectors):
+    """I3 + I4 at the end of the power-up run."""
+    missing = [name for name in ("i(v3)", "i(v4)") if name not in vectors]
+    if missing:
+        raise BenchError(f"the power-up run holds no {', '.join(missing)}")
+    total = -float(vectors["i(v3)"][-1]) - float(vectors["i(v4)"][-1])
+    if not math.isfinite(total):
+        raise BenchError("the power-up run ended with an output current that is not finite")
+    return total
+
+
+def agree(total, reference, where):
+    """The operating point's I3 + I4 must lie within AGREE of the power-up run's."""
+    if not abs(total / reference - 1) <= AGREE:
+        raise BenchError(f"{where}: I3 + I4 is {total * 1e6:.4f} uA against {reference * 1e6:.4f} uA at the end of the "
+                         f"power-up run, more than {AGREE:.2%} apart")
+
+
 def measure(folder, header, netlist, iin, level):
     """Runs the power-up and the loop deck in the folder and returns the figures."""
     folder = Path(folder)
@@ -111,7 +134,9 @@ def measure(folder, header, netlist, iin, level):
     compliance.ngspice(folder, "powerup", compliance.deck("* loop, power-up", header, netlist,
                                                           compliance.body("compliance_powerup.sp", False),
                                                           {"level3": level, "level4": level, "up": UP}))
-    found = compliance.levels(compliance.read_raw(folder / "powerup.raw"))
+    vectors = compliance.read_raw(folder / "powerup.raw")
+    found = compliance.levels(vectors)
+    reference = powered(vectors)
     flattened = compliance.flat(found)
     nodesets = folder / "levels.spice"
     nodesets.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(found.items())))
@@ -120,13 +145,15 @@ def measure(folder, header, netlist, iin, level):
                                                              compliance.body("loop.sp", flattened),
                                                              {"vloop": level},
                                                              nodesets))
-    # ngspice's transient operating point is taken here: it stood in for some operating points of the R-C core at
-    # typical, and the operating point that the deck prints passes the I3 + I4 guard
     printed = spice.figures(log)
     missing = [name for name in ("i3", "i4") if name not in printed]
     if missing:
         raise BenchError(f"the loop deck printed no {', '.join(missing)}")
-    compliance.guard(printed["i3"] + printed["i4"], iin, f"the loop's operating point at {level:.2f} V")
+    if "Transient op finished successfully" not in log:
+        raise BenchError("the loop deck's operating point did not come from its transient operating point")
+    where = f"the loop's operating point at {level:.2f} V"
+    compliance.guard(printed["i3"] + printed["i4"], iin, where)
+    agree(printed["i3"] + printed["i4"], reference, where)
 
     loops = {output: loop_figures(folder / f"loop{output}_voltage.data", folder / f"loop{output}_current.data", output)
              for output in (3, 4)}

@@ -225,6 +225,56 @@ def test_a_missing_ac_file_fails(tmp_path):
         loop.read_ac(tmp_path / "none.data")
 
 
+# the operating point
+
+def test_the_power_up_current_is_the_sum_of_both_outputs():
+    vectors = {"i(v3)": np.array([0.0, -100e-6]), "i(v4)": np.array([0.0, -102e-6])}
+    assert loop.powered(vectors) == pytest.approx(202e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("vectors, reason", [({"i(v3)": np.array([-1e-4])}, r"holds no i\(v4\)"),
+                                             ({"i(v4)": np.array([-1e-4])}, r"holds no i\(v3\)"),
+                                             ({"i(v3)": np.array([np.nan]), "i(v4)": np.array([-1e-4])},
+                                              "not finite")])
+def test_a_power_up_run_without_both_currents_fails(vectors, reason):
+    with pytest.raises(BenchError, match=reason):
+        loop.powered(vectors)
+
+
+@pytest.mark.parametrize("share, passes", [(0.99 * loop.AGREE, True), (1.01 * loop.AGREE, False),
+                                           (-0.99 * loop.AGREE, True), (-1.01 * loop.AGREE, False),
+                                           (0.0033, False), (-0.0033, False)])
+def test_the_operating_point_must_agree_with_the_power_up_run(share, passes):
+    # the last pair is the trapezoidal transient operating point's 0.33 % at typical
+    reference = 202.05e-6
+    if passes:
+        loop.agree(reference * (1 + share), reference, "here")
+        loop.agree(reference, reference * (1 + share), "here")
+    else:
+        with pytest.raises(BenchError, match="apart"):
+            loop.agree(reference * (1 + share), reference, "here")
+        with pytest.raises(BenchError, match="apart"):
+            loop.agree(reference, reference * (1 + share), "here")
+
+
+LOOP_LOG = "i3 = 1.009757930905062e-04\ni4 = 1.010769487101918e-04\n"
+
+
+@pytest.mark.parametrize("log, reason", [
+    (LOOP_LOG, "did not come from its transient operating point"),
+    ("Note: Transient op finished successfully\n" + LOOP_LOG.replace("1.0097", "0.9757"), "apart"),
+    ("Note: Transient op finished successfully\ni3 = 1e-4\n", "printed no i4")])
+def test_a_loop_operating_point_that_is_not_the_transient_one_fails(monkeypatch, tmp_path, log, reason):
+    # the power-up run's end is the Gear operating point at typical on the compacted steering; the second log's I3 is
+    # the trapezoidal transient operating point's, 3.4 % low
+    vectors = {"v(xcore.xbias_cr)": np.array([1.2]), "i(v3)": np.array([-1.009757860520758e-4]),
+               "i(v4)": np.array([-1.010769416606432e-4])}
+    monkeypatch.setattr(compliance, "ngspice", lambda folder, name, text: log)
+    monkeypatch.setattr(compliance, "read_raw", lambda path: vectors)
+    with pytest.raises(BenchError, match=reason):
+        loop.measure(tmp_path, "header.spice", "cells.spice", IIN, 1.0)
+
+
 # main
 
 SETTINGS = {"SIGNOFF_DIR": "run", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice",
