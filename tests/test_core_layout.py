@@ -67,6 +67,13 @@ def test_the_collector_risers_mirror_each_other_about_the_centre_line(built):
     assert central[1] == -central[2] == -core.G_OFFSET
 
 
+def test_the_steering_is_no_wider_than_the_mirror(built):
+    layout, _ = built
+    ring = layout.in_steering(layout.steering.ring)
+    guard = layout.mirror.guard_box.grown(mirror.GUARD_WIDTH)
+    assert guard.x0 <= ring.x0 and ring.x1 <= guard.x1
+
+
 def test_a_bias_taller_than_the_guard_is_refused(parts, tmp_path):
     mirror_layout, steering_layout, bias_layout = parts
     tall = bias.BiasLayout(bias_layout.sizes, bias_layout.pcells)

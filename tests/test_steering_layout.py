@@ -1,9 +1,10 @@
 from collections import Counter
 
+import gdstk
 import pytest
 
 from scadiv import sizing
-from scadiv.layout import steering
+from scadiv.layout import mos, steering
 from scadiv.layout.draw import Box
 from scadiv.layout.pcell import PCells
 from tests.conftest import top_cell
@@ -29,8 +30,10 @@ def test_every_port_is_labelled(built):
 def test_every_device_is_placed_once(built):
     _, top = built
     kinds = Counter(reference.cell.name.split("_")[0] for reference in top.references)
-    # four switches, four cascodes, two regulators of eleven with three NWells each, and the three bias devices
-    assert kinds == {"nmosHV": 4 + 4 + 2 * 5 + 2, "pmosHV": 2 * 6 + 1, "ntap1": 2 * 3}
+    # four switches, four cascodes, two regulators of eleven with three NWells each, and the three bias devices; each
+    # regulator's two sinks are drawn a finger at a time
+    fingers = sizing.REGULATOR.sink.ng
+    assert kinds == {"nmosHV": 4 + 4 + 2 * (3 + 2 * fingers) + 2, "pmosHV": 2 * 6 + 1, "ntap1": 2 * 3}
 
 
 def test_the_halves_mirror_each_other(built):
@@ -83,7 +86,7 @@ def test_the_clamp_sits_alone_in_a_well_tied_to_the_output(built, side):
             if reference.cell.name.startswith("ntap1")]
     assert len([tie for tie in ties if inside(tie, well)]) == 1
     tie = next(tie for tie in ties if inside(tie, well))
-    nets = [terminal.net for terminal in layout.terminals["bottom"]
+    nets = [terminal.net for row in layout.terminals.values() for terminal in row
             if terminal.level == 1 and inside(terminal.pad, tie)]
     assert nets == [f"A{side}"]
 
@@ -123,3 +126,20 @@ def test_a_misplaced_bus_is_refused(built, pcell_folder):
     layout.place = shifted
     with pytest.raises(ValueError, match="XL4's drain bus and XU4's source bus"):
         layout.build()
+
+
+def test_a_flipped_device_is_the_mirror_image_of_the_plain_one(pcell_folder):
+    sizes, _ = sizing.steering_and_bias(200e-6)
+    finger = sizes.regulator.sink
+    pcells = PCells(pcell_folder / "steering")
+    cell = gdstk.Cell("flipped")
+    plain = mos.place(cell, pcells, "nmosHV", finger.w, finger.l, 1, 0, 0)
+    flipped = mos.place(cell, pcells, "nmosHV", finger.w, finger.l, 1, 0, 0, flip=True)
+    axis = plain.active.y0 + plain.active.y1
+    assert (flipped.active.x0, flipped.active.y0, flipped.active.x1, flipped.active.y1) == pytest.approx(
+        (plain.active.x0, plain.active.y0, plain.active.x1, plain.active.y1))
+    for name in ("source", "drain", "gate"):
+        a, b = getattr(plain, name), getattr(flipped, name)
+        assert (b.x0, b.y0, b.x1, b.y1) == pytest.approx((a.x0, axis - a.y1, a.x1, axis - a.y0)), name
+    assert flipped.drain.y1 < flipped.active.y0 < flipped.active.y1 < flipped.source.y0
+

@@ -14,8 +14,7 @@ RISER = 0.8  # Metal5 risers
 LINE_INSET = 0.5  # a riser's centre from the end of the steering's CA or CB line
 G_OFFSET = 1.0  # the G1 and G2 risers' centres either side of the steering's centre line
 IIN_ROW = 7  # the mirror row whose IIN pad on the right bus leads to the bias
-SUPPLIES = {"VS": 0.5, "VDD": 0.15}  # where along its bias track each riser starts
-IB_INSET = 2.0  # the IB riser's centre from the end of the steering's tracks
+SUPPLIES = {"VS": 0.5, "IB": 1.0, "VDD": 0.15}  # where along its bias track each riser starts
 THIN = (0.05, 0.01)
 
 
@@ -130,30 +129,29 @@ class CoreLayout:
         self.via4(x, track.y0, track.y1)
 
     def wire_supplies(self):
-        """VS and VDD up from their bias tracks to the steering's; IB's bias track is short and far right, and is led
-        left on Metal4 to a riser inside the steering's outline."""
-        reach = self.steering_at[0] + self.steering.edge
+        """VS, IB and VDD up from their bias tracks on Metal5 to the steering's tracks. The bias lies beyond the end of
+        those tracks, so each riser stops level with its track, and Metal4 runs from it into the track's end."""
         for net in ("VS", "IB", "VDD"):
             track = self.in_bias(self.bias.tracks[net])
-            if net == "IB":
-                x = draw.snap(min(track.x1 - RISER / 2, reach - IB_INSET))
+            x = draw.snap(track.x0 + RISER / 2 + SUPPLIES[net] * (track.width - RISER))
+            if track.width < RISER:
                 rect(self.cell, METAL[4], Box(x - RISER / 2, track.y0, track.x1, track.y1))
-            else:
-                x = draw.snap(track.x0 + RISER / 2 + SUPPLIES[net] * (track.width - RISER))
-            if x + RISER / 2 > reach:
-                raise ValueError(f"the {net} riser at {x:g} misses the steering's track")
             level, line = self.steering.pins[net]
             line = self.in_steering(line)
             self.via4(x, track.y0, track.y1)
             self.riser(x, track.y0, line.y1)
-            self.land(x, line, level)
+            if x - RISER / 2 < line.x1:
+                self.land(x, line, level)
+            else:
+                rect(self.cell, METAL[4], Box(line.x1 - RISER, line.y0, x + RISER / 2, line.y1))
+                self.via4(x, line.y0, line.y1)
 
     def join_grounds(self):
         """The steering's ring to the mirror's guard by two Metal1 straps across the gap; the bias's ring abuts the
         guard's right side."""
         guard = self.mirror.guard_box.grown(mirror.GUARD_WIDTH)
         ring = self.in_steering(self.steering.ring)
-        for x in (guard.x0 + 4.0, guard.x1 - 4.0):
+        for x in (max(guard.x0, ring.x0) + 4.0, min(guard.x1, ring.x1) - 4.0):
             rect(self.cell, METAL[1], Box(x - 0.5, guard.y1 - 0.6, x + 0.5, ring.y0 + 0.3))
 
     def label(self):

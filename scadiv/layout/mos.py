@@ -38,9 +38,23 @@ def _boxes(cell, layer):
     return [Box(x0, y0, x1, y1) for (x0, y0), (x1, y1) in found]
 
 
-def place(cell, pcells, device, w, l, ng, x, y, tap="left"):
+def place(cell, pcells, device, w, l, ng, x, y, tap="left", flip=False):
     """The PCell with its lower left active corner at (x, y), its fingers joined into one gate, led up to metal3 past
-    the fingers on the tap side, and its sources and drains joined into two metal2 buses."""
+    the fingers on the tap side, and its sources and drains joined into two metal2 buses. With flip, the device is
+    mirrored about the active's horizontal centre line, so the gate and the drain bus lie below and the source bus
+    above."""
+    if flip:
+        scratch = gdstk.Cell("scratch")
+        placed = place(scratch, pcells, device, w, l, ng, x, y, tap)
+        axis = placed.active.y0 + placed.active.y1
+        for reference in scratch.references:
+            cell.add(gdstk.Reference(reference.cell, (reference.origin[0], axis - reference.origin[1]),
+                                     x_reflection=True))
+        for polygon in scratch.polygons:
+            cell.add(polygon.mirror((0, axis / 2), (1, axis / 2)))
+        return Mos(*(Box(box.x0, axis - box.y1, box.x1, axis - box.y0)
+                     for box in (placed.source, placed.drain, placed.gate, placed.active)))
+
     name = pcells.request(device, w=f"{w * ng:g}u", l=f"{l:g}u", ng=str(ng))
     pcells.make()
     source_cell = pcells.cell(name)

@@ -1,27 +1,34 @@
+from dataclasses import replace
+
 import gdstk
 
 from scadiv.layout import channel, draw, mos
 from scadiv.layout.channel import THIN, Terminal
 from scadiv.layout.draw import METAL, Box, rect
+from scadiv.layout.mos import Mos
 
 DEVICE = {"nmos": "nmosHV", "pmos": "pmosHV"}
 HALF_GAP = 2.4  # from the centre line to each half's gate taps
 SWITCH_GAP = 3.0
 LINE = 0.6  # height of the CA and CB lines
 PORT = 2.0  # height of the GL3 and GL4 pieces over the lower gates
-GAP = 1.0  # between neighbours in a regulator row
+GAP = 1.0  # between neighbouring devices
 TIE_GAP = 0.45
 WELL_GAP = 1.0  # from an NWell to the nearest NMOS
 WELL_SPACE = 2.0  # between NWells on different nets
 WELL_OVER = 0.62  # NWell past a thick-oxide P+ active or a tie
 TIE_HEIGHT = 4.0
-ROW_GAP = 0.6  # from a row's drain bus to the source bus of the row over it
+ROW_GAP = 0.6  # between the buses of two rows that share none
 TAP_RUN = mos.TAP - 0.34  # from a gate bar's end to the active
 OVERHANG = {"nmos": 0.27, "pmos": 0.62}  # of the PCell past the active on the side away from the tap
+CASCODE_INSET = 1.0  # of the first folding cascode from the gate capacitor's tap end
+END = 0.4  # a stub's centre from the end of its bus
 TRACK = 0.4
 TRACK_PITCH = 0.7
 TRACK_SPACE = 0.3
 CHANNEL_MARGIN = 0.5
+RUNG = 0.6  # height of the p+ rung between the columns and the channel
+RUNG_GAP = 0.6
 RING_MARGIN = 1.2
 RING_WIDTH = 0.6
 NWELL = (31, 0)
@@ -29,12 +36,10 @@ SHARED = ("VS", "G1", "IB", "VBP", "VDD", "VSS")
 WIDE = ("VS", "IB", "VDD", "VSS")  # tracks drawn the whole width, so that the core can reach them from either side
 TIE = "tie"
 
-# one regulator, from the stack outwards: name, kind, size, drain, gate and source; a well starts a group in an NWell
-# on that net, and a tie joins the group's well to it. A, D, FS, FV, S and T are each regulator's own nets
-REGULATOR = (
-    ("XCS", "nmos", "cascode", "A", "G1", "FS"),
-    ("XCV", "nmos", "cascode", "D", "G1", "FV"),
-    ("XC", "nmos", "capacitor", "VSS", "A", "VSS"),
+# the row over the channel, from the centre line outwards: name, kind, size, drain, gate and source; a well starts a
+# group in an NWell on that net, and a tie joins the group's well to it. A, D, FS, FV, S and T are each regulator's
+# own nets
+UPPER = (
     ("well", "A"),
     ("XK", "pmos", "clamp", "VSS", "G1", "A"),
     (TIE, "A"),
@@ -50,34 +55,63 @@ REGULATOR = (
 )
 OWN = ("A", "D", "FS", "FV", "S", "T")
 
-# the sinks under the row, each stub led up where a device of the row has a stub of the same net
-SINKS = (("XNV", "FV", "XPV"), ("XNS", "FS", "XPS"))
+# beside each column, from the bottom up: the sinks a finger to a row and the bias NMOS of that side (XBN by OUT3,
+# XBC by OUT4), each row as device and whether it is flipped. A flipped row shares its drain bus with the row below
+# and its source bus with the row above, where their nets agree
+SINK_ROWS = (("XNV", False), ("XNV", True), ("XNS", False), ("XNS", True), ("XNV", False), ("XNS", True),
+             ("XB", False))
+SINK_DRAINS = {"XNV": "FV", "XNS": "FS", "XBN": "IB", "XBC": "VBP"}
+# each stack's spines: their centres from the inner end of the fingers
+SPINES = {"VSS": 2.0, "FV": 6.0, "FS": 10.0, "XB": 14.0}
 
 
 class SteeringLayout:
     """The four switches at the bottom, the lower cascodes over them and the upper cascodes on top, OUT3's column left
     of the centre line and OUT4's right of it. Each source bus overlaps the drain bus below it, so M3 and M4 need no
-    wire of their own, and S3 and S4 only a Metal2 strip along their switches' drains. Each column's regulator lies outside it, mirrored about the centre line: its sinks in two
-    rows along the bottom and its other devices in a row over them, all led up to one channel over the columns. Of the
-    shared bias, XBN and XBC end the two rows and XBP sits over OUT3's tail."""
+    wire of their own, and S3 and S4 only a Metal2 strip along their switches' drains. Each column's regulator is
+    the mirror image of the other about the centre line. Its sinks lie beside the column, a finger to a row, with the
+    gate capacitor and the folding cascodes further out; its PMOS lie in one row over a routing channel that runs over
+    all of them. Of the shared bias, XBN and XBC top the two sink stacks and XBP sits over OUT3's tail."""
 
     def __init__(self, sizes, pcells):
         self.sizes = sizes
         self.pcells = pcells
         self.cell = gdstk.Cell("steering")
+        self.upper = gdstk.Cell("upper")
         self.devices = {}
         self.terminals = {"top": [], "bottom": []}
         self.pins = {}
         self.tracks = {}
+        self.probes = {}
+        self.lifted = set()
 
-    def place(self, name, fet, x, y, tap, kind="nmos", cell=None):
-        device = mos.place(cell or self.cell, self.pcells, DEVICE[kind], fet.w, fet.l, fet.ng, x, y, tap)
-        if cell is None:
-            self.devices[name] = device
+    def place(self, name, fet, x, y, tap, kind="nmos", flip=False, cell=None):
+        device = mos.place(cell or self.cell, self.pcells, DEVICE[kind], fet.w, fet.l, fet.ng, x, y, tap, flip)
+        self.record(name, device)
+        if cell is self.upper:
+            self.lifted.add(name)
         return device
 
+    def record(self, name, device):
+        """A device drawn as several PCells is kept as its first with the active of all."""
+        first = self.devices.get(name)
+        if first is None:
+            self.devices[name] = device
+            return
+        active = Box(min(first.active.x0, device.active.x0), min(first.active.y0, device.active.y0),
+                     max(first.active.x1, device.active.x1), max(first.active.y1, device.active.y1))
+        self.devices[name] = replace(first, active=active)
+
+    def probe(self, fet, kind, flip=False):
+        """The device placed at the origin in a scratch cell."""
+        key = (fet, kind, flip)
+        if key not in self.probes:
+            self.probes[key] = mos.place(gdstk.Cell("scratch"), self.pcells, DEVICE[kind], fet.w, fet.l, fet.ng, 0, 0,
+                                         "left", flip)
+        return self.probes[key]
+
     def width(self, fet, kind):
-        return mos.place(gdstk.Cell("scratch"), self.pcells, DEVICE[kind], fet.w, fet.l, fet.ng, 0, 0).active.width
+        return self.probe(fet, kind).active.width
 
     def build(self):
         switch, lower, upper = self.sizes.switch, self.sizes.lower, self.sizes.upper
@@ -168,13 +202,114 @@ class SteeringLayout:
         self.pins["CB"] = (4, cb)
 
     # regulators
-    def regulator_plan(self, inner):
-        """The left regulator's row from inner outwards: (entry, left edge of the active or of the tie) for each item,
-        and its wells as (net, left, right, height of the tallest active)."""
+    def place_regulators(self):
+        (x0, y0), _ = self.cell.bounding_box()
+        for side in ("3", "4"):
+            stack = self.place_sinks(side, x0 - GAP, y0)
+            self.place_cascodes(side, stack - GAP, y0)
+            self.place_upper(side)
+
+            # the column's S up to its regulator's pair
+            bus = self.devices[f"XL{side}"].source
+            x = bus.x1 - END if side == "4" else bus.x0 + END
+            self.terminals["bottom"].append(Terminal(f"S{side}", 2, bus, draw.snap(x)))
+
+    @staticmethod
+    def at(side, x, width):
+        """The left edge of an item of width at x on OUT3's side, on the given side."""
+        return -x - width if side == "4" else x
+
+    @staticmethod
+    def tap(side):
+        return "right" if side == "4" else "left"
+
+    @staticmethod
+    def net(net, side):
+        return f"{net}{side}" if net in OWN else net
+
+    def place_sinks(self, side, inner, bottom):
+        """The sink stack with its fingers' right ends (on OUT3's side) OVERHANG inside inner and its lowest bus on
+        bottom, joined by Metal3 spines: the gates at their taps, and VSS, FV, FS and the bias NMOS's drain over the
+        fingers. Returns the stack's outer edge on OUT3's side."""
+        sizes = self.sizes.regulator
+        finger = replace(sizes.sink, ng=1)
+        width = self.width(finger, "nmos")
+        x = inner - OVERHANG["nmos"] - width
+        bias = "XBN" if side == "3" else "XBC"
+
+        buses, gates, below = {}, [], None
+        for name, flip in SINK_ROWS:
+            name = bias if name == "XB" else name
+            drain = self.net(SINK_DRAINS[name], side)
+            probe = self.probe(finger, "nmos", flip)
+            low, high = (probe.drain, probe.source) if flip else (probe.source, probe.drain)
+            nets = (drain, "VSS") if flip else ("VSS", drain)
+            if below is None:
+                y = bottom - low.y0
+            elif below[0] == nets[0]:
+                y = below[1].y0 - low.y0
+            else:
+                y = below[1].y1 + ROW_GAP - low.y0
+            fet = sizes.bias_nmos if name == bias else finger
+            device = self.place(name if name == bias else f"XR{side}.{name}", fet, self.at(side, x, width), y,
+                                self.tap(side), flip=flip)
+            low, high = (device.drain, device.source) if flip else (device.source, device.drain)
+            for net, bus in zip(nets, (low, high)):
+                if not any(abs(bus.y0 - other.y0) < 1e-6 for other in buses.get(net, [])):
+                    buses.setdefault(net, []).append(bus)
+            gates.append(device.gate)
+            below = (nets[1], high)
+
+        pad = gates[0]
+        spine = rect(self.cell, METAL[3], Box(pad.x0, min(gate.y0 for gate in gates), pad.x1,
+                                              max(gate.y1 for gate in gates)))
+        self.terminals["bottom"].append(Terminal("IB", 3, spine, draw.snap(pad.centre[0])))
+        for net, offset in SPINES.items():
+            net = self.net(SINK_DRAINS[bias], side) if net == "XB" else self.net(net, side)
+            centre = self.at(side, x + width - offset, 0)
+            self.spine(net, sorted(buses[net], key=lambda bus: bus.y0), draw.snap(centre))
+        return x - TAP_RUN
+
+    def spine(self, net, buses, x):
+        """Metal3 at x from the lowest of buses to the highest, with a via on each, and the terminal of the net on
+        the highest."""
+        top = buses[-1]
+        box = Box(x - channel.STUB / 2, buses[0].y0, x + channel.STUB / 2, top.y1)
+        rect(self.cell, METAL[3], box)
+        for bus in buses[:-1]:
+            draw.via_array(self.cell, 2, Box(box.x0, bus.y0, box.x1, bus.y1), THIN)
+        self.terminals["bottom"].append(Terminal(net, 2, top, x))
+
+    def place_cascodes(self, side, outer, bottom):
+        """The gate capacitor with its tap end outer - OVERHANG and its source bus on bottom, and the two folding
+        cascodes over it, clear of its stubs."""
+        sizes = self.sizes.regulator
+        width = self.width(sizes.capacitor, "nmos")
+        x = outer - OVERHANG["nmos"] - width
+        capacitor = self.place(f"XR{side}.XC", sizes.capacitor, self.at(side, x, width),
+                               bottom + mos.BUS_GAP + mos.BUS_HEIGHT, self.tap(side))
+        flip = side == "4"
+        pad = capacitor.gate
+        self.terminals["bottom"].append(Terminal(self.net("A", side), 3, pad, draw.snap(pad.centre[0])))
+        end = capacitor.active.x0 + END if flip else capacitor.active.x1 - END
+        self.spine("VSS", [capacitor.source, capacitor.drain], draw.snap(end))
+
+        y = capacitor.drain.y1 + ROW_GAP + mos.BUS_GAP + mos.BUS_HEIGHT
+        width = self.width(sizes.cascode, "nmos")
+        left = x + CASCODE_INSET
+        for name, drain, source in (("XCV", "D", "FV"), ("XCS", "A", "FS")):
+            device = self.place(f"XR{side}.{name}", sizes.cascode, self.at(side, left, width), y, self.tap(side))
+            self.terminals["bottom"] += connect(device, [self.net(net, side) for net in (drain, "G1", source)],
+                                                flip)[0]
+            left += width + OVERHANG["nmos"] + GAP + TAP_RUN
+
+    def upper_plan(self, inner):
+        """The upper row on OUT3's side from inner outwards: (entry, left edge of the active or of the tie) for each
+        item, and its wells as (net, left, right, height of the tallest active)."""
         sizes = self.sizes.regulator
         plan, wells = [], []
         cursor = inner
-        for entry in REGULATOR:
+        for entry in UPPER:
             if entry[0] == "well":
                 if wells:
                     cursor = wells[-1][1] - WELL_SPACE
@@ -197,60 +332,37 @@ class SteeringLayout:
                 wells[-1][1] = plan[-1][1] - WELL_OVER if entry[0] == TIE else cursor + GAP
         return plan, [tuple(well) for well in wells]
 
-    def place_regulators(self):
+    def place_upper(self, side):
+        """The PMOS row in self.upper with its buses from y = 0 up; move_upper later lifts it over the channel."""
         sizes = self.sizes.regulator
-        (x0, y0), _ = self.cell.bounding_box()
-        inner = x0 - GAP
-        sink_y = y0 + mos.BUS_GAP + mos.BUS_HEIGHT
-        sink = self.width(sizes.sink, "nmos")
-        probe = mos.place(gdstk.Cell("scratch"), self.pcells, DEVICE["nmos"], sizes.sink.w, sizes.sink.l,
-                          sizes.sink.ng, 0, 0)
-        row_step = probe.drain.y1 - probe.source.y0 + ROW_GAP
-        row_y = sink_y + 2 * row_step
-        plan, wells = self.regulator_plan(inner)
+        row_y = mos.BUS_GAP + mos.BUS_HEIGHT
+        plan, wells = self.upper_plan(-WELL_SPACE / 2)
+        flip = side == "4"
+        for entry, x in plan:
+            if entry[0] == TIE:
+                self.terminals["top"].append(self.place_tie(self.upper, self.at(side, x, 1.0), row_y,
+                                                            self.net(entry[1], side)))
+                continue
+            name, kind, size, drain, gate, source = entry
+            fet = getattr(sizes, size)
+            device = self.place(f"XR{side}.{name}", fet, self.at(side, x, self.width(fet, kind)), row_y,
+                                self.tap(side), kind, cell=self.upper)
+            self.terminals["top"] += connect(device, [self.net(net, side) for net in (drain, gate, source)], flip)[0]
 
-        for side in ("3", "4"):
-            flip = side == "4"
+        # XBP over OUT3's tail in its well, between the tail's stubs and the well tie
+        bias_y = self.devices[f"XR{side}.XT"].drain.y1 + ROW_GAP + mos.BUS_GAP + mos.BUS_HEIGHT
+        if side == "3":
+            tie = next(x for entry, x in plan if entry == (TIE, "VDD"))
+            width = self.width(sizes.bias_pmos, "pmos")
+            device = self.place("XBP", sizes.bias_pmos, tie - OVERHANG["pmos"] - width, bias_y, "left", "pmos",
+                                cell=self.upper)
+            self.terminals["top"] += connect(device, ("VBP", "VBP", "VDD"), False)[0]
 
-            def at(x, width):
-                return -x - width if flip else x
-
-            tap = "right" if flip else "left"
-            stubs = {}
-            for entry, x in plan:
-                if entry[0] == TIE:
-                    self.terminals["bottom"].append(self.place_tie(self.cell, at(x, 1.0), row_y,
-                                                                   self.net(entry[1], side)))
-                    continue
-                name, kind, size, drain, gate, source = entry
-                fet = getattr(sizes, size)
-                device = self.place(f"XR{side}.{name}", fet, at(x, self.width(fet, kind)), row_y, tap, kind)
-                terminals, stubs[name] = connect(device, [self.net(net, side) for net in (drain, gate, source)], flip)
-                self.terminals["bottom"] += terminals
-
-            for index, (name, net, above) in enumerate(SINKS):
-                device = self.place(f"XR{side}.{name}", sizes.sink, at(inner - OVERHANG["nmos"] - sink, sink),
-                                    sink_y + index * row_step, tap)
-                self.terminals["bottom"] += [
-                    Terminal(self.net(net, side), 2, device.drain, draw.snap(stubs[above]["drain"])),
-                    Terminal("VSS", 2, device.source, draw.snap(stubs["XC"]["source"])),
-                    Terminal("IB", 3, device.gate, draw.snap(device.gate.centre[0]))]
-
-            self.place_bias(side, plan, row_y, at, tap, flip)
-            for net, left, right, height in wells:
-                if net == "VDD":
-                    height = max(height, self.bias_y - row_y + sizes.bias_pmos.w)
-                low = at(left, right - left)
-                rect(self.cell, NWELL, Box(low, row_y - WELL_OVER, low + right - left, row_y + height + WELL_OVER))
-
-            # the column's S up to its regulator's pair
-            bus = self.devices[f"XL{side}"].source
-            x = bus.x1 - 0.4 if flip else bus.x0 + 0.4
-            self.terminals["bottom"].append(Terminal(f"S{side}", 2, bus, draw.snap(x)))
-
-    @staticmethod
-    def net(net, side):
-        return f"{net}{side}" if net in OWN else net
+        for net, left, right, height in wells:
+            if net == "VDD":
+                height = max(height, bias_y - row_y + sizes.bias_pmos.w)
+            low = self.at(side, left, right - left)
+            rect(self.upper, NWELL, Box(low, row_y - WELL_OVER, low + right - left, row_y + height + WELL_OVER))
 
     def place_tie(self, cell, x, y, net):
         """An ntap1 with its lower left corner at (x, y). Returns its terminal, on a landing at its foot."""
@@ -259,39 +371,35 @@ class SteeringLayout:
         cell.add(gdstk.Reference(self.pcells.cell(name), (draw.snap(x), draw.snap(y))))
         return Terminal(net, 1, Box(x + 0.08, y + 0.17, x + 0.92, y + 0.77), draw.snap(x + 0.5))
 
-    # shared bias
-    def place_bias(self, side, plan, y, at, tap, flip):
-        """XBN at the outer end of OUT3's regulator row and XBC at that of OUT4's, and XBP over OUT3's tail in its
-        well, between the tail's stubs and the well tie."""
-        sizes = self.sizes.regulator
-        outer = min(x - TAP_RUN for entry, x in plan)
-        width = self.width(sizes.bias_nmos, "nmos")
-        x = outer - WELL_GAP - OVERHANG["nmos"] - width
-        name, nets = ("XBN", ("IB", "IB", "VSS")) if side == "3" else ("XBC", ("VBP", "IB", "VSS"))
-        device = self.place(name, sizes.bias_nmos, at(x, width), y, tap)
-        self.terminals["bottom"] += connect(device, nets, flip)[0]
-
-        tail = self.devices[f"XR{side}.XT"]
-        self.bias_y = tail.drain.y1 + ROW_GAP + mos.BUS_GAP + mos.BUS_HEIGHT
-        if side == "3":
-            tie = next(x for entry, x in plan if entry == (TIE, "VDD"))
-            width = self.width(sizes.bias_pmos, "pmos")
-            device = self.place("XBP", sizes.bias_pmos, tie - OVERHANG["pmos"] - width, self.bias_y, tap, "pmos")
-            self.terminals["bottom"] += connect(device, ("VBP", "VBP", "VDD"), flip)[0]
+    def move_upper(self, y):
+        """The upper row with its lowest edge on y, moved into the cell with its devices and terminals."""
+        (_, low), _ = self.upper.bounding_box()
+        dy = draw.snap(y - low)
+        for polygon in self.upper.polygons:
+            self.cell.add(polygon.copy().translate(0, dy))
+        for reference in self.upper.references:
+            self.cell.add(gdstk.Reference(reference.cell, (reference.origin[0], reference.origin[1] + dy),
+                                          x_reflection=reference.x_reflection))
+        for name in self.lifted:
+            device = self.devices[name]
+            self.devices[name] = Mos(*(box.moved(0, dy) for box in (device.source, device.drain, device.gate,
+                                                                     device.active)))
+        self.terminals["top"] = [replace(terminal, pad=terminal.pad.moved(0, dy)) for terminal in self.terminals["top"]]
 
     # channel
     def rows(self, edge):
         """Tracks by row, the top row first: the regulators' own nets of OUT4's side on the rows of their twins, WIDE
         nets alone on a row, and G1 alone on the lowest, so that nothing lies between it and the columns."""
         folded = {"top": [], "bottom": []}
-        for terminal in self.terminals["bottom"]:
-            if terminal.net == "G1":
-                continue
-            if terminal.net in SHARED:
-                folded["bottom"].append(terminal)
-                folded["bottom"].append(Terminal(terminal.net, terminal.level, terminal.pad, -terminal.x))
-            elif terminal.net.endswith("3"):
-                folded["bottom"].append(terminal)
+        for row, terminals in self.terminals.items():
+            for terminal in terminals:
+                if terminal.net == "G1":
+                    continue
+                if terminal.net in SHARED:
+                    folded[row].append(terminal)
+                    folded[row].append(Terminal(terminal.net, terminal.level, terminal.pad, -terminal.x))
+                elif terminal.net.endswith("3"):
+                    folded[row].append(terminal)
         for net in WIDE:
             for x in (-edge, edge):
                 folded["bottom"].append(Terminal(net, 2, None, x))
@@ -300,10 +408,14 @@ class SteeringLayout:
 
     def route(self):
         (x0, _), (x1, band_top) = self.cell.bounding_box()
-        self.edge = max(-x0, x1)
+        (left, _), (right, _) = self.upper.bounding_box()
+        self.edge = max(-x0, x1, -left, right)
         rows = self.rows(self.edge)
-        bottom = band_top + CHANNEL_MARGIN
+        self.rung_y = band_top + RUNG_GAP
+        bottom = self.rung_y + RUNG + CHANNEL_MARGIN
         channel_top = bottom + (len(rows) - 1) * TRACK_PITCH + TRACK
+        self.move_upper(channel_top + CHANNEL_MARGIN)
+
         self.track_y = {}
         for index, nets in enumerate(rows):
             for net in nets:
@@ -320,6 +432,13 @@ class SteeringLayout:
         inner = Box(x0 - RING_MARGIN, y0 - RING_MARGIN, x1 + RING_MARGIN, y1 + RING_MARGIN)
         sides = draw.ring(self.cell, inner, RING_WIDTH)
         self.ring = inner.grown(RING_WIDTH)
+
+        # the ring's sides lie over 20 um from the upper cascodes, so a rung across the cell ties the substrate there
+        rung = Box(inner.x0, self.rung_y, inner.x1, self.rung_y + RUNG)
+        for layer in (draw.ACTIV, METAL[1]):
+            rect(self.cell, layer, rung)
+        rect(self.cell, draw.PSD, rung.grown(draw.PSD_OVER_ACTIV))
+        draw.contacts(self.cell, rung)
 
         # the VSS track out to both sides of the ring and down to its Metal1
         track = self.tracks["VSS"]
