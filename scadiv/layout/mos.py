@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 import gdstk
@@ -38,11 +39,32 @@ def _boxes(cell, layer):
     return [Box(x0, y0, x1, y1) for (x0, y0), (x1, y1) in found]
 
 
-def place(cell, pcells, device, w, l, ng, x, y, tap="left", flip=False):
+def place(cell, pcells, device, w, l, ng, x, y, tap="left", flip=False, turn=None):
     """The PCell with its lower left active corner at (x, y), its fingers joined into one gate, led up to metal3 past
     the fingers on the tap side, and its sources and drains joined into two metal2 buses. With flip, the device is
     mirrored about the active's horizontal centre line, so the gate and the drain bus lie below and the source bus
-    above."""
+    above. With turn, it is turned a quarter with its fingers along x and its drain bus on the turn side ("left" or
+    "right"), the source bus on the other side and the tap at the bottom ("left") or at the top ("right")."""
+    if turn:
+        scratch = gdstk.Cell("scratch")
+        placed = place(scratch, pcells, device, w, l, ng, 0, 0, tap)
+        active = placed.active
+        mirror = turn == "right"
+        origin = (x - active.y0, y - active.x0) if mirror else (x + active.y1, y - active.x0)
+
+        def turned(box):
+            if mirror:
+                return Box(origin[0] + box.y0, origin[1] + box.x0, origin[0] + box.y1, origin[1] + box.x1)
+            return Box(origin[0] - box.y1, origin[1] + box.x0, origin[0] - box.y0, origin[1] + box.x1)
+
+        for reference in scratch.references:
+            corner = turned(Box(*reference.origin, *reference.origin))
+            cell.add(gdstk.Reference(reference.cell, (corner.x0, corner.y0), rotation=math.pi / 2,
+                                     x_reflection=mirror))
+        for polygon in scratch.polygons:
+            cell.add(polygon.transform(x_reflection=mirror, rotation=math.pi / 2, translation=origin))
+        return Mos(*(turned(box) for box in (placed.source, placed.drain, placed.gate, placed.active)))
+
     if flip:
         scratch = gdstk.Cell("scratch")
         placed = place(scratch, pcells, device, w, l, ng, x, y, tap)

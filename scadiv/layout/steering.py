@@ -21,8 +21,6 @@ TIE_HEIGHT = 4.0
 ROW_GAP = 0.6  # between the buses of two rows that share none
 TAP_RUN = mos.TAP - 0.34  # from a gate bar's end to the active
 OVERHANG = {"nmos": 0.27, "pmos": 0.62}  # of the PCell past the active on the side away from the tap
-CASCODE_INSET = 1.0  # of the first folding cascode from the gate capacitor's tap end
-END = 0.4  # a stub's centre from the end of its bus
 TRACK = 0.4
 TRACK_PITCH = 0.7
 TRACK_SPACE = 0.3
@@ -36,23 +34,25 @@ SHARED = ("VS", "G1", "IB", "VBP", "VDD", "VSS")
 WIDE = ("VS", "IB", "VDD", "VSS")  # tracks drawn the whole width, so that the core can reach them from either side
 TIE = "tie"
 
-# the row over the channel, from the centre line outwards: name, kind, size, drain, gate and source; a well starts a
-# group in an NWell on that net, and a tie joins the group's well to it. A, D, FS, FV, S and T are each regulator's
-# own nets
+# the row over the channel outside the supply block, from the centre line outwards: name, kind, size, drain, gate and
+# source; a well starts a group in an NWell on that net, and a tie joins the group's well to it. A, D, FS, FV, S and T
+# are each regulator's own nets
 UPPER = (
     ("well", "A"),
     ("XK", "pmos", "clamp", "VSS", "G1", "A"),
     (TIE, "A"),
-    ("well", "VDD"),
-    ("XLS", "pmos", "load", "A", "D", "VDD"),
-    ("XLV", "pmos", "load", "D", "D", "VDD"),
-    (TIE, "VDD"),
-    ("XT", "pmos", "tail", "T", "VBP", "VDD"),
+    ("XCS", "nmos", "cascode", "A", "G1", "FS"),
     ("well", "T"),
     ("XPS", "pmos", "pair", "FS", "S", "T"),
     (TIE, "T"),
     ("XPV", "pmos", "pair", "FV", "VS", "T"),
 )
+# the supply block on the centre line, in one NWell on VDD for both regulators: the tails in its lower row, tapped at
+# their outer ends, and the loads in its upper row either side of XBP, tapped towards the centre, so that their stubs
+# pass between the tails' stubs
+TAIL = ("XT", "pmos", "tail", "T", "VBP", "VDD")
+LOADS = (("XLS", "pmos", "load", "A", "D", "VDD"), ("XLV", "pmos", "load", "D", "D", "VDD"))
+SUPPLY_TIE = 2.0  # height of the supply block's ties, which sit in its upper row
 OWN = ("A", "D", "FS", "FV", "S", "T")
 
 # beside each column, from the bottom up: the sinks a finger to a row and the bias NMOS of that side (XBN by OUT3,
@@ -69,9 +69,10 @@ class SteeringLayout:
     """The four switches at the bottom, the lower cascodes over them and the upper cascodes on top, OUT3's column left
     of the centre line and OUT4's right of it. Each source bus overlaps the drain bus below it, so M3 and M4 need no
     wire of their own, and S3 and S4 only a Metal2 strip along their switches' drains. Each column's regulator is
-    the mirror image of the other about the centre line. Its sinks lie beside the column, a finger to a row, with the
-    gate capacitor and the folding cascodes further out; its PMOS lie in one row over a routing channel that runs over
-    all of them. Of the shared bias, XBN and XBC top the two sink stacks and XBP sits over OUT3's tail."""
+    the mirror image of the other about the centre line. Its sinks lie beside the column, a finger to a row, topped by
+    XBN or XBC, and XCV sits between them and the upper cascode. Its other devices lie in a row over a routing channel
+    that runs over all of them: the supply block on the centre line, the clamp's well, XCS and the pair's well, with XC
+    turned over the supply block. A p+ rung joined to the ring runs under the channel."""
 
     def __init__(self, sizes, pcells):
         self.sizes = sizes
@@ -205,14 +206,13 @@ class SteeringLayout:
     def place_regulators(self):
         (x0, y0), _ = self.cell.bounding_box()
         for side in ("3", "4"):
-            stack = self.place_sinks(side, x0 - GAP, y0)
-            self.place_cascodes(side, stack - GAP, y0)
+            self.place_sinks(side, x0 - GAP, y0)
+            self.place_notch(side, x0)
             self.place_upper(side)
 
-            # the column's S up to its regulator's pair
-            bus = self.devices[f"XL{side}"].source
-            x = bus.x1 - END if side == "4" else bus.x0 + END
-            self.terminals["bottom"].append(Terminal(f"S{side}", 2, bus, draw.snap(x)))
+            # the column's S up the middle of the upper cascode to its regulator's pair
+            x = self.devices[f"XU{side}"].active.centre[0]
+            self.terminals["bottom"].append(Terminal(f"S{side}", 2, self.devices[f"XL{side}"].source, draw.snap(x)))
 
     @staticmethod
     def at(side, x, width):
@@ -220,17 +220,20 @@ class SteeringLayout:
         return -x - width if side == "4" else x
 
     @staticmethod
-    def tap(side):
-        return "right" if side == "4" else "left"
+    def tap(side, inwards=False):
+        return "right" if (side == "4") != inwards else "left"
 
     @staticmethod
     def net(net, side):
         return f"{net}{side}" if net in OWN else net
 
+    def connect(self, row, device, nets, side):
+        self.terminals[row] += connect(device, [self.net(net, side) for net in nets], side == "4")[0]
+
     def place_sinks(self, side, inner, bottom):
         """The sink stack with its fingers' right ends (on OUT3's side) OVERHANG inside inner and its lowest bus on
         bottom, joined by Metal3 spines: the gates at their taps, and VSS, FV, FS and the bias NMOS's drain over the
-        fingers. Returns the stack's outer edge on OUT3's side."""
+        fingers."""
         sizes = self.sizes.regulator
         finger = replace(sizes.sink, ng=1)
         width = self.width(finger, "nmos")
@@ -268,7 +271,6 @@ class SteeringLayout:
             net = self.net(SINK_DRAINS[bias], side) if net == "XB" else self.net(net, side)
             centre = self.at(side, x + width - offset, 0)
             self.spine(net, sorted(buses[net], key=lambda bus: bus.y0), draw.snap(centre))
-        return x - TAP_RUN
 
     def spine(self, net, buses, x):
         """Metal3 at x from the lowest of buses to the highest, with a via on each, and the terminal of the net on
@@ -280,64 +282,23 @@ class SteeringLayout:
             draw.via_array(self.cell, 2, Box(box.x0, bus.y0, box.x1, bus.y1), THIN)
         self.terminals["bottom"].append(Terminal(net, 2, top, x))
 
-    def place_cascodes(self, side, outer, bottom):
-        """The gate capacitor with its tap end outer - OVERHANG and its source bus on bottom, and the two folding
-        cascodes over it, clear of its stubs."""
+    def place_notch(self, side, left):
+        """XCV beside the upper cascode, over the lower cascode's drain bus, with its tap end at left on OUT3's side."""
         sizes = self.sizes.regulator
-        width = self.width(sizes.capacitor, "nmos")
-        x = outer - OVERHANG["nmos"] - width
-        capacitor = self.place(f"XR{side}.XC", sizes.capacitor, self.at(side, x, width),
-                               bottom + mos.BUS_GAP + mos.BUS_HEIGHT, self.tap(side))
-        flip = side == "4"
-        pad = capacitor.gate
-        self.terminals["bottom"].append(Terminal(self.net("A", side), 3, pad, draw.snap(pad.centre[0])))
-        end = capacitor.active.x0 + END if flip else capacitor.active.x1 - END
-        self.spine("VSS", [capacitor.source, capacitor.drain], draw.snap(end))
-
-        y = capacitor.drain.y1 + ROW_GAP + mos.BUS_GAP + mos.BUS_HEIGHT
         width = self.width(sizes.cascode, "nmos")
-        left = x + CASCODE_INSET
-        for name, drain, source in (("XCV", "D", "FV"), ("XCS", "A", "FS")):
-            device = self.place(f"XR{side}.{name}", sizes.cascode, self.at(side, left, width), y, self.tap(side))
-            self.terminals["bottom"] += connect(device, [self.net(net, side) for net in (drain, "G1", source)],
-                                                flip)[0]
-            left += width + OVERHANG["nmos"] + GAP + TAP_RUN
-
-    def upper_plan(self, inner):
-        """The upper row on OUT3's side from inner outwards: (entry, left edge of the active or of the tie) for each
-        item, and its wells as (net, left, right, height of the tallest active)."""
-        sizes = self.sizes.regulator
-        plan, wells = [], []
-        cursor = inner
-        for entry in UPPER:
-            if entry[0] == "well":
-                if wells:
-                    cursor = wells[-1][1] - WELL_SPACE
-                elif plan:
-                    cursor += GAP - WELL_GAP
-                wells.append([entry[1], None, cursor, TIE_HEIGHT])
-                continue
-            if entry[0] == TIE:
-                cursor += GAP - TIE_GAP
-                plan.append((entry, cursor - 1.0))
-                cursor -= 1.0 + TIE_GAP
-            else:
-                kind, fet = entry[1], getattr(sizes, entry[2])
-                left = cursor - OVERHANG[kind] - self.width(fet, kind)
-                plan.append((entry, left))
-                cursor = left - TAP_RUN - GAP
-                if wells:
-                    wells[-1][3] = max(wells[-1][3], fet.w)
-            if wells:
-                wells[-1][1] = plan[-1][1] - WELL_OVER if entry[0] == TIE else cursor + GAP
-        return plan, [tuple(well) for well in wells]
+        x = left + TAP_RUN
+        if x + width + OVERHANG["nmos"] + GAP > self.devices["XU3"].active.x0 - OVERHANG["nmos"] + 1e-6:
+            raise ValueError("XCV does not fit between the sinks and the upper cascode")
+        y = self.devices[f"XL{side}"].drain.y1 + ROW_GAP + mos.BUS_GAP + mos.BUS_HEIGHT
+        device = self.place(f"XR{side}.XCV", sizes.cascode, self.at(side, x, width), y, self.tap(side))
+        self.connect("bottom", device, ("D", "G1", "FV"), side)
 
     def place_upper(self, side):
         """The PMOS row in self.upper with its buses from y = 0 up; move_upper later lifts it over the channel."""
         sizes = self.sizes.regulator
         row_y = mos.BUS_GAP + mos.BUS_HEIGHT
-        plan, wells = self.upper_plan(-WELL_SPACE / 2)
-        flip = side == "4"
+        edge, top = self.place_supply(side, row_y)
+        plan, wells = self.upper_plan(-edge - WELL_SPACE)
         for entry, x in plan:
             if entry[0] == TIE:
                 self.terminals["top"].append(self.place_tie(self.upper, self.at(side, x, 1.0), row_y,
@@ -347,26 +308,114 @@ class SteeringLayout:
             fet = getattr(sizes, size)
             device = self.place(f"XR{side}.{name}", fet, self.at(side, x, self.width(fet, kind)), row_y,
                                 self.tap(side), kind, cell=self.upper)
-            self.terminals["top"] += connect(device, [self.net(net, side) for net in (drain, gate, source)], flip)[0]
-
-        # XBP over OUT3's tail in its well, between the tail's stubs and the well tie
-        bias_y = self.devices[f"XR{side}.XT"].drain.y1 + ROW_GAP + mos.BUS_GAP + mos.BUS_HEIGHT
-        if side == "3":
-            tie = next(x for entry, x in plan if entry == (TIE, "VDD"))
-            width = self.width(sizes.bias_pmos, "pmos")
-            device = self.place("XBP", sizes.bias_pmos, tie - OVERHANG["pmos"] - width, bias_y, "left", "pmos",
-                                cell=self.upper)
-            self.terminals["top"] += connect(device, ("VBP", "VBP", "VDD"), False)[0]
-
+            self.connect("top", device, (drain, gate, source), side)
         for net, left, right, height in wells:
-            if net == "VDD":
-                height = max(height, bias_y - row_y + sizes.bias_pmos.w)
             low = self.at(side, left, right - left)
             rect(self.upper, NWELL, Box(low, row_y - WELL_OVER, low + right - left, row_y + height + WELL_OVER))
 
-    def place_tie(self, cell, x, y, net):
+        # XC over the supply block and the clamp's well, its drain bus and gate stub dropping between the clamp's
+        # tie and XCS
+        tie = next(x for entry, x in plan if entry == (TIE, "A"))
+        cascode = next(x for entry, x in plan if entry[0] == "XCS")
+        self.place_capacitor(side, (tie + cascode + self.width(sizes.cascode, "nmos") + OVERHANG["nmos"]) / 2, top)
+
+    def place_supply(self, side, row_y):
+        """Side's half of the supply block, and on OUT3's side XBP and the block's well. Returns the well's half
+        width and the top of the block."""
+        sizes = self.sizes.regulator
+        tail = self.width(sizes.tail, "pmos")
+        device = self.place(f"XR{side}.XT", sizes.tail, self.at(side, -GAP / 2 - OVERHANG["pmos"] - tail, tail),
+                            row_y, self.tap(side), "pmos", cell=self.upper)
+        self.connect("top", device, TAIL[3:], side)
+        edge = GAP / 2 + OVERHANG["pmos"] + tail + TAP_RUN
+
+        # the upper row, from XBP outwards
+        load_y = device.drain.y1 + ROW_GAP + mos.BUS_GAP + mos.BUS_HEIGHT
+        bias = self.width(sizes.bias_pmos, "pmos")
+        if side == "3":
+            device = self.place("XBP", sizes.bias_pmos, -bias / 2, load_y, "left", "pmos", cell=self.upper)
+            self.connect("top", device, ("VBP", "VBP", "VDD"), side)
+            top = device.drain.y1
+        cursor = -bias / 2 - TAP_RUN - GAP
+        for name, kind, size, *nets in LOADS:
+            fet = getattr(sizes, size)
+            width = self.width(fet, kind)
+            right = cursor - TAP_RUN
+            device = self.place(f"XR{side}.{name}", fet, self.at(side, right - width, width), load_y,
+                                self.tap(side, inwards=True), kind, cell=self.upper)
+            self.connect("top", device, nets, side)
+            cursor = right - width - OVERHANG["pmos"] - GAP
+        left = cursor + GAP - TIE_GAP - 1.0
+        self.terminals["top"].append(self.place_tie(self.upper, self.at(side, left, 1.0), load_y, "VDD",
+                                                    SUPPLY_TIE))
+        edge = max(edge, -left + WELL_OVER)
+
+        if side == "3":
+            low = row_y - WELL_OVER
+            high = max(load_y + SUPPLY_TIE, load_y + max(sizes.bias_pmos.w, sizes.load.w)) + WELL_OVER
+            rect(self.upper, NWELL, Box(-edge, low, edge, high))
+            self.supply = (edge, max(high, top))
+        return self.supply
+
+    def place_capacitor(self, side, middle, floor):
+        """XC turned, with its fingers along the row, its drain bus centred on middle (on OUT3's side) and its tap end
+        WELL_GAP over floor. Its source bus, on the inner end, is joined to the drain bus over the fingers."""
+        sizes = self.sizes.regulator
+        fet = sizes.capacitor
+        probe = mos.place(gdstk.Cell("scratch"), self.pcells, DEVICE["nmos"], fet.w, fet.l, fet.ng, 0, 0, "left",
+                          turn="left")
+        x = middle - (probe.drain.x0 + probe.drain.x1) / 2
+        width = probe.active.width
+        y = floor + WELL_GAP + (probe.active.y0 - probe.gate.y0) + 0.05
+        device = mos.place(self.upper, self.pcells, DEVICE["nmos"], fet.w, fet.l, fet.ng, self.at(side, x, width), y,
+                           "left", turn="right" if side == "4" else "left")
+        self.record(f"XR{side}.XC", device)
+        self.lifted.add(f"XR{side}.XC")
+        strap = Box(min(device.source.x0, device.drain.x0), device.active.y1 + ROW_GAP,
+                    max(device.source.x1, device.drain.x1), device.active.y1 + ROW_GAP + mos.BUS_HEIGHT)
+        for bus in (device.source, device.drain):
+            rect(self.upper, METAL[2], Box(bus.x0, bus.y1 - 0.1, bus.x1, strap.y1))
+        rect(self.upper, METAL[2], strap)
+        self.terminals["top"].append(Terminal("VSS", 2, device.drain, draw.snap(device.drain.centre[0])))
+        pad = device.gate
+        self.terminals["top"].append(Terminal(self.net("A", side), 3, pad, draw.snap(pad.centre[0])))
+
+    def upper_plan(self, inner):
+        """The upper row on OUT3's side from inner outwards: (entry, left edge of the active or of the tie) for each
+        item, and its wells as (net, left, right, height of the tallest active). An NMOS ends the well before it."""
+        sizes = self.sizes.regulator
+        plan, wells = [], []
+        cursor, well = inner, None
+        for entry in UPPER:
+            if entry[0] == "well":
+                if well is not None:
+                    cursor = well[1] - WELL_SPACE
+                elif plan:
+                    cursor += GAP - WELL_GAP
+                well = [entry[1], None, cursor, TIE_HEIGHT]
+                wells.append(well)
+                continue
+            if entry[0] == TIE:
+                cursor += GAP - TIE_GAP
+                plan.append((entry, cursor - 1.0))
+                cursor -= 1.0 + TIE_GAP
+                well[1] = plan[-1][1] - WELL_OVER
+                continue
+            kind, fet = entry[1], getattr(sizes, entry[2])
+            if kind == "nmos" and well is not None:
+                cursor = well[1] - WELL_GAP
+                well = None
+            left = cursor - OVERHANG[kind] - self.width(fet, kind)
+            plan.append((entry, left))
+            cursor = left - TAP_RUN - GAP
+            if well is not None:
+                well[1] = cursor + GAP
+                well[3] = max(well[3], fet.w)
+        return plan, [tuple(well) for well in wells]
+
+    def place_tie(self, cell, x, y, net, height=TIE_HEIGHT):
         """An ntap1 with its lower left corner at (x, y). Returns its terminal, on a landing at its foot."""
-        name = self.pcells.request("ntap1", w="1u", l=f"{TIE_HEIGHT:g}u")
+        name = self.pcells.request("ntap1", w="1u", l=f"{height:g}u")
         self.pcells.make()
         cell.add(gdstk.Reference(self.pcells.cell(name), (draw.snap(x), draw.snap(y))))
         return Terminal(net, 1, Box(x + 0.08, y + 0.17, x + 0.92, y + 0.77), draw.snap(x + 0.5))
@@ -379,7 +428,7 @@ class SteeringLayout:
             self.cell.add(polygon.copy().translate(0, dy))
         for reference in self.upper.references:
             self.cell.add(gdstk.Reference(reference.cell, (reference.origin[0], reference.origin[1] + dy),
-                                          x_reflection=reference.x_reflection))
+                                          reference.rotation, x_reflection=reference.x_reflection))
         for name in self.lifted:
             device = self.devices[name]
             self.devices[name] = Mos(*(box.moved(0, dy) for box in (device.source, device.drain, device.gate,
