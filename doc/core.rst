@@ -58,24 +58,44 @@ kit's PCell with its fingers joined by a poly bar and a Metal1 strap above them,
 and its drains on one above. The drain bus of each device and the source bus of the device over it lie at the same
 height and merge, and a Metal2 strip along each pair of switch drains joins them to the narrower lower cascode. The
 gates are led past the fingers to Metal3, and G2 and SWB run on Metal3 between the two columns, SWA on Metal4 over
-them. CA runs on Metal3 below the switches and CB on Metal4 over their source buses. Each regulator lies outside its
-column, the two mirror images of each other about the centre line. Its folding sinks run in two rows along the bottom
-and its other devices in a row above them, in three NWells (the clamp's on its output, the loads' and the tail's on
-VDD, the pair's on T), and every terminal is led to one routing channel whose tracks run the steering's width. G1 is
-the lowest track. A p+ ring on VSS surrounds the cell.
+them. CA runs on Metal3 below the switches and CB on Metal4 over their source buses.
+
+The two regulators are mirror images of each other about the centre line, and each lies in two tiers about one routing
+channel that runs the steering's width. In the lower tier its sinks lie beside the column, one 40 um finger to a row,
+so that each three-finger sink, 121 um long as one PCell, takes three rows 41 um wide. The stack holds the three
+fingers of XNV, the three of XNS and, on top, XBN beside OUT3's column or XBC beside OUT4's. Every other row is
+flipped, so that neighbouring rows share their VSS source bus, or their drain bus where both are on FV or both on FS,
+and Metal3 spines join the stack's gates and buses. XCV sits between the stack and the upper cascode, over the lower
+cascode's drain bus. The upper tier holds the PMOS. The supply block on the centre line has one NWell on VDD for both
+regulators, with the tails in its lower row and the loads either side of XBP in its upper row. Further out lie the
+clamp in its own NWell on the output, XCS, and the pair in its NWell on T. The gate capacitor XC is turned a quarter,
+with its fingers along the row, and lies over the supply block and the clamp's well. Every terminal is led on Metal3 to
+a Metal4 track of the channel, and G1 is the lowest track. A p+ ring on VSS surrounds the cell. A p+ rung joined to the
+ring's sides runs under the channel, because the upper cascodes lie more than the 20 um of rule LU.b from the ring.
 
 =========  ==================================================================================
-check      result (``signoff run signoff/divider.toml``)
+check      result (``signoff run signoff/divider.toml --only drc,lvs,pex``, commit f087886)
 =========  ==================================================================================
 drc        clean in the kit's KLayout deck
 lvs        33 devices and 16 ports match
-pex        1 048 fF of wiring capacitance and 489 wire resistors
-area       14 746 um2 (292.9 um by 50.35 um)
+pex        790.1 fF of wiring capacitance and 500 wire resistors
+area       8 709 um2 (117.7 um by 74.0 um)
 =========  ==================================================================================
 
-The area is six times the plan's 2 400 um2 for the steering with its regulators. The folding sinks, 40 um long in three
-fingers, are about 121 um wide each as drawn and set the width, and the regulators' gate area alone is about
-2 320 um2. The area row of the divider (signoff/pending: divider:spec:area) is taken up with the divider cell.
+The area is 3.6 times the plan's 2 400 um2 for the steering with its regulators. The earlier layout, with each
+regulator beside its column and its sinks in two rows 121 um long, took 14 746 um2 (292.9 um by 50.35 um). The width is
+now that of the columns with a sink stack either side, 36.5 um less than the mirror's, and the height is made up as
+below. The regulators' gate area alone is about 2 320 um2. The area row of the divider (signoff/pending:
+divider:spec:area) is taken up with the divider cell.
+
+=================================  =======
+part                               height
+=================================  =======
+columns and sink stacks            36.5 um
+rung and channel of eleven tracks  9.6 um
+pair, with fingers 20 um wide      23.8 um
+ring, top and bottom               4.1 um
+=================================  =======
 
 Regulators
 ----------
@@ -179,27 +199,29 @@ Layout of the core
 
 The steering lies centred over the mirror, 6.2 um above its outline, and the bias lies right of the mirror with its
 ring abutting the mirror's guard ring, so the three grounds are joined by the rings and by two Metal1 straps across the
-gap. CA and CB leave the mirror's left and right Metal5 buses and take mirror-image paths, up into the gap, along one
-Metal4 row and up a Metal5 riser to the far end of the steering's CA or CB line. G1 and G2 rise on Metal5 from their
-bias tracks, run left along their own Metal4 rows in the gap and rise either side of the steering's centre line. IIN
-leaves the pad of the mirror's right IIN bus on row 7 on Metal4 and drops onto the bias's IIN track. Every port is
-labelled in the top cell on the subcells' metal.
+gap, 4 um inside the ends of the steering's ring. CA and CB leave the mirror's left and right Metal5 buses and take
+mirror-image paths, up into the gap, along one Metal4 row and up a Metal5 riser to the far end of the steering's CA or
+CB line. G1 and G2 rise on Metal5 from their bias tracks, run left along their own Metal4 rows in the gap and rise
+either side of the steering's centre line. VS, IB and VDD rise on Metal5 from their bias tracks past the steering's
+right end to the height of their steering tracks, and Metal4 runs from each riser across the ring into the end of its
+track. IIN leaves the pad of the mirror's right IIN bus on row 7 on Metal4 and drops onto the bias's IIN track. Every
+port is labelled in the top cell on the subcells' metal, and A3, A4, GL3 and GL4 apart on the steering's metal.
 
 =========  ======================  ======================  ==========================================
 check      bias                    core                    run
 =========  ======================  ======================  ==========================================
-drc        clean                   clean                   ``signoff run signoff/divider.toml --only
-lvs        16 devices, 7 ports     293 devices, 11 ports   drc,lvs,pex`` at the merges of the
-pex        204.5 fF of wiring, 85  2 933 fF of wiring,     regulators' layouts (commits e01f09a and
-           wire resistors          2 100 wire resistors    b9d9b81)
-area       4 738 um2               44 130 um2
+drc        clean                   clean                   ``signoff run signoff/divider.toml
+                                                           --only drc,lvs,pex`` at commit f087886
+lvs        16 devices, 7 ports     293 devices, 11 ports
+pex        204.5 fF of wiring, 85  2 689 fF of wiring,
+           wire resistors          1 953 wire resistors
+area       4 738 um2               39 666 um2
 =========  ======================  ======================  ==========================================
 
-Of the core's 44 130 um2 the mirror takes 13 630, the steering with its regulators 14 746 and the bias 4 738, and the
-rest is room left beside the steering and above the bias. The steering now overhangs the mirror by about 70 um on the
-left. The divider's limit is 20 000 um2 (signoff/pending: divider:spec:area). The core routes VS, IB and VDD from their
-bias tracks on Metal5 risers into the steering's tracks, which run the steering's width, and labels A3, A4, GL3 and
-GL4 apart on the steering's metal.
+The core is 235.7 um by 168.3 um. Of its 39 666 um2 the mirror takes 13 630, the steering with its regulators 8 709 and
+the bias 4 738. The steering lies within the mirror's width, but the bias, 82.0 um wide, still lies right of the
+mirror, so the core is 81.5 um wider than the mirror and the room over the bias is empty. With the earlier steering the
+core was 305.0 um by 144.7 um (44 130 um2). The divider's limit is 20 000 um2 (signoff/pending: divider:spec:area).
 
 Benches
 -------

@@ -28,15 +28,15 @@ Area
 ----
 
 The locked limit on the divider is 20 000 um2. The drawn parts already pass it, so the area row stands in
-signoff/pending with the figures below from ``signoff run signoff/divider.toml``.
+signoff/pending with the figures below from ``signoff run signoff/divider.toml`` at commit f087886.
 
 =========  ===========  ============================================================
 cell       area, um2    note
 =========  ===========  ============================================================
 mirror     13 630       unit grid with its dummy ring, guard ring and resistor row
-steering   6 551        the lower cascodes in one row of 32 fingers each
-bias       4 349
-core       31 563       the three above, placed with room beside the steering
+steering   8 709        117.7 um wide, its sinks beside the columns a finger to a row
+bias       4 738
+core       39 666       the three above, the bias right of the mirror
 clock      1 868        about 1 000 planned
 =========  ===========  ============================================================
 
