@@ -129,8 +129,8 @@ class CoreLayout:
         self.via4(x, track.y0, track.y1)
 
     def wire_supplies(self):
-        """VS, IB and VDD up from their bias tracks on Metal5 to the steering's tracks. The bias lies beyond the end of
-        those tracks, so each riser stops level with its track, and Metal4 runs from it into the track's end."""
+        """VS, IB and VDD up from their bias tracks on Metal5 to the steering's tracks. A riser beyond the end of its
+        track stops level with it, and Metal4 runs from the riser into the track's end."""
         for net in ("VS", "IB", "VDD"):
             track = self.in_bias(self.bias.tracks[net])
             x = draw.snap(track.x0 + RISER / 2 + SUPPLIES[net] * (track.width - RISER))
@@ -140,7 +140,7 @@ class CoreLayout:
             line = self.in_steering(line)
             self.via4(x, track.y0, track.y1)
             self.riser(x, track.y0, line.y1)
-            if x - RISER / 2 < line.x1:
+            if x + RISER / 2 <= line.x1:
                 self.land(x, line, level)
             else:
                 rect(self.cell, METAL[4], Box(line.x1 - RISER, line.y0, x + RISER / 2, line.y1))

@@ -47,13 +47,14 @@ UPPER = (
     (TIE, "T"),
     ("XPV", "pmos", "pair", "FV", "VS", "T"),
 )
+OWN = ("A", "D", "FS", "FV", "S", "T")
+
 # the supply block on the centre line, in one NWell on VDD for both regulators: the tails in its lower row, tapped at
 # their outer ends, and the loads in its upper row either side of XBP, tapped towards the centre, so that their stubs
 # pass between the tails' stubs
 TAIL = ("XT", "pmos", "tail", "T", "VBP", "VDD")
 LOADS = (("XLS", "pmos", "load", "A", "D", "VDD"), ("XLV", "pmos", "load", "D", "D", "VDD"))
 SUPPLY_TIE = 2.0  # height of the supply block's ties, which sit in its upper row
-OWN = ("A", "D", "FS", "FV", "S", "T")
 
 # beside each column, from the bottom up: the sinks a finger to a row and the bias NMOS of that side (XBN by OUT3,
 # XBC by OUT4), each row as device and whether it is flipped. A flipped row shares its drain bus with the row below
@@ -86,8 +87,8 @@ class SteeringLayout:
         self.probes = {}
         self.lifted = set()
 
-    def place(self, name, fet, x, y, tap, kind="nmos", flip=False, cell=None):
-        device = mos.place(cell or self.cell, self.pcells, DEVICE[kind], fet.w, fet.l, fet.ng, x, y, tap, flip)
+    def place(self, name, fet, x, y, tap, kind="nmos", flip=False, cell=None, turn=None):
+        device = mos.place(cell or self.cell, self.pcells, DEVICE[kind], fet.w, fet.l, fet.ng, x, y, tap, flip, turn)
         self.record(name, device)
         if cell is self.upper:
             self.lifted.add(name)
@@ -103,12 +104,12 @@ class SteeringLayout:
                      max(first.active.x1, device.active.x1), max(first.active.y1, device.active.y1))
         self.devices[name] = replace(first, active=active)
 
-    def probe(self, fet, kind, flip=False):
+    def probe(self, fet, kind, flip=False, turn=None):
         """The device placed at the origin in a scratch cell."""
-        key = (fet, kind, flip)
+        key = (fet, kind, flip, turn)
         if key not in self.probes:
             self.probes[key] = mos.place(gdstk.Cell("scratch"), self.pcells, DEVICE[kind], fet.w, fet.l, fet.ng, 0, 0,
-                                         "left", flip)
+                                         "left", flip, turn)
         return self.probes[key]
 
     def width(self, fet, kind):
@@ -205,9 +206,14 @@ class SteeringLayout:
     # regulators
     def place_regulators(self):
         (x0, y0), _ = self.cell.bounding_box()
+
+        # the sinks move out where the column leaves XCV too little room beside the upper cascode
+        cascode = self.width(self.sizes.regulator.cascode, "nmos")
+        notch = self.devices["XU3"].active.x0 - OVERHANG["nmos"] - GAP - OVERHANG["nmos"] - cascode - TAP_RUN
+        left = min(x0, notch)
         for side in ("3", "4"):
-            self.place_sinks(side, x0 - GAP, y0)
-            self.place_notch(side, x0)
+            self.place_sinks(side, left - GAP, y0)
+            self.place_notch(side, left)
             self.place_upper(side)
 
             # the column's S up the middle of the upper cascode to its regulator's pair
@@ -286,11 +292,8 @@ class SteeringLayout:
         """XCV beside the upper cascode, over the lower cascode's drain bus, with its tap end at left on OUT3's side."""
         sizes = self.sizes.regulator
         width = self.width(sizes.cascode, "nmos")
-        x = left + TAP_RUN
-        if x + width + OVERHANG["nmos"] + GAP > self.devices["XU3"].active.x0 - OVERHANG["nmos"] + 1e-6:
-            raise ValueError("XCV does not fit between the sinks and the upper cascode")
         y = self.devices[f"XL{side}"].drain.y1 + ROW_GAP + mos.BUS_GAP + mos.BUS_HEIGHT
-        device = self.place(f"XR{side}.XCV", sizes.cascode, self.at(side, x, width), y, self.tap(side))
+        device = self.place(f"XR{side}.XCV", sizes.cascode, self.at(side, left + TAP_RUN, width), y, self.tap(side))
         self.connect("bottom", device, ("D", "G1", "FV"), side)
 
     def place_upper(self, side):
@@ -360,17 +363,14 @@ class SteeringLayout:
     def place_capacitor(self, side, middle, floor):
         """XC turned, with its fingers along the row, its drain bus centred on middle (on OUT3's side) and its tap end
         WELL_GAP over floor. Its source bus, on the inner end, is joined to the drain bus over the fingers."""
-        sizes = self.sizes.regulator
-        fet = sizes.capacitor
-        probe = mos.place(gdstk.Cell("scratch"), self.pcells, DEVICE["nmos"], fet.w, fet.l, fet.ng, 0, 0, "left",
-                          turn="left")
-        x = middle - (probe.drain.x0 + probe.drain.x1) / 2
+        fet = self.sizes.regulator.capacitor
+        probe = self.probe(fet, "nmos", turn="left")
+        x = middle - probe.drain.centre[0]
         width = probe.active.width
-        y = floor + WELL_GAP + (probe.active.y0 - probe.gate.y0) + 0.05
-        device = mos.place(self.upper, self.pcells, DEVICE["nmos"], fet.w, fet.l, fet.ng, self.at(side, x, width), y,
-                           "left", turn="right" if side == "4" else "left")
-        self.record(f"XR{side}.XC", device)
-        self.lifted.add(f"XR{side}.XC")
+        # the gate pad ends 0.05 um short of the bar
+        y = floor + WELL_GAP + probe.active.y0 - probe.gate.y0 + 0.05
+        device = self.place(f"XR{side}.XC", fet, self.at(side, x, width), y, "left", cell=self.upper,
+                            turn="right" if side == "4" else "left")
         strap = Box(min(device.source.x0, device.drain.x0), device.active.y1 + ROW_GAP,
                     max(device.source.x1, device.drain.x1), device.active.y1 + ROW_GAP + mos.BUS_HEIGHT)
         for bus in (device.source, device.drain):
