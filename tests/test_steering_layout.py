@@ -143,3 +143,13 @@ def test_a_flipped_device_is_the_mirror_image_of_the_plain_one(pcell_folder):
         assert (b.x0, b.y0, b.x1, b.y1) == pytest.approx((a.x0, axis - a.y1, a.x1, axis - a.y0)), name
     assert flipped.drain.y1 < flipped.active.y0 < flipped.active.y1 < flipped.source.y0
 
+
+
+@pytest.mark.parametrize("current", [100e-6, 400e-6])
+def test_the_steering_is_drawn_at_other_currents(pcell_folder, tmp_path, current):
+    sizes, _ = sizing.steering_and_bias(current)
+    layout = steering.write(sizes, PCells(pcell_folder / "steering"), tmp_path / "steering.gds")
+    # XCV clear of the upper cascode, and G1 still the lowest track
+    notch, upper = layout.devices["XR3.XCV"].active, layout.devices["XU3"].active
+    assert notch.x1 + 2 * steering.OVERHANG["nmos"] + steering.GAP <= upper.x0 + 1e-6
+    assert layout.tracks["G1"].y0 == min(track.y0 for track in layout.tracks.values())

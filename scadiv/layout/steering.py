@@ -214,11 +214,11 @@ class SteeringLayout:
         for side in ("3", "4"):
             self.place_sinks(side, left - GAP, y0)
             self.place_notch(side, left)
-            self.place_upper(side)
 
             # the column's S up the middle of the upper cascode to its regulator's pair
             x = self.devices[f"XU{side}"].active.centre[0]
             self.terminals["bottom"].append(Terminal(f"S{side}", 2, self.devices[f"XL{side}"].source, draw.snap(x)))
+            self.place_upper(side)
 
     @staticmethod
     def at(side, x, width):
@@ -301,7 +301,9 @@ class SteeringLayout:
         sizes = self.sizes.regulator
         row_y = mos.BUS_GAP + mos.BUS_HEIGHT
         edge, top = self.place_supply(side, row_y)
-        plan, wells = self.upper_plan(-edge - WELL_SPACE)
+        if side == "3":
+            self.inner = self.clear(-edge - WELL_SPACE)
+        plan, wells = self.upper_plan(self.inner)
         for entry, x in plan:
             if entry[0] == TIE:
                 self.terminals["top"].append(self.place_tie(self.upper, self.at(side, x, 1.0), row_y,
@@ -321,6 +323,22 @@ class SteeringLayout:
         tie = next(x for entry, x in plan if entry == (TIE, "A"))
         cascode = next(x for entry, x in plan if entry[0] == "XCS")
         self.place_capacitor(side, (tie + cascode + self.width(sizes.cascode, "nmos") + OVERHANG["nmos"]) / 2, top)
+
+    def clear(self, inner):
+        """The inner edge of the upper row, moved out until no G1 gate in it comes within the Metal3 space of a stub
+        from below, because a G1 stub from the row crosses the whole channel to the lowest track."""
+        below = [terminal.x for terminal in self.terminals["bottom"] if terminal.net != "G1"]
+        reach = channel.STUB + channel.METAL3_SPACE
+        while True:
+            plan, _ = self.upper_plan(inner)
+            gates = []
+            for entry, x in plan:
+                if entry[0] != TIE and entry[4] == "G1":
+                    probe = self.probe(getattr(self.sizes.regulator, entry[2]), entry[1])
+                    gates.append(draw.snap(x + probe.gate.centre[0] - probe.active.x0))
+            if all(abs(gate - x) >= reach - 1e-6 for gate in gates for x in below):
+                return inner
+            inner -= GAP / 2
 
     def place_supply(self, side, row_y):
         """Side's half of the supply block, and on OUT3's side XBP and the block's well. Returns the well's half
