@@ -74,7 +74,7 @@ a Metal4 track of the channel, and G1 is the lowest track. A p+ ring on VSS surr
 ring's sides runs under the channel, because the upper cascodes lie more than the 20 um of rule LU.b from the ring.
 
 =========  ==================================================================================
-check      result (``signoff run signoff/divider.toml --only drc,lvs,pex``, commit f087886)
+check      result (``signoff run signoff/divider.toml --only drc,lvs,pex``, commit a5599e7)
 =========  ==================================================================================
 drc        clean in the kit's KLayout deck
 lvs        33 devices and 16 ports match
@@ -211,7 +211,7 @@ port is labelled in the top cell on the subcells' metal, and A3, A4, GL3 and GL4
 check      bias                    core                    run
 =========  ======================  ======================  ==========================================
 drc        clean                   clean                   ``signoff run signoff/divider.toml
-                                                           --only drc,lvs,pex`` at commit f087886
+                                                           --only drc,lvs,pex`` at commit a5599e7
 lvs        16 devices, 7 ports     293 devices, 11 ports
 pex        204.5 fF of wiring, 85  2 689 fF of wiring,
            wire resistors          1 953 wire resistors
@@ -357,6 +357,14 @@ two earlier netlists converged to the transient's levels without the transient o
 every node at NaN, so neither setting serves every point. The loop figures at those two points therefore stand on an
 operating point 0.33 and 0.15 % off in current, an open weakness of the bench (signoff/pending, plan:bench:loop_op).
 
+On the core extracted from the two-tier steering the deck's operating point fails outright at typical with both outputs
+at 1.0 V and at 1.75 V. Newton's method ends with every node at NaN, gmin and source stepping fail, and the transient
+operating point stops on a timestep too small at an HBT, so those two runs give no figure. The same deck at typical and
+1.0 V converges by Newton's method on the core extracted from the earlier steering (65.05 degrees, 79.90 dB). It fails
+in the same way on the cores of the first two-tier layout (commit cdd8611) and of the present one without its p+ rung.
+The failing netlist has the same named nets as the earlier one and no net without a resistive path that the earlier
+one lacks, and every piece of VSS reaches the VSS port through wiring resistance.
+
 Results
 -------
 
@@ -392,6 +400,36 @@ start-up settling after IIN            3 us             4 us             2 us   
 largest HBT VCE in start-up            1.245 V          1.080 V          1.404 V          1.5 V       met
 =====================================  ===============  ===============  ===============  ==========  =======
 
+The two-tier steering changes the extracted core. ``signoff run signoff/divider.toml -j 3`` at commit a5599e7, run
+under ``taskset -c 2-4`` outside CI, gave the figures below, and every planted fault was caught. The loop rows end in
+an error, because the loop deck gave no figure at typical with both outputs at 1.0 V and at 1.75 V (Solver). The held
+figures of OUT3 at typical and of both outputs at slow_cold come from the held transient.
+
+=====================================  ===============  ===============  ===============  ==========  =======
+figure                                 typical          slow_cold        fast_hot         limit       row
+=====================================  ===============  ===============  ===============  ==========  =======
+compliance, held                       0.221 ppm/V      0.085 ppm/V      0.229 ppm/V      100 ppm/V
+compliance, commutating at 0.3 ns      13.86 ppm/V      41.30 ppm/V      20.22 ppm/V      100 ppm/V   met
+smallest HBT VCE                       0.489 V          0.517 V          0.453 V          0.4 V       met
+largest HBT VCE                        0.682 V          0.776 V          0.538 V          1.5 V       met
+loop phase margin at 1.0/1.75/2.5 V    67.5 deg at      65.9/67.5/67.5   65.9/66.5/66.5   60 deg      error
+                                       2.5 V only       deg              deg
+loop gain at 1.0/1.75/2.5 V            80.5 dB at       78.0/79.0/79.0   60.0/61.1/61.1   40 dB       error
+                                       2.5 V only       dB               dB
+loop unity-gain frequency              4.8 MHz          5.3 to 5.7 MHz   3.7 to 3.8 MHz
+held movement of S3, 1.0 to 1.1 V      0.011 mV/V       0.006 mV/V       0.024 mV/V       1 mV/V      met
+regulator offset, sigma of 60 samples  0.68 mV (XR3),                                     0.8 mV      met
+                                       0.57 mV (XR4)
+ratio at 0.1 ns overlap                7.27 ppm         7.52 ppm         7.65 ppm         200 ppm     met
+ratio at 0.3 ns overlap                1.95 ppm         2.61 ppm         1.76 ppm         200 ppm     met
+ratio at 0.5 ns overlap                1.84 ppm         2.52 ppm         1.57 ppm         200 ppm     met
+ratio, 6 mismatch samples at 0.3 ns    0.5 to 41.7      0.7 to 42.4                       200 ppm     met
+                                       ppm              ppm
+supply, VDD with IIN from it           230.3 uA         229.5 uA         231.5 uA         260 uA      met
+start-up settling after IIN            4 us             4 us             2 us             20 us       met
+largest HBT VCE in start-up            1.256 V          1.091 V          1.404 V          1.5 V       met
+=====================================  ===============  ===============  ===============  ==========  =======
+
 The commutating slope did not repeat from run to run while the steering's tracks followed a set's order. At typical it
 was 7.18, 19.10 and 21.38 ppm/V in the runs of commits f3b2b64, 97a89c9 and d63f2ba, and 22.19, 36.85 and 22.04 ppm/V at
 slow_cold. The cores were not the same: the routing channel of the steering packed nets of one reach in the order of a
@@ -403,15 +441,15 @@ give the same layouts, and tests/test_clock_layout.py packs five nets of one rea
 one order. Whether the track order accounts for all of the earlier scatter is not shown. The largest step lay between
 1.1 and 1.0 V at slow_cold and between 1.3 and 1.2 V at fast_hot in all three earlier runs.
 
-The commutating slope, 150 to 271 ppm/V with plain cascodes, now lies under 40 % of the limit in every run. It is still
-set by the steps at the bottom of the range, where the lower cascode works in triode, while S3 itself does not move (the
-held slope is under 0.3 ppm/V). A likely cause is that the switch edges see a different impedance at S3 than at S4
-there, so that the share of each switch's channel charge that stays with its output changes. No run has separated it.
-The loop gain at fast_hot is 17 dB below the other corners. Before the clamp XK had its own NWell on the output it was
-77.4 to 77.7 dB there (the first extracted run of the regulators, commit 7211366), so the clamp and its well load the
-output at 125 C, below the clamp's threshold. The ratio under mismatch comes from the regulators' offsets, as the plan's
-budget gives it. Its largest sample, 35.7 ppm, lies in the budget's 95 ppm of collector charge and overlap at three
-sigma.
+The commutating slope, 150 to 271 ppm/V with plain cascodes, now lies under 42 % of the limit in every run, the largest
+being 41.30 ppm/V at slow_cold on the two-tier steering. It is still set by the steps at the bottom of the range, where
+the lower cascode works in triode, while S3 itself does not move (the held slope is under 0.3 ppm/V). A likely cause is
+that the switch edges see a different impedance at S3 than at S4 there, so that the share of each switch's channel
+charge that stays with its output changes. No run has separated it. The loop gain at fast_hot is 17 dB below the other
+corners. Before the clamp XK had its own NWell on the output it was 77.4 to 77.7 dB there (the first extracted run of
+the regulators, commit 7211366), so the clamp and its well load the output at 125 C, below the clamp's threshold. The
+ratio under mismatch comes from the regulators' offsets, as the plan's budget gives it. Its largest sample, 35.7 ppm
+(42.4 ppm on the two-tier steering), lies in the budget's 95 ppm of collector charge and overlap at three sigma.
 
 The start-up settles in 2 to 4 us, against 1 us with plain cascodes, because the regulators' shared IB node settles
 with a time constant of about 1 us (doc/design_review.rst, RG4). The start-up margin is 96 mV at fast_hot.

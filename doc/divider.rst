@@ -28,7 +28,7 @@ Area
 ----
 
 The locked limit on the divider is 20 000 um2. The drawn parts already pass it, so the area row stands in
-signoff/pending with the figures below from ``signoff run signoff/divider.toml`` at commit f087886.
+signoff/pending with the figures below from ``signoff run signoff/divider.toml`` at commit a5599e7.
 
 =========  ===========  ============================================================
 cell       area, um2    note
