@@ -58,24 +58,44 @@ kit's PCell with its fingers joined by a poly bar and a Metal1 strap above them,
 and its drains on one above. The drain bus of each device and the source bus of the device over it lie at the same
 height and merge, and a Metal2 strip along each pair of switch drains joins them to the narrower lower cascode. The
 gates are led past the fingers to Metal3, and G2 and SWB run on Metal3 between the two columns, SWA on Metal4 over
-them. CA runs on Metal3 below the switches and CB on Metal4 over their source buses. Each regulator lies outside its
-column, the two mirror images of each other about the centre line. Its folding sinks run in two rows along the bottom
-and its other devices in a row above them, in three NWells (the clamp's on its output, the loads' and the tail's on
-VDD, the pair's on T), and every terminal is led to one routing channel whose tracks run the steering's width. G1 is
-the lowest track. A p+ ring on VSS surrounds the cell.
+them. CA runs on Metal3 below the switches and CB on Metal4 over their source buses.
+
+The two regulators are mirror images of each other about the centre line, and each lies in two tiers about one routing
+channel that runs the steering's width. In the lower tier its sinks lie beside the column, one 40 um finger to a row,
+so that each three-finger sink, 121 um long as one PCell, takes three rows 41 um wide. The stack holds the three
+fingers of XNV, the three of XNS and, on top, XBN beside OUT3's column or XBC beside OUT4's. Every other row is
+flipped, so that neighbouring rows share their VSS source bus, or their drain bus where both are on FV or both on FS,
+and Metal3 spines join the stack's gates and buses. XCV sits between the stack and the upper cascode, over the lower
+cascode's drain bus. The upper tier holds the PMOS. The supply block on the centre line has one NWell on VDD for both
+regulators, with the tails in its lower row and the loads either side of XBP in its upper row. Further out lie the
+clamp in its own NWell on the output, XCS, and the pair in its NWell on T. The gate capacitor XC is turned a quarter,
+with its fingers along the row, and lies over the supply block and the clamp's well. Every terminal is led on Metal3 to
+a Metal4 track of the channel, and G1 is the lowest track. A p+ ring on VSS surrounds the cell. A p+ rung joined to the
+ring's sides runs under the channel, because the upper cascodes lie more than the 20 um of rule LU.b from the ring.
 
 =========  ==================================================================================
-check      result (``signoff run signoff/divider.toml``)
+check      result (``signoff run signoff/divider.toml --only drc,lvs,pex``, commit a5599e7)
 =========  ==================================================================================
 drc        clean in the kit's KLayout deck
 lvs        33 devices and 16 ports match
-pex        1 048 fF of wiring capacitance and 489 wire resistors
-area       14 746 um2 (292.9 um by 50.35 um)
+pex        790.1 fF of wiring capacitance and 500 wire resistors
+area       8 709 um2 (117.7 um by 74.0 um)
 =========  ==================================================================================
 
-The area is six times the plan's 2 400 um2 for the steering with its regulators. The folding sinks, 40 um long in three
-fingers, are about 121 um wide each as drawn and set the width, and the regulators' gate area alone is about
-2 320 um2. The area row of the divider (signoff/pending: divider:spec:area) is taken up with the divider cell.
+The area is 3.6 times the plan's 2 400 um2 for the steering with its regulators. The earlier layout, with each
+regulator beside its column and its sinks in two rows 121 um long, took 14 746 um2 (292.9 um by 50.35 um). The width is
+now that of the columns with a sink stack either side, 36.5 um less than the mirror's, and the height is made up as
+below. The regulators' gate area alone is about 2 320 um2. The area row of the divider (signoff/pending:
+divider:spec:area) is taken up with the divider cell.
+
+=================================  =======
+part                               height
+=================================  =======
+columns and sink stacks            36.5 um
+rung and channel of eleven tracks  9.6 um
+pair, with fingers 20 um wide      23.8 um
+ring, top and bottom               4.1 um
+=================================  =======
 
 Regulators
 ----------
@@ -179,27 +199,29 @@ Layout of the core
 
 The steering lies centred over the mirror, 6.2 um above its outline, and the bias lies right of the mirror with its
 ring abutting the mirror's guard ring, so the three grounds are joined by the rings and by two Metal1 straps across the
-gap. CA and CB leave the mirror's left and right Metal5 buses and take mirror-image paths, up into the gap, along one
-Metal4 row and up a Metal5 riser to the far end of the steering's CA or CB line. G1 and G2 rise on Metal5 from their
-bias tracks, run left along their own Metal4 rows in the gap and rise either side of the steering's centre line. IIN
-leaves the pad of the mirror's right IIN bus on row 7 on Metal4 and drops onto the bias's IIN track. Every port is
-labelled in the top cell on the subcells' metal.
+gap, 4 um inside the ends of the steering's ring. CA and CB leave the mirror's left and right Metal5 buses and take
+mirror-image paths, up into the gap, along one Metal4 row and up a Metal5 riser to the far end of the steering's CA or
+CB line. G1 and G2 rise on Metal5 from their bias tracks, run left along their own Metal4 rows in the gap and rise
+either side of the steering's centre line. VS, IB and VDD rise on Metal5 from their bias tracks past the steering's
+right end to the height of their steering tracks, and Metal4 runs from each riser across the ring into the end of its
+track. IIN leaves the pad of the mirror's right IIN bus on row 7 on Metal4 and drops onto the bias's IIN track. Every
+port is labelled in the top cell on the subcells' metal, and A3, A4, GL3 and GL4 apart on the steering's metal.
 
 =========  ======================  ======================  ==========================================
 check      bias                    core                    run
 =========  ======================  ======================  ==========================================
-drc        clean                   clean                   signoff run signoff/divider.toml with
-lvs        16 devices, 7 ports     293 devices, 11 ports   --only drc,lvs,pex at the merges of the
-pex        204.5 fF of wiring, 85  2 933 fF of wiring,     regulators' layouts (commits e01f09a and
-           wire resistors          2 100 wire resistors    b9d9b81)
-area       4 738 um2               44 130 um2
+drc        clean                   clean                   ``signoff run signoff/divider.toml
+                                                           --only drc,lvs,pex`` at commit a5599e7
+lvs        16 devices, 7 ports     293 devices, 11 ports
+pex        204.5 fF of wiring, 85  2 689 fF of wiring,
+           wire resistors          1 953 wire resistors
+area       4 738 um2               39 666 um2
 =========  ======================  ======================  ==========================================
 
-Of the core's 44 130 um2 the mirror takes 13 630, the steering with its regulators 14 746 and the bias 4 738, and the
-rest is room left beside the steering and above the bias. The steering now overhangs the mirror by about 70 um on the
-left. The divider's limit is 20 000 um2 (signoff/pending: divider:spec:area). The core routes VS, IB and VDD from their
-bias tracks on Metal5 risers into the steering's tracks, which run the steering's width, and labels A3, A4, GL3 and
-GL4 apart on the steering's metal.
+The core is 235.7 um by 168.3 um. Of its 39 666 um2 the mirror takes 13 630, the steering with its regulators 8 709 and
+the bias 4 738. The steering lies within the mirror's width, but the bias, 82.0 um wide, still lies right of the
+mirror, so the core is 81.5 um wider than the mirror and the room over the bias is empty. With the earlier steering the
+core was 305.0 um by 144.7 um (44 130 um2). The divider's limit is 20 000 um2 (signoff/pending: divider:spec:area).
 
 Benches
 -------
@@ -335,6 +357,14 @@ two earlier netlists converged to the transient's levels without the transient o
 every node at NaN, so neither setting serves every point. The loop figures at those two points therefore stand on an
 operating point 0.33 and 0.15 % off in current, an open weakness of the bench (signoff/pending, plan:bench:loop_op).
 
+On the core extracted from the two-tier steering the deck's operating point fails outright at typical with both outputs
+at 1.0 V and at 1.75 V. Newton's method ends with every node at NaN, gmin and source stepping fail, and the transient
+operating point stops on a timestep too small at an HBT, so those two runs give no figure. The same deck at typical and
+1.0 V converges by Newton's method on the core extracted from the earlier steering (65.05 degrees, 79.90 dB). It fails
+in the same way on the cores of the first two-tier layout (commit cdd8611) and of the present one without its p+ rung.
+The failing netlist has the same named nets as the earlier one and no net without a resistive path that the earlier
+one lacks, and every piece of VSS reaches the VSS port through wiring resistance.
+
 Results
 -------
 
@@ -370,6 +400,36 @@ start-up settling after IIN            3 us             4 us             2 us   
 largest HBT VCE in start-up            1.245 V          1.080 V          1.404 V          1.5 V       met
 =====================================  ===============  ===============  ===============  ==========  =======
 
+The two-tier steering changes the extracted core. ``signoff run signoff/divider.toml -j 3`` at commit a5599e7, run
+under ``taskset -c 2-4`` outside CI, gave the figures below, and every planted fault was caught. The loop rows end in
+an error, because the loop deck gave no figure at typical with both outputs at 1.0 V and at 1.75 V (Solver). The held
+figures of OUT3 at typical and of both outputs at slow_cold come from the held transient.
+
+=====================================  ===============  ===============  ===============  ==========  =======
+figure                                 typical          slow_cold        fast_hot         limit       row
+=====================================  ===============  ===============  ===============  ==========  =======
+compliance, held                       0.221 ppm/V      0.085 ppm/V      0.229 ppm/V      100 ppm/V
+compliance, commutating at 0.3 ns      13.86 ppm/V      41.30 ppm/V      20.22 ppm/V      100 ppm/V   met
+smallest HBT VCE                       0.489 V          0.517 V          0.453 V          0.4 V       met
+largest HBT VCE                        0.682 V          0.776 V          0.538 V          1.5 V       met
+loop phase margin at 1.0/1.75/2.5 V    67.5 deg at      65.9/67.5/67.5   65.9/66.5/66.5   60 deg      error
+                                       2.5 V only       deg              deg
+loop gain at 1.0/1.75/2.5 V            80.5 dB at       78.0/79.0/79.0   60.0/61.1/61.1   40 dB       error
+                                       2.5 V only       dB               dB
+loop unity-gain frequency              4.8 MHz          5.3 to 5.7 MHz   3.7 to 3.8 MHz
+held movement of S3, 1.0 to 1.1 V      0.011 mV/V       0.006 mV/V       0.024 mV/V       1 mV/V      met
+regulator offset, sigma of 60 samples  0.68 mV (XR3),                                     0.8 mV      met
+                                       0.57 mV (XR4)
+ratio at 0.1 ns overlap                7.27 ppm         7.52 ppm         7.65 ppm         200 ppm     met
+ratio at 0.3 ns overlap                1.95 ppm         2.61 ppm         1.76 ppm         200 ppm     met
+ratio at 0.5 ns overlap                1.84 ppm         2.52 ppm         1.57 ppm         200 ppm     met
+ratio, 6 mismatch samples at 0.3 ns    0.5 to 41.7      0.7 to 42.4                       200 ppm     met
+                                       ppm              ppm
+supply, VDD with IIN from it           230.3 uA         229.5 uA         231.5 uA         260 uA      met
+start-up settling after IIN            4 us             4 us             2 us             20 us       met
+largest HBT VCE in start-up            1.256 V          1.091 V          1.404 V          1.5 V       met
+=====================================  ===============  ===============  ===============  ==========  =======
+
 The commutating slope did not repeat from run to run while the steering's tracks followed a set's order. At typical it
 was 7.18, 19.10 and 21.38 ppm/V in the runs of commits f3b2b64, 97a89c9 and d63f2ba, and 22.19, 36.85 and 22.04 ppm/V at
 slow_cold. The cores were not the same: the routing channel of the steering packed nets of one reach in the order of a
@@ -381,15 +441,15 @@ give the same layouts, and tests/test_clock_layout.py packs five nets of one rea
 one order. Whether the track order accounts for all of the earlier scatter is not shown. The largest step lay between
 1.1 and 1.0 V at slow_cold and between 1.3 and 1.2 V at fast_hot in all three earlier runs.
 
-The commutating slope, 150 to 271 ppm/V with plain cascodes, now lies under 40 % of the limit in every run. It is still
-set by the steps at the bottom of the range, where the lower cascode works in triode, while S3 itself does not move (the
-held slope is under 0.3 ppm/V). A likely cause is that the switch edges see a different impedance at S3 than at S4
-there, so that the share of each switch's channel charge that stays with its output changes. No run has separated it.
-The loop gain at fast_hot is 17 dB below the other corners. Before the clamp XK had its own NWell on the output it was
-77.4 to 77.7 dB there (the first extracted run of the regulators, commit 7211366), so the clamp and its well load the
-output at 125 C, below the clamp's threshold. The ratio under mismatch comes from the regulators' offsets, as the plan's
-budget gives it. Its largest sample, 35.7 ppm, lies in the budget's 95 ppm of collector charge and overlap at three
-sigma.
+The commutating slope, 150 to 271 ppm/V with plain cascodes, now lies under 42 % of the limit in every run, the largest
+being 41.30 ppm/V at slow_cold on the two-tier steering. It is still set by the steps at the bottom of the range, where
+the lower cascode works in triode, while S3 itself does not move (the held slope is under 0.3 ppm/V). A likely cause is
+that the switch edges see a different impedance at S3 than at S4 there, so that the share of each switch's channel
+charge that stays with its output changes. No run has separated it. The loop gain at fast_hot is 17 dB below the other
+corners. Before the clamp XK had its own NWell on the output it was 77.4 to 77.7 dB there (the first extracted run of
+the regulators, commit 7211366), so the clamp and its well load the output at 125 C, below the clamp's threshold. The
+ratio under mismatch comes from the regulators' offsets, as the plan's budget gives it. Its largest sample, 35.7 ppm
+(42.4 ppm on the two-tier steering), lies in the budget's 95 ppm of collector charge and overlap at three sigma.
 
 The start-up settles in 2 to 4 us, against 1 us with plain cascodes, because the regulators' shared IB node settles
 with a time constant of about 1 us (doc/design_review.rst, RG4). The start-up margin is 96 mV at fast_hot.
