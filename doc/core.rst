@@ -210,8 +210,8 @@ port is labelled in the top cell on the subcells' metal, and A3, A4, GL3 and GL4
 =========  ======================  ======================  ==========================================
 check      bias                    core                    run
 =========  ======================  ======================  ==========================================
-drc        clean                   clean                   ``signoff run signoff/divider.toml
-                                                           --only drc,lvs,pex`` at commit a5599e7
+drc        clean                   clean                   signoff run signoff/divider.toml -j 6 at
+                                                           commit 79348b4
 lvs        16 devices, 7 ports     293 devices, 11 ports
 pex        204.5 fF of wiring, 85  2 689 fF of wiring,
            wire resistors          1 953 wire resistors
@@ -346,89 +346,67 @@ its held transient. The clock deck stays on Sparse 1.3 too. With KLU the planted
 deck at ss_shifter at 411 ns (timestep too small) in the CI run of commit 6cebe2f, so clock_toggle gave no value and
 the fault was not caught, where Sparse 1.3 runs the same deck and netlist to its end.
 
-The loop deck's operating point fails Newton's method from the power-up levels at typical and fast_hot, with either
-solver. ngspice then tries gmin stepping, source stepping and last its transient operating point, which it leaves
-unrefined, and each ``ac`` analysis repeats the search. The deck takes the point that it prints where I3 + I4 passes the
-guard of 2 %, whichever way it was reached. In the CI run of commit 6cebe2f, the points at typical and 1.0 V and at fast_hot and
-2.5 V came from the transient operating point, with I3 + I4 of 201.38 and 202.57 uA, where gmin stepping and the
-power-up transient give 202.05 and 202.26 uA; the other points converged by Newton's method (slow_cold) or by gmin
-stepping to the transient's levels. With vntol at its default of 1 uV in place of 1 nV, 16 of the 18 operating points of
-two earlier netlists converged to the transient's levels without the transient operating point, and two stopped with
-every node at NaN, so neither setting serves every point. The loop figures at those two points therefore stand on an
-operating point 0.33 and 0.15 % off in current, an open weakness of the bench (signoff/pending, plan:bench:loop_op).
+The loop deck takes ngspice's transient operating point by Gear's method from zero, 40 us in steps of 100 ns, and skips
+Newton's method, gmin stepping and source stepping (``optran 0 0 0 100n 40u 0`` with ``method=gear``). Newton's method
+from the power-up levels failed at typical and fast_hot on the R-C core, and on the core of the two-tier steering it
+ended with every node at NaN at typical with both outputs at 1.0 V and 1.75 V. The transient operating point that
+ngspice then fell back on was trapezoidal. It left I3 + I4 0.33 % low at typical in the CI run of commit 6cebe2f, and
+started from zero it left I3 3.4 % low on the earlier core and 4.3 % low on the two-tier one, where the nodes of the
+mirror's VSS wiring lay at twice their level while the named nets lay within 0.2 mV of the power-up run (op decks on
+the netlists of the two steerings, outside signoff, not kept). The likely cause is the trapezoidal rule's undamped
+ringing on the wiring's fast modes. On the extracted core of ``signoff run signoff/divider.toml -j 6`` at commit
+79348b4 (the two-tier steering) with both outputs at 1.75 V, Newton's method from the power-up levels converges at
+slow_cold and fast_hot and fails at typical. Where it converges, the Gear transient operating point gives the same I3
+and I4 within 2e-10 and the same S3, S4 and VS within 1 nV (I3 100.912189 uA at slow_cold, 101.077905 uA at fast_hot).
+At IB, which settles slowest, runs of 40 and 80 us agree within 0.1 nV and a run of 20 us lies 26 nV lower, and the
+nodesets leave the result unchanged (the two-tier core at typical and 1.0 V).
 
-On the core extracted from the two-tier steering the deck's operating point fails outright at typical with both outputs
-at 1.0 V and at 1.75 V. Newton's method ends with every node at NaN, gmin and source stepping fail, and the transient
-operating point stops on a timestep too small at an HBT, so those two runs give no figure. The same deck at typical and
-1.0 V converges by Newton's method on the core extracted from the earlier steering (65.05 degrees, 79.90 dB). It fails
-in the same way on the cores of the first two-tier layout (commit cdd8611) and of the present one without its p+ rung.
-The failing netlist has the same named nets as the earlier one and no net without a resistive path that the earlier
-one lacks, and every piece of VSS reaches the VSS port through wiring resistance.
+The bench requires that the point came from the transient operating point, that I3 + I4 passes the guard of 2 % against
+IIN, and that it lies within 0.05 % of I3 + I4 at the end of the 12 us power-up run. In the run of commit 79348b4 the
+nine points lie within 3e-7 of the power-up run. Each ``ac`` analysis repeats the operating point, about 5 s at
+typical.
 
 Results
 -------
 
-The rows run on the extracted core of the default chip in ``signoff run signoff/divider.toml``, and the figures below
-come from the CI run of commit 6cebe2f under ``taskset -c 0,1`` (README, "CI"). The held slopes are printed by the
-compliance bench into its command.log. At typical and slow_cold the held figure of OUT4 comes from the held transient,
-because its DC sweep fell back on it. A second run of the same commit's benches on the same sources (the working tree
-before the commit) gave the same figures to every printed digit.
-
-=====================================  ===============  ===============  ===============  ==========  =======
-figure                                 typical          slow_cold        fast_hot         limit       row
-=====================================  ===============  ===============  ===============  ==========  =======
-compliance, held                       0.169 ppm/V      0.068 ppm/V      0.226 ppm/V      100 ppm/V
-compliance, commutating at 0.3 ns      27.81 ppm/V      29.76 ppm/V      18.05 ppm/V      100 ppm/V   met
-largest commutating step               1.1 to 1.0 V     1.1 to 1.0 V     1.3 to 1.2 V
-smallest HBT VCE                       0.490 V          0.519 V          0.453 V          0.4 V       met
-largest HBT VCE                        0.682 V          0.776 V          0.537 V          1.5 V       met
-loop phase margin at 1.0/1.75/2.5 V    65.1/66.3/66.4   64.9/66.2/66.3   64.7/65.5/66.1   60 deg      met
-                                       deg              deg              deg
-loop gain at 1.0/1.75/2.5 V            79.9/80.6/80.6   78.0/79.0/79.0   60.0/61.1/61.0   40 dB       met
-                                       dB               dB               dB
-loop unity-gain frequency              4.7 to 4.8 MHz   5.3 to 5.7 MHz   3.7 to 3.8 MHz
-held movement of S3, 1.0 to 1.1 V      0.010 mV/V       0.006 mV/V       0.020 mV/V       1 mV/V      met
-regulator offset, sigma of 60 samples  0.66 mV (XR3),                                     0.8 mV      met
-                                       0.70 mV (XR4)
-ratio at 0.1 ns overlap                8.26 ppm         8.53 ppm         8.56 ppm         200 ppm     met
-ratio at 0.3 ns overlap                0.55 ppm         1.64 ppm         0.09 ppm         200 ppm     met
-ratio at 0.5 ns overlap                0.73 ppm         1.75 ppm         0.007 ppm        200 ppm     met
-ratio, 6 mismatch samples at 0.3 ns    5.1 to 35.7      3.0 to 35.6                       200 ppm     met
-                                       ppm              ppm
-supply, VDD with IIN from it           230.8 uA         230.0 uA         232.1 uA         260 uA      met
-start-up settling after IIN            3 us             4 us             2 us             20 us       met
-largest HBT VCE in start-up            1.245 V          1.080 V          1.404 V          1.5 V       met
-=====================================  ===============  ===============  ===============  ==========  =======
-
-The two-tier steering changes the extracted core. ``signoff run signoff/divider.toml -j 3`` at commit a5599e7, run
-under ``taskset -c 2-4`` outside CI, gave the figures below, and every planted fault was caught. The loop rows end in
-an error, because the loop deck gave no figure at typical with both outputs at 1.0 V and at 1.75 V (Solver). The held
-figures of OUT3 at typical and of both outputs at slow_cold come from the held transient.
+The rows run on the extracted core of the default chip in ``signoff run signoff/divider.toml``. The figures below come
+from ``signoff run signoff/divider.toml -j 6`` at commit 79348b4, the two-tier steering with the loop deck's Gear
+operating point, run outside CI, in which every planted fault was caught. The held slopes are printed by the compliance
+bench into its command.log. At typical the held figure of OUT3, and at slow_cold those of both outputs, come from the
+held transient, because the DC sweeps fell back on it. The largest commutating step is read from the charges that the
+commutating run prints, whose six digits resolve about 0.5 ppm/V. Every figure but the loop's is the same to the printed
+digit as in the run of commit a5599e7, whose loop deck still took Newton's method.
 
 =====================================  ===============  ===============  ===============  ==========  =======
 figure                                 typical          slow_cold        fast_hot         limit       row
 =====================================  ===============  ===============  ===============  ==========  =======
 compliance, held                       0.221 ppm/V      0.085 ppm/V      0.229 ppm/V      100 ppm/V
 compliance, commutating at 0.3 ns      13.86 ppm/V      41.30 ppm/V      20.22 ppm/V      100 ppm/V   met
+largest commutating step               2.3 to 2.2 V     1.1 to 1.0 V     1.3 to 1.2 V
 smallest HBT VCE                       0.489 V          0.517 V          0.453 V          0.4 V       met
 largest HBT VCE                        0.682 V          0.776 V          0.538 V          1.5 V       met
-loop phase margin at 1.0/1.75/2.5 V    67.5 deg at      65.9/67.5/67.5   65.9/66.5/66.5   60 deg      error
-                                       2.5 V only       deg              deg
-loop gain at 1.0/1.75/2.5 V            80.5 dB at       78.0/79.0/79.0   60.0/61.1/61.1   40 dB       error
-                                       2.5 V only       dB               dB
-loop unity-gain frequency              4.8 MHz          5.3 to 5.7 MHz   3.7 to 3.8 MHz
+loop phase margin at 1.0/1.75/2.5 V    65.9/67.9/68.6   66.0/68.1/68.0   66.1/67.5/66.9   60 deg      met
+                                       deg              deg              deg
+loop gain at 1.0/1.75/2.5 V            80.0/80.4/80.3   77.9/78.8/78.8   59.9/60.9/61.0   40 dB       met
+                                       dB               dB               dB
+loop unity-gain frequency              4.7 to 4.8 MHz   5.3 to 5.7 MHz   3.7 to 3.8 MHz
 held movement of S3, 1.0 to 1.1 V      0.011 mV/V       0.006 mV/V       0.024 mV/V       1 mV/V      met
 regulator offset, sigma of 60 samples  0.68 mV (XR3),                                     0.8 mV      met
                                        0.57 mV (XR4)
 ratio at 0.1 ns overlap                7.27 ppm         7.52 ppm         7.65 ppm         200 ppm     met
 ratio at 0.3 ns overlap                1.95 ppm         2.61 ppm         1.76 ppm         200 ppm     met
 ratio at 0.5 ns overlap                1.84 ppm         2.52 ppm         1.57 ppm         200 ppm     met
-ratio, 6 mismatch samples at 0.3 ns    0.5 to 41.7      0.7 to 42.4                       200 ppm     met
+ratio, 6 mismatch samples at 0.3 ns    0.54 to 41.7     0.70 to 42.4                      200 ppm     met
                                        ppm              ppm
 supply, VDD with IIN from it           230.3 uA         229.5 uA         231.5 uA         260 uA      met
 start-up settling after IIN            4 us             4 us             2 us             20 us       met
 largest HBT VCE in start-up            1.256 V          1.091 V          1.404 V          1.5 V       met
 =====================================  ===============  ===============  ===============  ==========  =======
+
+With the earlier steering, one 292.9 um wide row, the CI run of commit 6cebe2f gave a commutating slope of 27.81, 29.76
+and 18.05 ppm/V, ratios of 8.26 to 8.56 ppm at 0.1 ns and 0.09 to 1.64 ppm at 0.3 ns, a largest mismatch sample of
+35.7 ppm, phase margins 1 to 2 degrees lower on its older operating point, and start-up in 3 us at typical. The VCE,
+loop gain and supply figures lay within 0.012 V, 1 dB and 1 uA of those above.
 
 The commutating slope did not repeat from run to run while the steering's tracks followed a set's order. At typical it
 was 7.18, 19.10 and 21.38 ppm/V in the runs of commits f3b2b64, 97a89c9 and d63f2ba, and 22.19, 36.85 and 22.04 ppm/V at
@@ -442,14 +420,15 @@ one order. Whether the track order accounts for all of the earlier scatter is no
 1.1 and 1.0 V at slow_cold and between 1.3 and 1.2 V at fast_hot in all three earlier runs.
 
 The commutating slope, 150 to 271 ppm/V with plain cascodes, now lies under 42 % of the limit in every run, the largest
-being 41.30 ppm/V at slow_cold on the two-tier steering. It is still set by the steps at the bottom of the range, where
-the lower cascode works in triode, while S3 itself does not move (the held slope is under 0.3 ppm/V). A likely cause is
+being 41.30 ppm/V at slow_cold on the two-tier steering. At slow_cold and fast_hot it is set by the steps at the bottom
+of the range, where the lower cascode works in triode, while S3 itself does not move (the held slope is under 0.3
+ppm/V). At typical the largest step now lies between 2.3 and 2.2 V, and the step from 1.1 to 1.0 V gives 8.4 ppm/V. A likely cause is
 that the switch edges see a different impedance at S3 than at S4 there, so that the share of each switch's channel
 charge that stays with its output changes. No run has separated it. The loop gain at fast_hot is 17 dB below the other
 corners. Before the clamp XK had its own NWell on the output it was 77.4 to 77.7 dB there (the first extracted run of
 the regulators, commit 7211366), so the clamp and its well load the output at 125 C, below the clamp's threshold. The
-ratio under mismatch comes from the regulators' offsets, as the plan's budget gives it. Its largest sample, 35.7 ppm
-(42.4 ppm on the two-tier steering), lies in the budget's 95 ppm of collector charge and overlap at three sigma.
+ratio under mismatch comes from the regulators' offsets, as the plan's budget gives it. Its largest sample, 42.4 ppm
+(35.7 ppm on the earlier steering), lies in the budget's 95 ppm of collector charge and overlap at three sigma.
 
 The start-up settles in 2 to 4 us, against 1 us with plain cascodes, because the regulators' shared IB node settles
 with a time constant of about 1 us (doc/design_review.rst, RG4). The start-up margin is 96 mV at fast_hot.

@@ -65,7 +65,50 @@ Area
 The locked limit on the divider is 20 000 um2. ``signoff run signoff/divider.toml`` measures every cell, and the
 divider misses the limit by 30 429 um2. The row stands in signoff/pending with the figure below.
 
-=============================  =========  ==========  ========================================
+=============================  =========  ==========  ===============================================
+part                           area, um2  budget      note
+=============================  =========  ==========  ===============================================
+mirror                         13 630     13 630      unit grid, dummy ring, guard ring, resistor row
+steering with its regulators   14 746     2 400       292.9 by 50.35 um, wider than the mirror
+bias                           4 738      1 600
+clock                          1 868      1 400
+gaps and top-level wiring      15 447     900         the divider's area less the four parts
+divider                        50 429     19 930      limit 20 000
+=============================  =========  ==========  ===============================================
+
+The figures come from ``signoff run signoff/divider.toml --only drc,lvs,pex`` on the build of the commit that adds the
+divider cell. The steering sets the divider's width: its regulators lie beside the cascode columns, and each regulator's
+folding sinks XNV and XNS (W 6 um, L 40 um, three fingers) are laid with their 40 um gates along the row. The gate area
+of the steering's devices alone is about 2 300 um2, so its budget cannot be met with the regulators as sized.
+
+Attempts on the area
+~~~~~~~~~~~~~~~~~~~~
+
+1. The parts as drawn for the regulated core, with the clock placed over the steering inside the core's width:
+   50 429 um2.
+2. The steering compacted to 117.7 by 74.0 um (8 709 um2): each regulator's sinks laid a finger to a row beside the
+   cascode columns, its PMOS over a middle channel and the shared supply devices on the centre line. With it the core
+   is 235.7 by 168.3 um (39 666 um2) and the divider 44 532 um2, and DRC, LVS and pex of every cell pass (``signoff run
+   signoff/divider.toml --only drc,lvs,pex`` on a trial merge with the divider cell). It is not taken: in a full
+   ``signoff run`` of the compacted core the loop bench's operating point at typical with both outputs at 1.0 V failed,
+   so core_loop_phase_margin and core_loop_gain gave no value there. With vntol at 1 uV that operating point, and the
+   one at 1.75 V, stopped with every node at NaN. The bench's operating point is the open item plan:bench:loop_op of
+   signoff/pending, and the compacted steering waits for it.
+
+The third step is not taken either. The clock would sit beside the steering over the bias, where a region of about 104
+by 80 um is free once the steering is compacted, so the divider would keep the core's box of 39 666 um2. Its SWA, SWB
+and VDD would then reach the steering on TopMetal1 runs that turn a corner, at 3.4 um pitch.
+
+The plan's fallback is a mirror of k = 48 at V_RE = 0.30 V. The sizing mode cannot draw it yet, because the floorplan
+fills whole rows and 48 units in each of A and B do not fill 8 rows. For 48 units with segments of the drawn family
+(rppd 2 um wide, 21.385 um a leg, 3 bends) ``sizing.predict`` gives a three-sigma D of 0.726 % at fast_hot and 0.548 %
+at typical, against the limit of 1 %. The sizing mode's plain-stack estimate of the lowest output at V_RE = 0.30 V is
+1.010 V, 10 mV over the 1.0 V that the compliance row needs. That estimate does not model the regulated cascodes. On the
+extracted regulated core at slow_cold the smallest HBT VCE over the compliance sweeps is 0.518 V against the 0.4 V of
+vce_min (doc/core.rst, "Results"), and the reference level VS, which tracks V_RE, would rise by about 50 mV, which comes
+off the cascodes' headroom at OUT = 1.0 V, where the commutating slope already takes its largest steps. The step is
+proposed here and not taken.
+
 Rules for the parts not built yet
 ---------------------------------
 
