@@ -166,27 +166,26 @@ Copies of the built mirror were edited with klayout.db by a probe that was given
 sources, and the check was run on each. Eight faults were shown, and each is now caught and has a case in
 tests/test_geometry.py.
 
-==========================================================  ===============================  =========================
-case that passed or crashed                                 now                              test
-==========================================================  ===============================  =========================
-an R emitter strip, or a dummy's, cut from its plate        units: emitter windows on more   test_an_emitter_cut_from_
-                                                            than one net                     its_plate
-a Cont bar removed from a unit or a segment pin             units or segments: no contact    test_a_dummy_collector_
-                                                                                             without_contact,
-                                                                                             test_a_segment_without_
-                                                                                             contact
-an emitter window twice as wide, a segment 40 nm narrower   windows or segments: unlike the  test_a_wider_emitter_
-                                                            others                           window
-a slanted Metal4 bridge meshed as its bounding boxes        refused as unreadable            test_slanted_metal_in_a_
-                                                                                             return_is_refused
-guard sides that meet at a corner point                     guard: not closed                test_guard_sides_that_
-                                                                                             meet_at_a_point
-a segment whose VSS pin lost its vias (a traceback)         segments: not an emitter net     test_a_segment_without_
-                                                            and VSS; a segment of no group   contact takes the same
-                                                            is left out of the estimate      path
-NaN or zero current, resistance or V_RE in sizing.json      refused as unreadable            test_an_unusable_value
-a NaN pitch, a site listed twice in floorplan.json          refused as unreadable            test_an_unusable_value
-==========================================================  ===============================  =========================
+=============================================  ================================  ==========================================
+case that passed or crashed                    now                               test
+=============================================  ================================  ==========================================
+an R emitter strip, or a dummy's, cut from     units: emitter windows on more    ``test_an_emitter_cut_from_its_plate``
+its plate                                      than one net
+a Cont bar removed from a unit or a segment    units or segments: no contact     ``test_a_dummy_collector_without_contact``,
+pin                                                                              ``test_a_segment_without_contact``
+an emitter window twice as wide, a segment 40  windows or segments: unlike the   ``test_a_wider_emitter_window``
+nm narrower                                    others
+a slanted Metal4 bridge meshed as its          refused as unreadable             ``test_slanted_metal_in_a_return_is_refused``
+bounding boxes
+guard sides that meet at a corner point        guard: not closed                 ``test_guard_sides_that_meet_at_a_point``
+a segment whose VSS pin lost its vias (a       segments: not an emitter net and  ``test_a_segment_without_contact`` takes
+traceback)                                     VSS; a segment of no group is     the same path
+                                               left out of the estimate
+NaN or zero current, resistance or V_RE in     refused as unreadable             ``test_an_unusable_value``
+sizing.json
+a NaN pitch, a site listed twice in            refused as unreadable             ``test_an_unusable_value``
+floorplan.json
+=============================================  ================================  ==========================================
 
 The probe also found that a gap on pSD alone passes. The dummies' own pSD still covers 0.2 um of the guard's Activ
 there, so the p+ stays continuous, and the check is left as it is. Refining the mesh two and three times moved A - B by
