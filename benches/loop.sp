@@ -17,10 +17,9 @@ Ip3 0 GL3 0 ac 0
 Vp4 A4 GL4 0 ac 0
 Ip4 0 GL4 0 ac 0
 
-* the operating point is ngspice's transient one, by Gear from zero for 40 us in steps of 100 ns, with Newton's method,
-* gmin and source stepping skipped: from the power-up levels Newton's method failed at typical and fast_hot on the
-* R-C core, and the trapezoidal transient operating point rang, 3 % off in I3 (doc/core.rst, "Solver"); each ac
-* analysis repeats it
+* the operating point is ngspice's transient one by Gear from zero, 40 us in steps of 100 ns, with Newton's method, gmin
+* and source stepping skipped. Newton's method failed on the R-C core from the power-up levels, and the trapezoidal
+* transient operating point left I3 0.3 to 4 % low (doc/core.rst, "Solver"). Each ac analysis repeats it.
 * KLU and one OpenMP thread (doc/core.rst, "Solver")
 .option reltol=1e-5 abstol=1e-14 vntol=1e-9 method=gear klu num_threads=1
 
