@@ -5,7 +5,8 @@ from scadiv.layout.draw import METAL, Box, rect
 
 # the steering centred over the mirror, the bias right of the mirror with its ring abutting the mirror's guard; the
 # gap between the mirror and the steering holds one Metal4 row for CA and CB and one each for G1 and G2. VS, IB and VDD
-# rise straight from the bias into the steering's tracks, which run its whole width
+# rise from the bias, cross left on Metal4 rows beside the steering and rise again close to its right side into its
+# tracks, which run its whole width, so the column over the bias stays free
 ROW = 0.8
 ROW_PITCH = 1.6
 FIRST_ROW = 1.0  # over the mirror's outline
@@ -13,8 +14,8 @@ GAP = 6.2  # from the mirror's outline to the steering's ring
 RISER = 0.8  # Metal5 risers
 LINE_INSET = 0.5  # a riser's centre from the end of the steering's CA or CB line
 G_OFFSET = 1.0  # the G1 and G2 risers' centres either side of the steering's centre line
-IIN_ROW = 7  # the mirror row whose IIN pad on the right bus leads to the bias
-SUPPLIES = {"VS": 0.5, "IB": 1.0, "VDD": 0.15}  # where along its bias track each riser starts
+SUPPLIES = ("VS", "IB", "VDD")  # on rows 3, 4 and 5, their second risers from the steering outwards
+SUPPLY_SPACE = 0.6  # from the steering's ring to the nearest supply riser
 THIN = (0.05, 0.01)
 
 
@@ -101,11 +102,10 @@ class CoreLayout:
     def wire_levels(self, centre):
         """G1 and G2 from their bias tracks up past the mirror's right edge into the gap, along rows 1 and 2 to risers
         either side of the steering's centre line."""
-        picks = {"G1": 0.2, "G2": 0.8}  # where along its bias track each riser starts
         for index, net in enumerate(("G1", "G2"), start=1):
             low, high = self.row(index)
             track = self.in_bias(self.bias.tracks[net])
-            x = draw.snap(track.x0 + RISER / 2 + picks[net] * (track.width - RISER))
+            x = self.bias_riser(net)
             self.via4(x, track.y0, track.y1)
             self.riser(x, track.y0, high)
             self.via4(x, low, high)
@@ -117,34 +117,49 @@ class CoreLayout:
             self.riser(target, low, line.y1)
             self.land(target, line, level)
 
+    def bias_riser(self, net):
+        return draw.snap(self.bias_at[0] + self.bias.risers[net])
+
+    def iin_row(self):
+        """The lowest mirror row whose right IIN pad lies over the bias's channel, where the bias has no Metal4."""
+        channel_top = max(self.in_bias(track).y1 for track in self.bias.tracks.values())
+        for row in range(self.mirror.plan.rows - 1):
+            if self.mirror.iin_pad(row, "right").y0 >= channel_top + 1.0:
+                return row
+        raise ValueError("no IIN pad of the mirror lies over the bias's channel")
+
     def wire_input(self):
-        """IIN from the pad of the mirror's right bus on row IIN_ROW along Metal4 into the bias, and down a riser to
-        the bias's IIN track."""
-        pad = self.mirror.iin_pad(IIN_ROW, "right")
+        """IIN from the pad of the mirror's right bus on the row over the bias's channel along Metal4 into the bias,
+        and down a riser to the bias's IIN track."""
+        self.iin_at = self.iin_row()
+        pad = self.mirror.iin_pad(self.iin_at, "right")
         track = self.in_bias(self.bias.tracks["IIN"])
-        x = draw.snap(track.centre[0])
+        x = self.bias_riser("IIN")
         rect(self.cell, METAL[4], Box(pad.x0, pad.y0, x + RISER / 2, pad.y1))
         self.via4(x, pad.y0, pad.y1)
         self.riser(x, track.y0, pad.y1)
         self.via4(x, track.y0, track.y1)
 
     def wire_supplies(self):
-        """VS, IB and VDD up from their bias tracks on Metal5 to the steering's tracks. A riser beyond the end of its
-        track stops level with it, and Metal4 runs from the riser into the track's end."""
-        for net in ("VS", "IB", "VDD"):
+        """VS, IB and VDD up from their bias tracks on Metal5 to rows 3 to 5 over the gap, left along them on Metal4
+        to risers just right of the steering's ring, and up these to the height of the steering's tracks, where
+        Metal4 runs from each riser into its track's end."""
+        ring = self.in_steering(self.steering.ring)
+        for index, net in enumerate(SUPPLIES):
+            low, high = self.row(3 + index)
             track = self.in_bias(self.bias.tracks[net])
-            x = draw.snap(track.x0 + RISER / 2 + SUPPLIES[net] * (track.width - RISER))
-            if track.width < RISER:
-                rect(self.cell, METAL[4], Box(x - RISER / 2, track.y0, track.x1, track.y1))
+            x = self.bias_riser(net)
+            self.via4(x, track.y0, track.y1)
+            self.riser(x, track.y0, high)
+            self.via4(x, low, high)
+            beside = draw.snap(ring.x1 + SUPPLY_SPACE + RISER / 2 + index * ROW_PITCH)
+            rect(self.cell, METAL[4], Box(beside - RISER / 2, low, x + RISER / 2, high))
+            self.via4(beside, low, high)
             level, line = self.steering.pins[net]
             line = self.in_steering(line)
-            self.via4(x, track.y0, track.y1)
-            self.riser(x, track.y0, line.y1)
-            if x + RISER / 2 <= line.x1:
-                self.land(x, line, level)
-            else:
-                rect(self.cell, METAL[4], Box(line.x1 - RISER, line.y0, x + RISER / 2, line.y1))
-                self.via4(x, line.y0, line.y1)
+            self.riser(beside, low, line.y1)
+            rect(self.cell, METAL[4], Box(line.x1 - RISER, line.y0, beside + RISER / 2, line.y1))
+            self.via4(beside, line.y0, line.y1)
 
     def join_grounds(self):
         """The steering's ring to the mirror's guard by two Metal1 straps across the gap; the bias's ring abuts the
