@@ -35,9 +35,48 @@ def test_every_device_is_placed_once(built):
 def test_each_net_has_one_track_and_the_tracks_are_apart(built):
     _, layout, _ = built
     assert set(layout.tracks) == {"CR", "IIN", "PG", "VDD", "ER", "G1", "G2", "J", "SU", "VS", "IB", "VSS"}
-    heights = sorted((track.y0, track.y1) for track in layout.tracks.values())
-    for (_, top), (bottom, _) in zip(heights, heights[1:]):
-        assert bottom - top >= 0.21
+    # tracks in one row keep the space between their ends, and rows the wide-line space of Metal4
+    tracks = list(layout.tracks.values())
+    for index, track in enumerate(tracks):
+        for other in tracks[index + 1:]:
+            if max(other.y0 - track.y1, track.y0 - other.y1) < 0.24:
+                assert (track.y0, track.y1) == (other.y0, other.y1)
+                assert max(other.x0 - track.x1, track.x0 - other.x1) >= bias.TRACK_SPACE - 1e-6
+
+
+def test_the_planned_stubs_under_the_channel_are_those_drawn(built):
+    _, layout, _ = built
+    planned = layout.bottom_stubs(layout.resistors())
+    drawn = [(terminal.net, terminal.x) for terminal in layout.terminals["bottom"]]
+    assert [net for net, _ in planned] == [net for net, _ in drawn]
+    assert [x for _, x in planned] == pytest.approx([x for _, x in drawn], abs=1e-6)
+
+
+def test_the_bias_is_a_narrow_column(built):
+    _, _, top = built
+    (x0, y0), (x1, y1) = top.bounding_box()
+    assert x1 - x0 <= 50.0 and y1 - y0 <= 75.0
+
+
+def test_the_pmos_stubs_clear_the_gate_pads_of_the_row_below(built):
+    _, layout, _ = built
+    upper = [terminal for terminal in layout.terminals["top"] if terminal.pad.y0 > layout.well.y0]
+    pads = [terminal.pad for terminal in layout.terminals["top"]
+            if terminal.level == 3 and terminal.pad.y1 < layout.well.y0]
+    assert upper and pads
+    for terminal in upper:
+        for pad in pads:
+            assert max(pad.x0 - terminal.x - 0.17, terminal.x - 0.17 - pad.x1) >= 0.21 - 1e-6
+
+
+def test_each_riser_lies_on_its_track_apart_from_the_others(built):
+    _, layout, _ = built
+    for net, x in layout.risers.items():
+        track = layout.tracks[net]
+        assert track.x0 <= x - bias.RISER / 2 + 1e-6 and x + bias.RISER / 2 <= track.x1 + 1e-6
+    places = sorted(layout.risers.values())
+    assert set(layout.risers) == set(bias.RISERS)
+    assert all(right - left >= bias.RISER + 0.21 - 1e-6 for left, right in zip(places, places[1:]))
 
 
 def test_stubs_of_two_nets_closer_than_the_metal3_space_are_refused():

@@ -59,10 +59,10 @@ def test_the_collector_risers_mirror_each_other_about_the_centre_line(built):
                     (polygon.bounding_box() for polygon in top.get_polygons(layer=67, datatype=0, depth=0))
                     if y1 > layout.steering_at[1] + layout.steering.ring.y0)
     # CA and CB risers into the steering, and the G1 and G2 risers either side of the centre line; VS, IB and VDD rise
-    # from the bias far right of them
+    # from the bias to their rows beside the steering and again from there, right of them
     line = layout.steering.pins["CA"][1]
     central = [x for x in risers if abs(x) <= max(-line.x0, line.x1)]
-    assert len(central) == 4 and len(risers) == 7
+    assert len(central) == 4 and len(risers) == 10
     assert central[0] == -central[-1]
     assert central[1] == -central[2] == -core.G_OFFSET
 
@@ -72,6 +72,21 @@ def test_the_steering_is_no_wider_than_the_mirror(built):
     ring = layout.in_steering(layout.steering.ring)
     guard = layout.mirror.guard_box.grown(mirror.GUARD_WIDTH)
     assert guard.x0 <= ring.x0 and ring.x1 <= guard.x1
+
+
+def test_the_bias_widens_the_core_by_at_most_50_um(built):
+    layout, top = built
+    (_, _), (x1, _) = top.bounding_box()
+    assert x1 - layout.mirror.guard_box.grown(mirror.GUARD_WIDTH).x1 <= 50.0
+
+
+def test_the_column_over_the_bias_is_free_right_of_the_supply_risers(built):
+    layout, top = built
+    ring = layout.in_steering(layout.steering.ring)
+    edge = ring.x1 + core.SUPPLY_SPACE + len(core.SUPPLIES) * core.ROW_PITCH
+    _, high = layout.row(2 + len(core.SUPPLIES))
+    drawn = [polygon.bounding_box() for polygon in top.polygons]
+    assert drawn and not [box for box in drawn if box[1][0] > edge and box[1][1] > high + 1e-6]
 
 
 def test_a_bias_taller_than_the_guard_is_refused(parts, tmp_path):

@@ -6,11 +6,13 @@ from scadiv.layout.draw import METAL, Box, rect
 
 # the bias in a narrow column about one routing channel: over it the NMOS, the replicas and the replica degeneration,
 # and above them the PMOS mirror in its well, whose Metal3 stubs drop past the row below; under the channel the other
-# resistors, turned so that their terminals face up. Each net is one Metal4 track in the channel
+# resistors, turned so that their terminals face up. Each net is one Metal4 track in the channel, and nets that do not
+# overlap share a row
 GAP = 1.5  # between neighbours in a row
 RESISTOR_GAP = 0.44  # just over the SalBlock space of 0.42
 TRACK = 0.5
 TRACK_PITCH = 0.8  # keeps the wide-line space of Metal4 between 0.5 um tracks
+TRACK_SPACE = 0.3  # between the ends of two tracks in one row
 CHANNEL_MARGIN = 0.8  # from either row's nearest metal to the outermost track
 RING_MARGIN = 0.6
 RING_WIDTH = 0.6
@@ -21,7 +23,7 @@ HV = {"nmos": "nmosHV", "pmos": "pmosHV"}
 PORTS = ("IIN", "G1", "G2", "VS", "IB", "VDD")
 RISERS = ("IIN", "G1", "G2", "VS", "IB", "VDD")  # left to right, each from its track up on Metal5 in the core
 RISER = 0.8
-RISER_PITCH = 1.2
+RISER_PITCH = 1.2  # from the rows' left edge, where the first riser lies half a pitch in
 METAL3_SPACE = channel.METAL3_SPACE
 SHIFT = 0.05  # the step by which a PMOS moves right until its stubs clear the row below
 
@@ -41,19 +43,14 @@ class BiasLayout:
 
     # terminals
     def add(self, row, net, level, pad, x):
-        terminal = Terminal(net, level, pad, draw.snap(x))
-        self.terminals[row].append(terminal)
-        return terminal
-
-    def mos_terminals(self, device, gate, drain, source):
-        middle = device.drain.centre[0]
-        return [(drain, 2, device.drain, middle - 0.5), (source, 2, device.source, middle + 0.5),
-                (gate, 3, device.gate, device.gate.centre[0])]
+        self.terminals[row].append(Terminal(net, level, pad, draw.snap(x)))
 
     def place_mos(self, name, kind, fet, x, y, gate, drain, source):
         device = mos.place(self.cell, self.pcells, HV[kind], fet.w, fet.l, fet.ng, x, y, "left")
-        for entry in self.mos_terminals(device, gate, drain, source):
-            self.add("top", *entry)
+        middle = device.drain.centre[0]
+        self.add("top", drain, 2, device.drain, middle - 0.5)
+        self.add("top", source, 2, device.source, middle + 0.5)
+        self.add("top", gate, 3, device.gate, device.gate.centre[0])
         return device
 
     def place_npn(self, x, y):
@@ -124,21 +121,27 @@ class BiasLayout:
         return x + x1 - x0
 
     # placement
-    def build(self):
+    def resistors(self):
+        """The resistors under the channel, left to right, with the nets of their pins."""
         sizes = self.sizes
-        resistors = ((sizes.top_resistor, "rppd", "G2", "G1"), (sizes.bottom_resistor, "rppd", "VS", "VSS"),
-                     (sizes.injector_resistor, "rppd", "J", "G1"), (sizes.pulldown, "rhigh", "SU", "VSS"))
+        return ((sizes.top_resistor, "rppd", "G2", "G1"), (sizes.bottom_resistor, "rppd", "VS", "VSS"),
+                (sizes.injector_resistor, "rppd", "J", "G1"), (sizes.pulldown, "rhigh", "SU", "VSS"))
+
+    def build(self):
+        resistors = self.resistors()
+        below = self.bottom_stubs(resistors)
         y = mos.BUS_GAP + mos.BUS_HEIGHT  # the source buses' lower edge at 0
         lower_top = self.place_lower(y)
-        self.place_upper(lower_top + WELL_MARGIN, self.bottom_stubs(resistors))
+        self.place_upper(lower_top + WELL_MARGIN, below)
 
-        # the channel below the lower row, then the resistors
+        # the channel below the lower row, packed before the resistors are placed, then the resistors
         top_low = min(terminal.pad.y0 for terminal in self.terminals["top"]) - 0.2
-        bottom_nets = {net for *_, first, second in resistors for net in (first, second)}
-        nets = self.net_order(bottom_nets)
+        planned = {"top": self.terminals["top"], "bottom": [Terminal(net, 1, None, x) for net, x in below]}
+        self.rows = channel.pack(planned, TRACK, TRACK_SPACE)
         channel_top = min(top_low, 0.0 - mos.BUS_GAP) - CHANNEL_MARGIN
-        self.track_y = {net: channel_top - TRACK - index * TRACK_PITCH for index, net in enumerate(nets)}
-        resistor_top = channel_top - (len(nets) - 1) * TRACK_PITCH - TRACK - CHANNEL_MARGIN - 0.5
+        self.track_y = {net: channel_top - TRACK - index * TRACK_PITCH
+                        for index, row in enumerate(self.rows) for net in row}
+        resistor_top = channel_top - (len(self.rows) - 1) * TRACK_PITCH - TRACK - CHANNEL_MARGIN - 0.5
         x = 0.0
         for device, kind, first, second in resistors:
             x = self.place_resistor(device, kind, x, resistor_top, first, second) + RESISTOR_GAP
@@ -168,10 +171,9 @@ class BiasLayout:
         return max([device.drain.y1 for device in devices] + [npn_y + 3.78])
 
     def place_upper(self, well_y, below):
-        """The PMOS row with its NWell's lower edge at well_y. Its stubs cross the lower row, so each device is moved
-        right until its gate stub keeps the Metal3 space from every stub and gate pad there, and from the stubs of
-        other nets under the channel (below), and its drain and source stubs are slid along their buses to do the
-        same."""
+        """The PMOS row with its NWell's lower edge at well_y. Its stubs cross the lower row and the channel, so they
+        must keep the Metal3 space from every stub and gate pad of the lower row and from the stubs of other nets
+        under the channel (below, as nets and centres)."""
         sizes = self.sizes
         blocked = []
         for terminal in self.terminals["top"]:
@@ -219,9 +221,9 @@ class BiasLayout:
         """The least move right from x of a device drawn as probe at 0 whose gate stub and some drain and source
         stubs on its buses, apart from each other, all clear the blocked spans; with the stubs' centres."""
         reach = STUB + METAL3_SPACE
+        gate, drain_net, source_net = nets
         for step in range(400):
             moved = draw.snap(x + step * SHIFT)
-            gate, drain_net, source_net = nets
             if not self.clear(draw.snap(moved + probe.gate.centre[0]), blocked, gate):
                 continue
             spots = [draw.snap(moved + probe.drain.x0 + STUB / 2 + index * SHIFT)
@@ -236,13 +238,6 @@ class BiasLayout:
                 return moved, drain, source
         raise ValueError(f"no place in the PMOS row from x = {x:g} clears the stubs below")
 
-    def net_order(self, bottom):
-        """Nets of the bottom row alone lowest, of the top row alone highest, shared ones between, so that stubs from
-        the two rows meet only on the shared tracks."""
-        top = {terminal.net for terminal in self.terminals["top"]}
-        order = sorted(top - bottom) + sorted(top & bottom) + sorted(bottom - top)
-        return order
-
     # wiring
     def route(self):
         self.tracks = channel.route(self.cell, self.terminals, self.track_y, TRACK)
@@ -251,6 +246,7 @@ class BiasLayout:
 
     def draw_ring(self):
         (x0, y0), (x1, y1) = self.cell.bounding_box()
+        self.left = x0
         inner = Box(x0 - RING_MARGIN, y0 - RING_MARGIN, x1 + RING_MARGIN, y1 + RING_MARGIN)
         sides = draw.ring(self.cell, inner, RING_WIDTH)
         self.ring = inner.grown(RING_WIDTH)
@@ -258,6 +254,8 @@ class BiasLayout:
         # the VSS track led right to the ring and down to its Metal1; on the left side the stack's Metal2 would come
         # too close to the mirror's, which reaches the guard that the ring abuts
         track = self.tracks["VSS"]
+        if self.row_room("VSS")[1] < x1 + RING_MARGIN + RING_WIDTH:
+            raise ValueError("a track lies right of VSS in its row")
         right = sides[3]
         stack = Box(right.x0, track.y0, right.x1, track.y1)
         self.tracks["VSS"] = rect(self.cell, METAL[4], Box(track.x0, track.y0, stack.x1, track.y1))
@@ -265,18 +263,38 @@ class BiasLayout:
             draw.via_array(self.cell, level, stack, THIN)
         for level in (2, 3):
             rect(self.cell, METAL[level], stack)
-        self.inner = inner
+
+    def row_room(self, net):
+        """How far the track of net may be drawn on either way before it comes within TRACK_SPACE of the next
+        track in its row, or leaves the rows' width."""
+        row = next(row for row in self.rows if net in row)
+        track = self.tracks[net]
+        left, right = self.left, float("inf")
+        for other in row:
+            if other != net:
+                mate = self.tracks[other]
+                if mate.x1 <= track.x0:
+                    left = max(left, mate.x1 + TRACK_SPACE)
+                else:
+                    right = min(right, mate.x0 - TRACK_SPACE)
+        return left, right
 
     def lead_risers(self):
-        """A place for each riser of the core at the channel's left end, side by side, its track drawn on to reach
-        it. Every track has a row to itself, so the longer Metal4 meets nothing."""
-        x = draw.snap(self.inner.x0 + RING_WIDTH + METAL3_SPACE + RISER / 2)
+        """A place for each riser of the core as far left as its row allows, a riser pitch from the others, its
+        track drawn on to reach it where it falls short."""
         for net in RISERS:
+            left, right = self.row_room(net)
+            x = draw.snap(self.left + RISER_PITCH / 2)
+            while x - RISER / 2 < left - 1e-6 or any(abs(x - other) < RISER_PITCH - 1e-6
+                                                     for other in self.risers.values()):
+                x = draw.snap(x + SHIFT)
+            if x + RISER / 2 > right + 1e-6:
+                raise ValueError(f"no room for the {net} riser on its track")
             track = self.tracks[net]
-            if x - RISER / 2 < track.x0:
-                self.tracks[net] = rect(self.cell, METAL[4], Box(x - RISER / 2, track.y0, track.x1, track.y1))
+            if x - RISER / 2 < track.x0 or x + RISER / 2 > track.x1:
+                track = Box(min(track.x0, x - RISER / 2), track.y0, max(track.x1, x + RISER / 2), track.y1)
+                self.tracks[net] = rect(self.cell, METAL[4], track)
             self.risers[net] = x
-            x = draw.snap(x + RISER_PITCH)
 
     def label(self):
         for net in PORTS:

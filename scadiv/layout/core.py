@@ -131,8 +131,7 @@ class CoreLayout:
     def wire_input(self):
         """IIN from the pad of the mirror's right bus on the row over the bias's channel along Metal4 into the bias,
         and down a riser to the bias's IIN track."""
-        self.iin_at = self.iin_row()
-        pad = self.mirror.iin_pad(self.iin_at, "right")
+        pad = self.mirror.iin_pad(self.iin_row(), "right")
         track = self.in_bias(self.bias.tracks["IIN"])
         x = self.bias_riser("IIN")
         rect(self.cell, METAL[4], Box(pad.x0, pad.y0, x + RISER / 2, pad.y1))
@@ -141,8 +140,8 @@ class CoreLayout:
         self.via4(x, track.y0, track.y1)
 
     def wire_supplies(self):
-        """VS, IB and VDD up from their bias tracks on Metal5 to rows 3 to 5 over the gap, left along them on Metal4
-        to risers just right of the steering's ring, and up these to the height of the steering's tracks, where
+        """VS, IB and VDD up from their bias tracks on Metal5 to rows 3 to 5, left along them on Metal4 to risers
+        just right of the steering's ring, and up these to the height of the steering's tracks, where
         Metal4 runs from each riser into its track's end."""
         ring = self.in_steering(self.steering.ring)
         for index, net in enumerate(SUPPLIES):
