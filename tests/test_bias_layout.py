@@ -66,7 +66,7 @@ def test_the_pmos_stubs_clear_the_gate_pads_of_the_row_below(built):
     assert upper and pads
     for terminal in upper:
         for pad in pads:
-            assert max(pad.x0 - terminal.x - 0.17, terminal.x - 0.17 - pad.x1) >= 0.21 - 1e-6
+            assert max(pad.x0 - terminal.x, terminal.x - pad.x1) - bias.STUB / 2 >= 0.21 - 1e-6
 
 
 def test_each_riser_lies_on_its_track_apart_from_the_others(built):
