@@ -54,9 +54,39 @@ def test_the_device_tables_follow_the_schematic():
     assert drawn == found
 
 
+def test_the_clock_fits_its_column(built):
+    _, top = built
+    (x0, y0), (x1, y1) = top.bounding_box()
+    assert x1 - x0 <= 50.0
+    assert (x1 - x0) * (y1 - y0) <= 1800.0
+
+
+def test_each_shared_net_rises_from_the_upper_channel_to_the_lower(built):
+    layout, top = built
+    upper, lower = layout.channels
+    assert set(layout.risers) == set(upper) & set(lower) == {"SWA", "SWB", "LA", "LB", "PH1", "PH1B", "PH2", "PH2B"}
+    vias = [polygon.bounding_box() for polygon in top.get_polygons(layer=66, datatype=0, depth=0)]
+    risers = sorted(layout.risers.values(), key=lambda riser: riser.x0)
+    for net, riser in layout.risers.items():
+        assert riser.y0 == lower[net].y0 and riser.y1 == upper[net].y1
+        for track in (upper[net], lower[net]):
+            assert any(riser.x0 <= (a + c) / 2 <= riser.x1 and track.y0 < (b + d) / 2 < track.y1
+                       for (a, b), (c, d) in vias)
+    assert all(right.x0 - left.x1 >= 0.21 for left, right in zip(risers, risers[1:]))
+
+
+def test_the_drivers_rise_alike(built):
+    layout, _ = built
+    devices, risers = layout.devices, layout.risers
+    pitch = devices["XDBN"].active.x0 - devices["XDAN"].active.x0
+    assert risers["SWB"].x0 - risers["SWA"].x0 == pytest.approx(pitch)
+    assert risers["LB"].x0 - risers["LA"].x0 == pytest.approx(pitch)
+
+
 def test_the_tracks_are_apart(built):
     layout, _ = built
-    tracks = sorted(layout.tracks.values(), key=lambda track: (track.y0, track.x0))
+    tracks = sorted((track for tracks in layout.channels for track in tracks.values()),
+                    key=lambda track: (track.y0, track.x0))
     for index, track in enumerate(tracks):
         for other in tracks[index + 1:]:
             apart_x = max(other.x0 - track.x1, track.x0 - other.x1)

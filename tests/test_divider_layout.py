@@ -1,5 +1,6 @@
 from collections import Counter
 
+import gdstk
 import pytest
 
 from scadiv import config, kit, sizing
@@ -53,21 +54,57 @@ def test_the_clock_stays_within_the_cores_width(built):
     assert core_x0 <= clock_x0 and clock_x1 <= core_x1
 
 
-def test_each_topmetal_column_keeps_its_space_and_ends_on_two_vias(built):
-    _, top = built
-    columns = [polygon.bounding_box() for polygon in top.get_polygons(layer=126, datatype=0, depth=0)]
+def test_the_clock_is_beside_the_steering_inside_the_cores_box(built):
+    layout, top = built
+    core = layout.core
+    steering, bias = core.in_steering(core.steering.ring), core.in_bias(core.bias.ring)
+    clock = layout.in_clock(layout.clock.ring)
+    assert clock.x0 - steering.x1 >= divider.CLOCK_GAP - 1e-6
+    assert clock.y0 - bias.y1 >= divider.CLOCK_GAP - 1e-6
+    assert clock.y1 <= steering.y1
+    assert top.bounding_box() == core.cell.bounding_box()
+
+
+def runs_and_vias(top):
+    runs = top.get_polygons(layer=126, datatype=0, depth=0)
     vias = [polygon.bounding_box() for polygon in top.get_polygons(layer=125, datatype=0, depth=0)]
-    assert len(columns) == 3 and len(vias) == 6
-    for (x0, y0), (x1, y1) in columns:
-        assert x1 - x0 >= 1.64 - 1e-6
-        assert sum(x0 < (a + c) / 2 < x1 and y0 < (b + d) / 2 < y1 for (a, b), (c, d) in vias) == 2
-    lefts = sorted(x0 for (x0, _), _ in columns)
-    rights = sorted(x1 for _, (x1, _) in columns)
-    assert all(left - right >= 1.64 - 1e-6 for left, right in zip(lefts[1:], rights[:-1]))
+    return runs, vias
+
+
+def test_each_topmetal_run_keeps_its_space_and_ends_on_two_vias(built):
+    _, top = built
+    runs, vias = runs_and_vias(top)
+    assert len(runs) == 3 and len(vias) == 6
+    for polygon in runs:
+        # an arm narrower than the rule's 1.64 um vanishes when shrunk by half of it
+        assert len(gdstk.offset(polygon, -0.815)) == 1
+        centres = [((a + c) / 2, (b + d) / 2) for (a, b), (c, d) in vias]
+        assert sum(polygon.contain_all(centre) for centre in centres) == 2
+    for index, polygon in enumerate(runs):
+        for other in runs[index + 1:]:
+            assert not gdstk.boolean(gdstk.offset(polygon, 0.815), gdstk.offset(other, 0.815), "and")
+
+
+def test_a_run_turns_at_most_once(built):
+    _, top = built
+    runs, _ = runs_and_vias(top)
+    assert all(len(polygon.points) <= 6 for polygon in runs)
+
+
+def test_the_clock_goes_over_the_steering_where_the_core_leaves_no_room(built, monkeypatch):
+    layout, _ = built
+    monkeypatch.setattr(divider.DividerLayout, "beside", lambda self: [])
+    fallback = divider.DividerLayout(layout.core, layout.clock)
+    top = fallback.build()
+    steering = layout.core.in_steering(layout.core.steering.ring)
+    clock = fallback.in_clock(layout.clock.ring)
+    assert clock.y0 - steering.y1 == pytest.approx(divider.CLOCK_GAP)
+    runs, vias = runs_and_vias(top)
+    assert len(runs) == 3 and len(vias) == 6
 
 
 def test_a_clock_with_no_room_to_land_is_refused(built, monkeypatch):
     layout, _ = built
     monkeypatch.setattr(divider, "OFFSETS", ())
-    with pytest.raises(ValueError, match="the clock finds no place over the steering"):
+    with pytest.raises(ValueError, match="the clock finds no place beside or over the steering"):
         divider.DividerLayout(layout.core, layout.clock).build()

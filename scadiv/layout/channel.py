@@ -20,11 +20,16 @@ class Terminal:
 
 
 def spans(terminals):
-    """Each net's reach along the channel, from its leftmost stub edge to its rightmost."""
+    """Each net's reach along the channel, from its leftmost stub edge to its rightmost. Terminals under "reach" only
+    lengthen a track that already runs in the channel, for a riser of another level to land on."""
     found = {}
     for terminal in terminals["top"] + terminals["bottom"]:
         low, high = found.get(terminal.net, (float("inf"), float("-inf")))
         found[terminal.net] = (min(low, terminal.x - STUB / 2), max(high, terminal.x + STUB / 2))
+    for terminal in terminals.get("reach", ()):
+        if terminal.net in found:
+            low, high = found[terminal.net]
+            found[terminal.net] = (min(low, terminal.x - STUB / 2), max(high, terminal.x + STUB / 2))
     return found
 
 
@@ -94,8 +99,8 @@ def route(cell, terminals, track_y, track, least=False):
     """Stubs, vias and tracks, each track's lower edge at track_y of its net. With least, a track too short for the
     least Metal4 area is lengthened. Returns the tracks by net."""
     stubs, vias = [], []
-    for row, row_terminals in terminals.items():
-        for terminal in row_terminals:
+    for row in ("top", "bottom"):
+        for terminal in terminals[row]:
             y = track_y[terminal.net]
             x0, x1 = terminal.x - STUB / 2, terminal.x + STUB / 2
             pad = terminal.pad

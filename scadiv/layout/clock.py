@@ -4,10 +4,11 @@ from scadiv.layout import channel, draw, mos
 from scadiv.layout.channel import Terminal
 from scadiv.layout.draw import METAL, Box, rect
 
-# the PMOS on top and the NMOS below, facing one routing channel; the sg13_lv devices on the left and the sg13_hv ones
-# on the right. Every terminal is led on Metal3 to a Metal4 track of its net, except the NMOS sources on VSS, which
-# go straight down on Metal2 to the ring
-GAP = 0.25  # from a device's rightmost metal to the next gate bar
+# two sections stacked under each other, each a PMOS row over an NMOS row facing one routing channel: the sg13_lv
+# logic with the drivers' NMOS on top, the sg13_hv shifters and latch below. Every terminal is led on Metal3 to a
+# Metal4 track of its net, except the NMOS sources on VSS, which go straight down on Metal2 to the ring or to the
+# substrate bar between the sections. Nets of both sections join on Metal5 risers between their channels
+GAP = 0.18  # from a device's rightmost metal to the next gate bar
 TIE_GAP = 0.45
 LEAD = mos.TAP - 0.34  # from the gate bar's end to the active, 0.34 um being where the kit's first finger starts
 DRAIN_STUB = 0.12  # stub centres from the active's left edge, clear of the gate pad and of each other
@@ -18,13 +19,17 @@ TRACK = 0.3
 TRACK_PITCH = 0.55
 TRACK_SPACE = 0.3  # between the ends of two tracks in one row
 CHANNEL_MARGIN = 0.3
-RING_MARGIN = 0.6
-RING_WIDTH = 0.6
+RING_MARGIN = 0.45
+RING_WIDTH = 0.5
 NWELL = (31, 0)
 THICK_OXIDE = (44, 0)
 PORTS = ("CLK", "EN", "SWA", "SWB", "VDDL", "VDD")
 MOVE = 0.05
 MOVES = 40
+RISER = 0.62  # wide enough for a TopVia1 anywhere along it
+RISER_SPACE = 0.3
+RISER_FIRST = ("SWA", "SWB", "LA", "LB")  # placed first, so that each pair lands alike
+RISER_MOVES = 400
 TIE = None
 
 # name, size, drain, gate and source, left to right; a PMOS sits over the NMOS of its gate where the widths allow
@@ -99,11 +104,14 @@ THICK_NMOS = (
     ("XDBN", "driver_nmos", "SWB", "LB", "VSS"),
 )
 
-# each group: its devices, PCell, well net (None for the substrate) and whether it is thick oxide
-ROWS = {
-    "top": ((THIN_PMOS, "pmos", "VDDL", False), (THICK_PMOS, "pmosHV", "VDD", True)),
-    "bottom": ((THIN_NMOS, "nmos", None, False), (THICK_NMOS, "nmosHV", None, True)),
-}
+
+# each row: its groups, each with its devices, PCell, well net (None for the substrate) and whether it is thick oxide
+SECTIONS = (
+    {"top": ((THIN_PMOS, "pmos", "VDDL", False),),
+     "bottom": ((THIN_NMOS, "nmos", None, False), (THICK_NMOS[-2:], "nmosHV", None, True))},
+    {"top": ((THICK_PMOS, "pmosHV", "VDD", True),),
+     "bottom": ((THICK_NMOS[:-2], "nmosHV", None, True),)},
+)
 
 
 class ClockLayout:
@@ -111,21 +119,24 @@ class ClockLayout:
         self.sizes = sizes
         self.pcells = pcells
         self.cell = gdstk.Cell("clock")
-        self.terminals = {"top": [], "bottom": []}
-        self.grounds = []  # source buses of the NMOS on VSS
+        self.terminals = []  # by section, each with its top and bottom row
+        self.grounds = []  # source buses of the NMOS on VSS, each with the section it belongs to
         self.devices = {}
         self.moves = {}  # by device: how far it is moved right, and whether its stubs are swapped
+        self.channels = []  # tracks by net, for each section
         self.tracks = {}
+        self.risers = {}
+        self.taps = {}
 
     # placement
-    def place_row(self, cell, row, y, avoid=None):
-        """Both groups of a row with their actives' lower edges at y, the wells and thick oxide drawn over them.
-        Given avoid, the top row's terminals, each device is moved right or has its drain and source stubs swapped
-        where the channel would otherwise have no order of tracks, and the choice is kept for later calls. Returns
-        the row's terminals."""
+    def place_row(self, cell, groups, y, avoid=None, section=0):
+        """The groups of a row with their actives' lower edges at y, the wells and thick oxide drawn over them.
+        Given avoid, the terminals of the row above, each device is moved right or has its drain and source stubs
+        swapped where the channel would otherwise have no order of tracks, and the choice is kept for later calls.
+        Returns the row's terminals."""
         terminals = []
         x = 0.0
-        for index, (entries, kind, well, thick) in enumerate(ROWS[row]):
+        for index, (entries, kind, well, thick) in enumerate(groups):
             if index:
                 x += WELL_SPACE
             polygons, references = len(cell.polygons), len(cell.references)
@@ -146,7 +157,7 @@ class ClockLayout:
                 if cell is self.cell:
                     self.devices[name] = device
                     if source == "VSS":
-                        self.grounds.append(device.source)
+                        self.grounds.append((section, device.source))
                 x = max(device.source.x1, device.drain.x1, active + SOURCE_STUB + channel.STUB / 2) + GAP
 
             (x0, y0), (x1, y1) = extent(cell.polygons[polygons:] + cell.references[references:])
@@ -180,40 +191,116 @@ class ClockLayout:
         return Terminal(net, 1, pad, draw.snap(x + 0.5))
 
     def build(self):
-        self.terminals["top"] = self.place_row(self.cell, "top", 0.0)
+        # every row first in scratch cells, for the stub positions, the row heights and the risers
+        trials = []
+        for section in SECTIONS:
+            scratch = gdstk.Cell("scratch")
+            top = self.place_row(scratch, section["top"], 0.0)
+            rise = scratch.bounding_box()[1][1]
+            bottom = self.place_row(gdstk.Cell("scratch"), section["bottom"], 0.0, top)
+            trials.append((top, bottom, rise))
+        riser_x = pick_risers([top + bottom for top, bottom, _ in trials])
+        reach = [Terminal(net, 5, None, x) for net, x in riser_x.items()]
 
-        # the NMOS row first in a scratch cell, for its stub positions and height
-        trial = self.place_row(gdstk.Cell("scratch"), "bottom", 0.0, self.terminals["top"])
-        rows = channel.pack({"top": self.terminals["top"], "bottom": trial}, TRACK, TRACK_SPACE)
-        channel_top = min(terminal.pad.y0 for terminal in self.terminals["top"]) - CHANNEL_MARGIN
-        self.track_y = {net: channel_top - TRACK - index * TRACK_PITCH
-                        for index, nets in enumerate(rows) for net in nets}
-        channel_bottom = channel_top - (len(rows) - 1) * TRACK_PITCH - TRACK - CHANNEL_MARGIN
-        bottom_y = draw.snap(channel_bottom - max(terminal.pad.y1 for terminal in trial))
-        self.terminals["bottom"] = self.place_row(self.cell, "bottom", bottom_y)
+        y = 0.0
+        self.bar = None
+        for index, (section, (_, trial, rise)) in enumerate(zip(SECTIONS, trials)):
+            if index:
+                # the substrate bar under the section above, and this section's top row clear of it
+                low = self.cell.bounding_box()[0][1]
+                self.bar = (low - RING_MARGIN - RING_WIDTH, low - RING_MARGIN)
+                y = draw.snap(self.bar[0] - RING_MARGIN - rise)
+            top = self.place_row(self.cell, section["top"], y, section=index)
+            rows = channel.pack({"top": top, "bottom": trial, "reach": reach}, TRACK, TRACK_SPACE)
+            channel_top = min(terminal.pad.y0 for terminal in top) - CHANNEL_MARGIN
+            track_y = {net: channel_top - TRACK - row * TRACK_PITCH
+                       for row, nets in enumerate(rows) for net in nets}
+            channel_bottom = channel_top - (len(rows) - 1) * TRACK_PITCH - TRACK - CHANNEL_MARGIN
+            bottom_y = draw.snap(channel_bottom - max(terminal.pad.y1 for terminal in trial))
+            bottom = self.place_row(self.cell, section["bottom"], bottom_y, section=index)
+            terminals = {"top": top, "bottom": bottom, "reach": [terminal for terminal in reach
+                                                                 if terminal.net in track_y]}
+            self.terminals.append(terminals)
+            self.channels.append(channel.route(self.cell, terminals, track_y, TRACK, least=True))
+            if index == 0:
+                self.channel_top = channel_top
 
-        self.tracks = channel.route(self.cell, self.terminals, self.track_y, TRACK, least=True)
+        for tracks in self.channels:
+            self.tracks.update(tracks)
+        self.join_sections(riser_x)
         self.draw_ring()
         self.label()
         return self.cell
 
     # wiring
+    def join_sections(self, riser_x):
+        """A Metal5 riser for each net of both sections, and a Metal5 strap from the VDD track up to the top
+        channel, on which the divider can drop its TopVia1s."""
+        upper, lower = self.channels
+        for net, x in riser_x.items():
+            high, low = upper[net], lower[net]
+            self.risers[net] = rect(self.cell, METAL[5], Box(x - RISER / 2, low.y0, x + RISER / 2, high.y1))
+            for track in (high, low):
+                draw.via_array(self.cell, 4, Box(x - RISER / 2, track.y0, x + RISER / 2, track.y1), channel.THIN)
+
+        vdd = lower["VDD"]
+        x = vdd.x1 - RISER / 2
+        while any(abs(x - riser.centre[0]) < RISER + RISER_SPACE for riser in self.risers.values()):
+            x = draw.snap(x - MOVE)
+            if x < vdd.x0 + RISER / 2:
+                raise ValueError("the VDD track has no room for its strap")
+        strap = rect(self.cell, METAL[5], Box(x - RISER / 2, vdd.y0, x + RISER / 2, self.channel_top))
+        draw.via_array(self.cell, 4, Box(strap.x0, vdd.y0, strap.x1, vdd.y1), channel.THIN)
+        self.taps = {"SWA": self.risers["SWA"], "SWB": self.risers["SWB"], "VDD": strap}
+
     def draw_ring(self):
         (x0, y0), (x1, y1) = self.cell.bounding_box()
         inner = Box(x0 - RING_MARGIN, y0 - RING_MARGIN, x1 + RING_MARGIN, y1 + RING_MARGIN)
         sides = draw.ring(self.cell, inner, RING_WIDTH)
         self.ring = inner.grown(RING_WIDTH)
 
-        # VSS sources down to the ring's lower side
-        bottom = sides[1]
-        for bus in self.grounds:
-            rect(self.cell, METAL[2], Box(bus.x0, bottom.y0, bus.x1, bus.y0))
-            draw.via_array(self.cell, 1, Box(bus.x0, bottom.y0, bus.x1, bottom.y1))
+        # the bar across the ring between the sections, its contacts clear of the sides
+        bar = Box(inner.x0, self.bar[0], inner.x1, self.bar[1])
+        rect(self.cell, draw.ACTIV, bar)
+        rect(self.cell, METAL[1], bar)
+        rect(self.cell, draw.PSD, bar.grown(draw.PSD_OVER_ACTIV))
+        draw.contacts(self.cell, bar.grown(-0.2, 0))
+        self.bar = bar
+
+        # VSS sources down to the bar or to the ring's lower side
+        for section, bus in self.grounds:
+            target = bar if section == 0 else sides[1]
+            rect(self.cell, METAL[2], Box(bus.x0, target.y0, bus.x1, bus.y0))
+            draw.via_array(self.cell, 1, Box(bus.x0, target.y0, bus.x1, target.y1))
 
     def label(self):
         for net in PORTS:
             draw.label(self.cell, 4, net, *self.tracks[net].centre)
         draw.label(self.cell, 1, "VSS", self.ring.x0 + RING_WIDTH / 2, self.ring.centre[1])
+
+
+def pick_risers(sections):
+    """Where each net of both sections rises from the upper channel to the lower: at the upper stub nearest to the
+    net's reach in the lower channel, moved the least that keeps the risers apart."""
+    upper, lower = ({} for _ in sections)
+    for found, terminals in zip((upper, lower), sections):
+        for terminal in terminals:
+            found.setdefault(terminal.net, []).append(terminal.x)
+    shared = sorted(set(upper) & set(lower), key=lambda net: (net not in RISER_FIRST, RISER_FIRST.index(net)
+                                                              if net in RISER_FIRST else 0, net))
+    picked = {}
+    for net in shared:
+        low, high = min(lower[net]), max(lower[net])
+        start = min(upper[net], key=lambda x: (max(low - x, x - high, 0.0), x))
+        for step in range(RISER_MOVES):
+            offset = (step + 1) // 2 * MOVE * (1 if step % 2 else -1)
+            x = draw.snap(start + offset)
+            if all(abs(x - other) >= RISER + RISER_SPACE - 1e-6 for other in picked.values()):
+                picked[net] = x
+                break
+        else:
+            raise ValueError(f"no room for the {net} riser")
+    return picked
 
 
 def connect(device, entry, active, swapped):
