@@ -30,6 +30,8 @@ RISER = 0.62  # wide enough for a TopVia1 anywhere along it
 RISER_SPACE = 0.3
 RISER_FIRST = ("SWA", "SWB", "LA", "LB")  # placed first, so that each pair lands alike
 RISER_MOVES = 400
+STRAP_SPACE = 3.0  # from the VDD strap's centre to any riser's
+PAIRS = (("SWA", "SWB"), ("LA", "LB"), ("PH2", "PH1"), ("PH2B", "PH1B"), ("H2", "H1"), ("H2B", "H1B"), ("KA", "KB"))
 TIE = None
 
 # name, size, drain, gate and source, left to right; a PMOS sits over the NMOS of its gate where the widths allow
@@ -200,7 +202,8 @@ class ClockLayout:
             bottom = self.place_row(gdstk.Cell("scratch"), section["bottom"], 0.0, top)
             trials.append((top, bottom, rise))
         riser_x = pick_risers([top + bottom for top, bottom, _ in trials])
-        reach = [Terminal(net, 5, None, x) for net, x in riser_x.items()]
+        reach = [[Terminal(net, 5, None, x) for net, x in riser_x.items()] for _ in SECTIONS]
+        self.even_out(trials, reach)
 
         y = 0.0
         self.bar = None
@@ -211,14 +214,14 @@ class ClockLayout:
                 self.bar = (low - RING_MARGIN - RING_WIDTH, low - RING_MARGIN)
                 y = draw.snap(self.bar[0] - RING_MARGIN - rise)
             top = self.place_row(self.cell, section["top"], y, section=index)
-            rows = channel.pack({"top": top, "bottom": trial, "reach": reach}, TRACK, TRACK_SPACE)
+            rows = channel.pack({"top": top, "bottom": trial, "reach": reach[index]}, TRACK, TRACK_SPACE)
             channel_top = min(terminal.pad.y0 for terminal in top) - CHANNEL_MARGIN
             track_y = {net: channel_top - TRACK - row * TRACK_PITCH
                        for row, nets in enumerate(rows) for net in nets}
             channel_bottom = channel_top - (len(rows) - 1) * TRACK_PITCH - TRACK - CHANNEL_MARGIN
             bottom_y = draw.snap(channel_bottom - max(terminal.pad.y1 for terminal in trial))
             bottom = self.place_row(self.cell, section["bottom"], bottom_y, section=index)
-            terminals = {"top": top, "bottom": bottom, "reach": [terminal for terminal in reach
+            terminals = {"top": top, "bottom": bottom, "reach": [terminal for terminal in reach[index]
                                                                  if terminal.net in track_y]}
             self.terminals.append(terminals)
             self.channels.append(channel.route(self.cell, terminals, track_y, TRACK, least=True))
@@ -232,22 +235,48 @@ class ClockLayout:
         self.label()
         return self.cell
 
+    def even_out(self, trials, reach):
+        """Lengthens the shorter track of each pair of nets of the two phases, in the lower section where it runs
+        there, so that both carry the same length of Metal4."""
+        widest = max(terminal.x for top, bottom, _ in trials for terminal in top + bottom)
+        spans = [channel.spans({"top": top, "bottom": bottom, "reach": extra})
+                 for (top, bottom, _), extra in zip(trials, reach)]
+        for pair in PAIRS:
+            lengths = [sum(high - low for found in spans for name, (low, high) in found.items() if name == net)
+                       for net in pair]
+            short = pair[lengths.index(min(lengths))]
+            more = abs(lengths[0] - lengths[1])
+            if more < MOVE:
+                continue
+            index = 1 if short in spans[1] else 0
+            low, high = spans[index][short]
+            x = low - more + channel.STUB / 2 if low - more >= 0 else high + more - channel.STUB / 2
+            if x > widest:
+                x = low - more + channel.STUB / 2
+            reach[index].append(Terminal(short, 5, None, draw.snap(x)))
+
     # wiring
     def join_sections(self, riser_x):
         """A Metal5 riser for each net of both sections, and a Metal5 strap from the VDD track up to the top
         channel, on which the divider can drop its TopVia1s."""
         upper, lower = self.channels
+        heights = {net: upper[net].y1 - lower[net].y0 for net in riser_x}
         for net, x in riser_x.items():
             high, low = upper[net], lower[net]
-            self.risers[net] = rect(self.cell, METAL[5], Box(x - RISER / 2, low.y0, x + RISER / 2, high.y1))
+            # the shorter riser of a pair runs on below its lower track, for the same Metal5 as its partner's
+            partner = next((other for pair in PAIRS if net in pair for other in pair if other != net), None)
+            extra = max(0.0, heights.get(partner, 0.0) - heights[net])
+            self.risers[net] = rect(self.cell, METAL[5], Box(x - RISER / 2, low.y0 - extra, x + RISER / 2, high.y1))
             for track in (high, low):
                 draw.via_array(self.cell, 4, Box(x - RISER / 2, track.y0, x + RISER / 2, track.y1), channel.THIN)
 
+        # the strap at the VDD track's far end from the risers, because beside one riser of a pair it would load
+        # that phase alone
         vdd = lower["VDD"]
-        x = vdd.x1 - RISER / 2
-        while any(abs(x - riser.centre[0]) < RISER + RISER_SPACE for riser in self.risers.values()):
-            x = draw.snap(x - MOVE)
-            if x < vdd.x0 + RISER / 2:
+        x = vdd.x0 + RISER / 2
+        while any(abs(x - riser.centre[0]) < STRAP_SPACE for riser in self.risers.values()):
+            x = draw.snap(x + MOVE)
+            if x > vdd.x1 - RISER / 2:
                 raise ValueError("the VDD track has no room for its strap")
         strap = rect(self.cell, METAL[5], Box(x - RISER / 2, vdd.y0, x + RISER / 2, self.channel_top))
         draw.via_array(self.cell, 4, Box(strap.x0, vdd.y0, strap.x1, vdd.y1), channel.THIN)
@@ -280,8 +309,9 @@ class ClockLayout:
 
 
 def pick_risers(sections):
-    """Where each net of both sections rises from the upper channel to the lower: at the upper stub nearest to the
-    net's reach in the lower channel, moved the least that keeps the risers apart."""
+    """Where each net of both sections rises from the upper channel to the lower: at the stub nearest to the net's
+    reach in the other channel, taken from the section where the net has fewer stubs (the upper one on a tie), and
+    moved the least that keeps the risers apart."""
     upper, lower = ({} for _ in sections)
     for found, terminals in zip((upper, lower), sections):
         for terminal in terminals:
@@ -290,8 +320,9 @@ def pick_risers(sections):
                                                               if net in RISER_FIRST else 0, net))
     picked = {}
     for net in shared:
-        low, high = min(lower[net]), max(lower[net])
-        start = min(upper[net], key=lambda x: (max(low - x, x - high, 0.0), x))
+        own, other = upper, lower
+        low, high = min(other[net]), max(other[net])
+        start = min(own[net], key=lambda x: (max(low - x, x - high, 0.0), x))
         for step in range(RISER_MOVES):
             offset = (step + 1) // 2 * MOVE * (1 if step % 2 else -1)
             x = draw.snap(start + offset)
