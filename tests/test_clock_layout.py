@@ -83,6 +83,15 @@ def test_the_drivers_rise_alike(built):
     assert risers["LB"].x0 - risers["LA"].x0 == pytest.approx(pitch)
 
 
+def test_the_two_phases_carry_the_same_wire(built):
+    layout, _ = built
+    for pair in clock.PAIRS:
+        lengths = [sum(tracks[net].width for tracks in layout.channels if net in tracks) for net in pair]
+        assert lengths[0] == pytest.approx(lengths[1], abs=clock.MOVE)
+        if pair[0] in layout.risers:
+            assert layout.risers[pair[0]].height == pytest.approx(layout.risers[pair[1]].height)
+
+
 def test_the_tracks_are_apart(built):
     layout, _ = built
     tracks = sorted((track for tracks in layout.channels for track in tracks.values()),

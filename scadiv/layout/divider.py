@@ -188,7 +188,7 @@ class DividerLayout:
         found = []
         x = draw.snap(steering.x1 - left)
         while x + right <= high:
-            y = draw.snap(min(top, self.in_steering(self.core.steering.ring).y1) - upper)
+            y = draw.snap(min(top, steering.y1) - upper)
             while y + lower >= bottom:
                 if not hits(blocks, x + left, y + lower, x + right, y + upper) and \
                         not any(hits(metal5, box.x0 + x, box.y0 + y, box.x1 + x, box.y1 + y) for box in own):
@@ -208,9 +208,9 @@ class DividerLayout:
 
     def route(self, at):
         """SWA, SWB and VDD from the clock's taps at origin at to the steering's lines, each on one TopMetal1 run that
-        leaves its tap sideways and turns once towards its line. The taps are stacked TOP_PITCH apart, VDD's the
-        highest, and the higher a tap, the farther its column. Draws them and returns True where they keep the
-        TopMetal1 space and the ground straps find room."""
+        leaves its tap sideways and turns once towards its line. The taps are stacked TOP_PITCH apart with VDD's the
+        highest, and the higher of SWA and SWB takes the farther column. Draws them and returns True where they keep
+        the TopMetal1 space and the ground straps find room."""
         taps = {net: box.moved(*at) for net, box in self.clock.taps.items()}
         for low, high in (("SWA", "SWB"), ("SWB", "SWA")):
             heights = stack([taps[low], taps[high], taps["VDD"]])
