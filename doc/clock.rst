@@ -68,60 +68,72 @@ that finding M1 of doc/design_review.rst gives for sf did not come out in these 
 Layout
 ------
 
-The PMOS lie in the upper row and the NMOS in the lower row, each row with its sg13_lv devices on the left and its
-sg13_hv devices on the right, facing one routing channel. The lv PMOS share a VDDL NWell with two ntap1 ties, the hv
-PMOS a VDD NWell with two ties, 2.0 um from the first, and one ThickGateOx shape covers each hv group. Every terminal is
-led on Metal3 to a Metal4 track of its net in the channel, and nets whose spans allow share a track row. The NMOS
-sources on VSS go down on Metal2 to the p+ ring. ``scadiv.layout.channel`` routes the channel, and the bias uses the
-same router.
+The cell is two sections stacked in one p+ ring, each a PMOS row over an NMOS row facing its own routing channel, so
+that it is under 50 um wide and fits the column beside the steering (doc/divider.rst, "Floorplan"). The upper section
+holds the sg13_lv logic, its PMOS in a VDDL NWell with two ntap1 ties, and the NMOS of the two switch drivers. The
+lower section holds the sg13_hv PMOS in a VDD NWell with its ties, under one ThickGateOx shape, over the shifters'
+pull-downs and the latch. Every terminal is led on Metal3 to a Metal4 track of its net, and nets whose spans allow share
+a track row. The NMOS sources on VSS go down on Metal2 to the ring's lower side or to a contacted p+ bar across the ring
+between the sections. The eight nets used in both sections (SWA, SWB, LA, LB, PH1, PH2, PH1B and PH2B) join on Metal5
+risers 0.62 um wide. SWA and SWB, and LA and LB, rise at the same offsets from their drivers, and each net of the two
+phases carries the same length of Metal4 track and Metal5 riser as its partner. A Metal5 strap from the VDD track at its
+far end from the risers, and the SWA and SWB risers, take the divider's TopVia1. ``scadiv.layout.channel`` routes the
+channels, and the bias uses the same router.
 
 =========  ====================================  ============================================
 check      clock                                 run
 =========  ====================================  ============================================
-drc        clean                                 ``signoff run signoff/divider.toml``
+drc        clean                                 signoff run signoff/divider.toml -j 6 at
+                                                 commit fd63d4d
 lvs        58 devices, 7 ports
-pex        271 fF of wiring, 739 wire resistors
-area       1 868 um2
+pex        310 fF of wiring, 765 wire resistors
+area       1 813 um2 (49.94 by 36.30 um)
 =========  ====================================  ============================================
 
-The plan budgets about 1 000 um2 for the clock. The layout keeps a separate pair of buses for every device, which
-neighbours could share.
+The plan budgets 1 400 um2 for the clock. Most of the cell's height is its two routing channels, of 13 and 12 track
+rows, and the layout keeps a separate pair of buses for every device, which neighbours could share. The one-section
+layout was 97.56 by 19.15 um (1 868 um2).
 
 Bench
 -----
 
 benches/clock.sp runs the extracted cell from a CLK of 0 to VDDL at twice fchop with 100 ps edges. Each of SWA and SWB
-drives the gates of two sg13_hv_nmos switches of w 10 um, l 0.45 um and two fingers, with drain and source at 0.8 V, and
-20 fF of wiring. EN is high for ten CLK periods and then low for three. The deck runs at trtol 1, so that the
-truncation-error control resolves every edge, with steps of at most 1 ns between them. On the extracted cell at typical
-this gave overlaps of 0.2178 and 0.2243 ns and a phase time error of 1.56e-4 in 25 s, against 0.2182 and 0.2265 ns and
-1.40e-4 with steps of at most 10 ps (36 minutes) and 0.2166 and 0.2233 ns and 1.34e-4 with the earlier steps of at most
-50 ps (399 s), wall times on a shared machine, each run by ngspice on the deck of ``signoff sim signoff/divider.toml
-clock --corner typical``. ``python3 -m scadiv.clock_figures`` (the bench's post script) takes the figures over the eight
-whole CLK periods after the first two. A gate counts as on above 1.585 V, which is the 0.8 V of the switch source plus
-the 0.785 V threshold that the kit's model gives the switch at that source level (an operating point at typical). The
-overlap of each commutation is the outgoing gate's fall through that level less the incoming gate's rise, so a gap reads
-negative. The phase time error is the time for which SWA is on less the time for which SWB is, over their sum. A gate
-that does not cross the level as often as the periods require prints only the count of commutations, on which
-clock_toggle fails, and no overlap or phase figure, so those rows fail too.
+drives the gates of two sg13_hv_nmos switches of w 10 um, l 0.45 um and two fingers, with drain and source at 0.8 V,
+and 20 fF of wiring. EN is high for ten CLK periods and then low for three. The deck runs at trtol 1, so that the
+truncation-error control resolves every edge, with steps of at most 1 ns between them. On the extracted cell of the
+earlier one-section layout at typical this gave overlaps of 0.2178 and 0.2243 ns and a phase time error of 1.56e-4 in
+25 s, against 0.2182 and 0.2265 ns and 1.40e-4 with steps of at most 10 ps (36 minutes) and 0.2166 and 0.2233 ns and
+1.34e-4 with the earlier steps of at most 50 ps (399 s), wall times on a shared machine, each run by ngspice on the
+deck of ``signoff sim signoff/divider.toml clock --corner typical``. ``python3 -m scadiv.clock_figures`` (the bench's
+post script) takes the figures over the eight whole CLK periods after the first two. A gate counts as on above 1.585 V,
+which is the 0.8 V of the switch source plus the 0.785 V threshold that the kit's model gives the switch at that source
+level (an operating point at typical). The overlap of each commutation is the outgoing gate's fall through that level
+less the incoming gate's rise, so a gap reads negative. The phase time error is the time for which SWA is on less the
+time for which SWB is, over their sum. A gate that does not cross the level as often as the periods require prints only
+the count of commutations, on which clock_toggle fails, and no overlap or phase figure, so those rows fail too.
 
 =================  ===========  ===========  =====================  ===========  ======================
 corner             overlap, ns  overlap, ns  phase time error       VDDL, uA     VDD, uA
                    smallest     largest
 =================  ===========  ===========  =====================  ===========  ======================
-typical            0.218        0.224        1.6e-4                 0.54         1.71
-slow_cold          0.218        0.229        1.8e-4                 0.48         1.56
-fast_hot           0.234        0.242        1.2e-4                 0.75         1.93
-ss_shifter         0.237        0.250        1.2e-4                 0.49         2.03
-sf_shifter         0.202        0.210        9.0e-5                 0.49         2.20
+typical            0.213        0.225        3.4e-4                 0.59         1.91
+slow_cold          0.213        0.225        6.2e-4                 0.52         1.76
+fast_hot           0.231        0.243        2.2e-4                 0.80         2.14
+ss_shifter         0.244        0.246        5.7e-4                 0.53         2.28
+sf_shifter         0.209        0.211        3.9e-4                 0.53         2.49
 limit              0.1          0.5          1e-3 either way
 =================  ===========  ===========  =====================  ===========  ======================
 
 The shifter points ss_shifter and sf_shifter run at -40 C with VDD at 3.6 V and VDDL at 1.08 V. The figures come from
-the CI run of ``signoff run signoff/divider.toml`` at commit 9565bf5, on the cell extracted with wire resistance, and
-are the bench's post script's output in each corner's post.log. With EN low, SWA sits at VDD and SWB below 0.1 mV at
-every corner. Both gates commutate eight times in the eight periods at the two shifter points, which the row
-clock_toggle requires.
+``signoff run signoff/divider.toml -j 6`` at commit fd63d4d, on the cell extracted with wire resistance, and are the
+bench's post script's output in each corner's post.log. With EN low, SWA sits at VDD and SWB below 0.1 mV at every
+corner. Both gates commutate eight times in the eight periods at the two shifter points, which the row clock_toggle
+requires. The phase time error of the two-section layout is two to five times that of the one-section layout (1.6e-4,
+1.8e-4, 1.2e-4, 1.2e-4 and 9.0e-5 in the CI run of commit 9565bf5). The schematic gives 1.3e-4 to 3.0e-4 by itself
+(``signoff sim`` with ``--schematic``). The one-section layout carried 3.6 to 5.9 fF more wiring on PH2, PH2B and H2
+than on their phase-1 partners, which offset part of the circuit's own error, and the two-section layout wires each
+pair alike. Variants of the two-section wiring gave 6.2e-4 to 1.08e-3 in ``signoff sim`` runs that were not kept, and
+the one drawn is the best of them.
 
 Two planted faults cover the cell. tests/faults/shifter_weak.patch cuts both shifter pull-downs to 3.09 um in six
 fingers and must fail clock_toggle, and tests/faults/overlap_latch_cut.patch feeds each latch NOR its own shifter

@@ -187,12 +187,15 @@ XRI and XRW have many short legs (19 bends of 20.49 um and 25 bends of 20.735 um
 20 um long and fit one row. The kit's model gives both the same effective length as the six and ten legs of 70 um and
 55 um that they replace, within 0.01 %.
 
-The layout has two rows about one routing channel. The upper row holds XNR and XND, the four replicas at the mirror's
-unit pitch, and the four PMOS in one NWell with its tie in the middle, within the kit's 20 um latch-up distance of every
-PMOS. The lower row holds the five resistors, turned so that their terminals face the channel. Each terminal is led on
-Metal3 straight up or down to a Metal4 track of its net in the channel. The nets used by both rows lie in the middle
-tracks, so that stubs from the two rows never cross. A p+ ring on VSS surrounds the cell, and the VSS track ends on its
-left side.
+The layout is a column about 50 um wide about one routing channel, so that it leaves room beside the steering for the
+clock (doc/divider.rst, "Floorplan"). Over the channel, XNR and XND and the four replicas at the mirror's unit pitch
+lie in one row, with XRE beside the replicas, turned so that its terminals face down. Above them the PMOS lie in one
+NWell with its tie in the middle, within the kit's 20 um latch-up distance of every PMOS, and their Metal3 stubs drop
+past the row below, 0.21 um clear of its stubs and gate pads. Under the channel XRT, XRL, XRI and XRW lie in one row,
+XRT and XRL side by side and alike in orientation, their terminals facing the channel. Each terminal is led on Metal3
+straight up or down to a Metal4 track of its net, and tracks whose spans do not overlap share a row (seven rows at 0.8
+um pitch). A p+ ring on VSS surrounds the cell, and the VSS track ends on its right side, because on the left its via
+stack came within the Metal2 space of the mirror's guard.
 
 Layout of the core
 ------------------
@@ -202,26 +205,29 @@ ring abutting the mirror's guard ring, so the three grounds are joined by the ri
 gap, 4 um inside the ends of the steering's ring. CA and CB leave the mirror's left and right Metal5 buses and take
 mirror-image paths, up into the gap, along one Metal4 row and up a Metal5 riser to the far end of the steering's CA or
 CB line. G1 and G2 rise on Metal5 from their bias tracks, run left along their own Metal4 rows in the gap and rise
-either side of the steering's centre line. VS, IB and VDD rise on Metal5 from their bias tracks past the steering's
-right end to the height of their steering tracks, and Metal4 runs from each riser across the ring into the end of its
-track. IIN leaves the pad of the mirror's right IIN bus on row 7 on Metal4 and drops onto the bias's IIN track. Every
-port is labelled in the top cell on the subcells' metal, and A3, A4, GL3 and GL4 apart on the steering's metal.
+either side of the steering's centre line. VS, IB and VDD rise on Metal5 from their bias tracks to rows 3 to 5 of the
+gap, run left on Metal4 to risers just right of the steering, rise to the height of their steering tracks and join the
+tracks' ends on Metal4. IIN leaves the pad of the mirror's right IIN bus on the lowest row clear of the bias's channel
+(row 6 for the default chip) on Metal4 and drops onto the bias's IIN track. Above the gap's rows the core draws nothing
+right of its supply risers, which leaves a column about 63 um wide over the bias for the clock. Every port is labelled
+in the top cell on the subcells' metal, and A3, A4, GL3 and GL4 apart on the steering's metal.
 
 =========  ======================  ======================  ==========================================
 check      bias                    core                    run
 =========  ======================  ======================  ==========================================
 drc        clean                   clean                   signoff run signoff/divider.toml -j 6 at
-                                                           commit 79348b4
+                                                           commit fd63d4d
 lvs        16 devices, 7 ports     293 devices, 11 ports
-pex        204.5 fF of wiring, 85  2 689 fF of wiring,
-           wire resistors          1 953 wire resistors
-area       4 738 um2               39 666 um2
+pex        244.7 fF of wiring,     2 731 fF of wiring,
+           135 wire resistors      1 956 wire resistors
+area       3 007 um2               34 281 um2
 =========  ======================  ======================  ==========================================
 
-The core is 235.7 um by 168.3 um. Of its 39 666 um2 the mirror takes 13 630, the steering with its regulators 8 709 and
-the bias 4 738. The steering lies within the mirror's width, but the bias, 82.0 um wide, still lies right of the
-mirror, so the core is 81.5 um wider than the mirror and the room over the bias is empty. With the earlier steering the
-core was 305.0 um by 144.7 um (44 130 um2). The divider's limit is 20 000 um2 (signoff/pending: divider:spec:area).
+The core is 203.7 um by 168.3 um. Of its 34 281 um2 the mirror takes 13 630, the steering with its regulators 8 709 and
+the bias 3 007. The steering lies within the mirror's width, and the bias, 49.98 um wide, lies right of the mirror, so
+the core is 49.5 um wider than the mirror, and the column over the bias holds the clock in the divider. With the bias
+82.0 um wide the core was 235.7 um by 168.3 um (39 666 um2), and with the earlier steering 305.0 um by 144.7 um (44 130
+um2). The divider's limit is 20 000 um2 (signoff/pending: divider:spec:area).
 
 Benches
 -------
@@ -370,43 +376,45 @@ Results
 -------
 
 The rows run on the extracted core of the default chip in ``signoff run signoff/divider.toml``. The figures below come
-from ``signoff run signoff/divider.toml -j 6`` at commit 79348b4, the two-tier steering with the loop deck's Gear
-operating point, run outside CI, in which every planted fault was caught. The held slopes are printed by the compliance
-bench into its command.log. At typical the held figure of OUT3, and at slow_cold those of both outputs, come from the
-held transient, because the DC sweeps fell back on it. The largest commutating step is read from the charges that the
-commutating run prints, whose six digits resolve about 0.5 ppm/V. Every figure but the loop's is the same to the printed
-digit as in the run of commit a5599e7, whose loop deck still took Newton's method.
+from ``signoff run signoff/divider.toml -j 6`` at commit fd63d4d, the two-tier steering with the narrow bias and the
+loop deck's Gear operating point, run outside CI, in which every planted fault was caught. The held slopes are printed
+by the compliance bench into its command.log. At typical the held figure of OUT3, and at slow_cold that of OUT4, come
+from the held transient, because the DC sweeps fell back on it. The largest commutating step is read from the charges
+that the commutating run prints, whose six digits resolve about 0.5 ppm/V.
 
 =====================================  ===============  ===============  ===============  ==========  =======
 figure                                 typical          slow_cold        fast_hot         limit       row
 =====================================  ===============  ===============  ===============  ==========  =======
-compliance, held                       0.221 ppm/V      0.085 ppm/V      0.229 ppm/V      100 ppm/V
-compliance, commutating at 0.3 ns      13.86 ppm/V      41.30 ppm/V      20.22 ppm/V      100 ppm/V   met
-largest commutating step               2.3 to 2.2 V     1.1 to 1.0 V     1.3 to 1.2 V
+compliance, held                       0.227 ppm/V      0.084 ppm/V      0.228 ppm/V      100 ppm/V
+compliance, commutating at 0.3 ns      32.96 ppm/V      16.10 ppm/V      19.88 ppm/V      100 ppm/V   met
+largest commutating step               2.3 to 2.2 V     2.4 to 2.3 V     1.3 to 1.2 V
 smallest HBT VCE                       0.489 V          0.517 V          0.453 V          0.4 V       met
-largest HBT VCE                        0.682 V          0.776 V          0.538 V          1.5 V       met
-loop phase margin at 1.0/1.75/2.5 V    65.9/67.9/68.6   66.0/68.1/68.0   66.1/67.5/66.9   60 deg      met
+largest HBT VCE                        0.682 V          0.776 V          0.537 V          1.5 V       met
+loop phase margin at 1.0/1.75/2.5 V    65.9/67.9/68.0   66.9/67.9/68.0   66.7/67.6/67.1   60 deg      met
                                        deg              deg              deg
-loop gain at 1.0/1.75/2.5 V            80.0/80.4/80.3   77.9/78.8/78.8   59.9/60.9/61.0   40 dB       met
+loop gain at 1.0/1.75/2.5 V            80.1/80.5/80.4   77.6/78.9/78.9   59.7/60.9/61.0   40 dB       met
                                        dB               dB               dB
-loop unity-gain frequency              4.7 to 4.8 MHz   5.3 to 5.7 MHz   3.7 to 3.8 MHz
-held movement of S3, 1.0 to 1.1 V      0.011 mV/V       0.006 mV/V       0.024 mV/V       1 mV/V      met
+loop unity-gain frequency              4.7 to 4.8 MHz   5.2 to 5.7 MHz   3.7 to 3.8 MHz
+held movement of S3, 1.0 to 1.1 V      0.012 mV/V       0.006 mV/V       0.025 mV/V       1 mV/V      met
 regulator offset, sigma of 60 samples  0.68 mV (XR3),                                     0.8 mV      met
                                        0.57 mV (XR4)
-ratio at 0.1 ns overlap                7.27 ppm         7.52 ppm         7.65 ppm         200 ppm     met
-ratio at 0.3 ns overlap                1.95 ppm         2.61 ppm         1.76 ppm         200 ppm     met
-ratio at 0.5 ns overlap                1.84 ppm         2.52 ppm         1.57 ppm         200 ppm     met
-ratio, 6 mismatch samples at 0.3 ns    0.54 to 41.7     0.70 to 42.4                      200 ppm     met
+ratio at 0.1 ns overlap                7.34 ppm         7.63 ppm         7.64 ppm         200 ppm     met
+ratio at 0.3 ns overlap                1.76 ppm         2.49 ppm         1.53 ppm         200 ppm     met
+ratio at 0.5 ns overlap                1.72 ppm         2.45 ppm         1.40 ppm         200 ppm     met
+ratio, 6 mismatch samples at 0.3 ns    8.30 to 24.3     6.89 to 25.8                      200 ppm     met
                                        ppm              ppm
 supply, VDD with IIN from it           230.3 uA         229.5 uA         231.5 uA         260 uA      met
 start-up settling after IIN            4 us             4 us             2 us             20 us       met
-largest HBT VCE in start-up            1.256 V          1.091 V          1.404 V          1.5 V       met
+largest HBT VCE in start-up            1.240 V          1.097 V          1.385 V          1.5 V       met
 =====================================  ===============  ===============  ===============  ==========  =======
 
-With the earlier steering, one 292.9 um wide row, the CI run of commit 6cebe2f gave a commutating slope of 27.81, 29.76
-and 18.05 ppm/V, ratios of 8.26 to 8.56 ppm at 0.1 ns and 0.09 to 1.64 ppm at 0.3 ns, a largest mismatch sample of
-35.7 ppm, phase margins 1 to 2 degrees lower on its older operating point, and start-up in 3 us at typical. The VCE,
-loop gain and supply figures lay within 0.012 V, 1 dB and 1 uA of those above.
+The run of commit 79348b4, with the bias 82.0 um wide, gave the same figures within 0.02 V, 1 dB, 1 degree, 0.01 ppm/V
+for the held slope, 0.001 mV/V for the movement and 0.25 ppm for the ratio without mismatch, except the commutating
+slope (13.86, 41.30 and 20.22 ppm/V) and the mismatch samples (0.54 to 41.7 and 0.70 to 42.4 ppm). The two layouts
+differ in the bias and in the core's routing of VS, IB, VDD and IIN only. The mismatch samples follow the extracted
+netlist's device numbering, so a changed layout draws other samples. With the earlier steering, one 292.9 um wide row,
+the CI run of commit 6cebe2f gave a commutating slope of 27.81, 29.76 and 18.05 ppm/V and a largest mismatch sample of
+35.7 ppm.
 
 The commutating slope did not repeat from run to run while the steering's tracks followed a set's order. At typical it
 was 7.18, 19.10 and 21.38 ppm/V in the runs of commits f3b2b64, 97a89c9 and d63f2ba, and 22.19, 36.85 and 22.04 ppm/V at
@@ -420,22 +428,25 @@ one order. Whether the track order accounts for all of the earlier scatter is no
 1.1 and 1.0 V at slow_cold and between 1.3 and 1.2 V at fast_hot in all three earlier runs.
 
 The commutating slope, 150 to 271 ppm/V with plain cascodes, now lies under 42 % of the limit in every run, the largest
-being 41.30 ppm/V at slow_cold on the two-tier steering. At slow_cold and fast_hot it is set by the steps at the bottom
-of the range, where the lower cascode works in triode, while S3 itself does not move (the held slope is under 0.3
-ppm/V). At typical the largest step now lies between 2.3 and 2.2 V, and the step from 1.1 to 1.0 V gives 8.4 ppm/V. A likely cause is
-that the switch edges see a different impedance at S3 than at S4 there, so that the share of each switch's channel
-charge that stays with its output changes. No run has separated it. The loop gain at fast_hot is 17 dB below the other
-corners. Before the clamp XK had its own NWell on the output it was 77.4 to 77.7 dB there (the first extracted run of
-the regulators, commit 7211366), so the clamp and its well load the output at 125 C, below the clamp's threshold. The
-ratio under mismatch comes from the regulators' offsets, as the plan's budget gives it. Its largest sample, 42.4 ppm
-(35.7 ppm on the earlier steering), lies in the budget's 95 ppm of collector charge and overlap at three sigma.
+being 41.30 ppm/V at slow_cold in the run of commit 79348b4. Where its largest step lies moves from layout to layout.
+With the narrow bias it lies near the top of the range at typical and slow_cold (2.3 to 2.2 V and 2.4 to 2.3 V) and at
+1.3 to 1.2 V at fast_hot. With the wide bias it lay at 1.1 to 1.0 V at slow_cold, where the lower cascode works in
+triode, and in every run S3 itself does not move (the held slope is under 0.3 ppm/V). A likely cause is that the switch
+edges see a different impedance at S3 than at S4, so that the share of each switch's channel charge that stays with its
+output changes with the output's level and with the wiring. No run has separated it. The loop gain at fast_hot is 17 dB
+below the other corners. Before the clamp XK had its own NWell on the output it was 77.4 to 77.7 dB there (the first
+extracted run of the regulators, commit 7211366), so the clamp and its well load the output at 125 C, below the clamp's
+threshold. The ratio under mismatch comes from the regulators' offsets, as the plan's budget gives it. Its largest
+sample, 25.8 ppm (42.4 ppm with the wide bias, 35.7 ppm on the earlier steering), lies in the budget's 95 ppm of
+collector charge and overlap at three sigma.
 
 The start-up settles in 2 to 4 us, against 1 us with plain cascodes, because the regulators' shared IB node settles
-with a time constant of about 1 us (doc/design_review.rst, RG4). The start-up margin is 96 mV at fast_hot.
+with a time constant of about 1 us (doc/design_review.rst, RG4). The start-up margin is 115 mV at fast_hot.
 
-With the start-up injector three times as strong (tests/faults/startup_strong.patch), ``signoff run`` gives a largest
-VCE of 1.745 V at typical, 1.521 V at slow_cold and 2.037 V at fast_hot on the extracted core (the CI run of commit
-9565bf5), and core_vce_startup fails at all of them. At slow_cold the fault passes the limit by 21 mV only.
+With the start-up injector three times as strong (tests/faults/startup_strong.patch), ``signoff run`` at commit fd63d4d
+gives a largest VCE of 1.739 V at typical, 1.478 V at slow_cold and 2.001 V at fast_hot on the extracted core, so
+core_vce_startup fails at typical and fast_hot. At slow_cold the fault now stays 22 mV inside the limit, where it
+passed it by 21 mV in the CI run of commit 9565bf5.
 
 Runs outside CI
 ---------------

@@ -28,12 +28,15 @@ Floorplan
 ---------
 
 The divider cell holds the core (doc/core.rst, "Layout of the core") and the clock, each placed once. The clock sits
-2 um over the steering's ring, inside the core's width, and its ring is joined to the steering's by two Metal1 straps.
-SWA, SWB and VDD leave the clock's Metal4 channel on three TopMetal1 columns, 3.4 um apart, that run down over the
-steering to the switch gates' lines and to the steering's VDD track. Each regulator's output (A3, A4) is joined to its
-lower cascode's gate (GL3, GL4) on Metal5 inside the steering, which is the join that the core leaves to the level
-above it. The placement is searched, not fixed: ``scadiv build`` moves the clock along the steering until the three
-columns find room to land, and stops with an error where none does.
+right of the steering over the bias, in the column that the core leaves free above its gap rows, so the divider's box
+is the core's. It keeps 2 um from every subcell of the core and 0.25 um from the core's own wiring on every layer, and
+its top lies no higher than the steering's. Its ring is joined to the steering's by two Metal1 straps. SWA, SWB and VDD
+leave the clock's Metal5 risers and VDD strap on three TopMetal1 runs, each one polygon that leaves its TopVia1
+sideways and turns once down over the steering, 3.4 um apart, to the switch gates' lines and to the steering's VDD
+track. Each regulator's output (A3, A4) is joined to its lower cascode's gate (GL3, GL4) on Metal5 inside the steering,
+which is the join that the core leaves to the level above it. The placement is searched, not fixed. ``scadiv build``
+tries origins beside the steering, nearest to it first, and where none is clear or the three runs find no room to land,
+it places the clock over the steering with the same runs. Where neither serves, it stops with an error.
 
 ======  =========================================================================================
 pin     label in the top cell
@@ -56,58 +59,62 @@ distance from each group's segments.
 
    The divider of the default chip, drawn by ``make picture`` (``python3 -m scadiv.picture``) from
    build/default/divider.gds with the kit's layer colours, metals, wells and actives shown. The mirror is at the
-   bottom with its resistor row under it, the bias on its right, the steering over both and the clock over the
-   steering's left half.
+   bottom with its resistor row under it, the bias on its right, the steering over the mirror and the clock right of
+   the steering over the bias.
 
 Area
 ----
 
 The locked limit on the divider is 20 000 um2. ``signoff run signoff/divider.toml`` measures every cell, and the
-divider misses the limit by 30 429 um2. The row stands in signoff/pending with the figure below.
+divider misses the limit by 14 281 um2 after three recorded attempts. The row stands in signoff/pending as unmet with
+its best figure, the one below.
 
 =============================  =========  ==========  ===============================================
 part                           area, um2  budget      note
 =============================  =========  ==========  ===============================================
 mirror                         13 630     13 630      unit grid, dummy ring, guard ring, resistor row
-steering with its regulators   14 746     2 400       292.9 by 50.35 um, wider than the mirror
-bias                           4 738      1 600
-clock                          1 868      1 400
-gaps and top-level wiring      15 447     900         the divider's area less the four parts
-divider                        50 429     19 930      limit 20 000
+steering with its regulators   8 709      2 400       117.7 by 74.0 um, in two tiers
+bias                           3 007      1 600       49.98 by 60.16 um, one column
+clock                          1 813      1 400       49.94 by 36.30 um, two sections
+gaps and top-level wiring      7 122      900         the divider's area less the four parts
+divider                        34 281     19 930      203.7 by 168.3 um, limit 20 000
 =============================  =========  ==========  ===============================================
 
-The figures come from ``signoff run signoff/divider.toml --only drc,lvs,pex`` on the build of the commit that adds the
-divider cell. The steering sets the divider's width: its regulators lie beside the cascode columns, and each regulator's
-folding sinks XNV and XNS (W 6 um, L 40 um, three fingers) are laid with their 40 um gates along the row. The gate area
-of the steering's devices alone is about 2 300 um2, so its budget cannot be met with the regulators as sized.
+The figures come from ``signoff run signoff/divider.toml -j 6`` at commit fd63d4d. The box is set by the mirror's width
+with the bias column beside it (154.2 and 49.5 um) and by the height of the mirror with its resistor row, the gap and
+the steering. The four parts alone take 27 159 um2, and the mirror and the steering 22 339 um2, so the limit cannot be
+met by packing the present parts. The steering's devices have a gate area of about 2 300 um2 alone, its regulators'
+folding sinks XNV and XNS (W 6 um, L 40 um, three fingers) the largest of them, so its budget cannot be met with the
+regulators as sized. The bias's five resistors take about 1 110 um2 of bounding box, and its four resistors in one row
+need 47.1 um of width, which sets the column's width. The clock's height is mostly its two routing channels.
 
 Attempts on the area
 ~~~~~~~~~~~~~~~~~~~~
 
-1. The parts as drawn for the regulated core, with the clock placed over the steering inside the core's width:
-   50 429 um2.
+1. The parts as drawn for the regulated core, with the clock placed over the steering inside the core's width: 50 429
+   um2.
 2. The steering compacted to 117.7 by 74.0 um (8 709 um2): each regulator's sinks laid a finger to a row beside the
-   cascode columns, its PMOS over a middle channel and the shared supply devices on the centre line. With it the core
-   is 235.7 by 168.3 um (39 666 um2) and the divider 44 532 um2, and DRC, LVS and pex of every cell pass (``signoff run
-   signoff/divider.toml --only drc,lvs,pex`` on a trial merge with the divider cell). It is not taken: in a full
-   ``signoff run`` of the compacted core the loop bench's operating point at typical with both outputs at 1.0 V failed,
-   so core_loop_phase_margin and core_loop_gain gave no value there. With vntol at 1 uV that operating point, and the
-   one at 1.75 V, stopped with every node at NaN. The bench's operating point is the open item plan:bench:loop_op of
-   signoff/pending, and the compacted steering waits for it.
+   cascode columns, its PMOS over a middle channel and the shared supply devices on the centre line. The core became
+   235.7 by 168.3 um (39 666 um2) and the divider 44 532 um2. It waited until the loop deck's operating point no longer
+   failed on its extracted core (doc/core.rst, "Solver"), and its full run at commit 79348b4 met every core row.
+3. The bias re-laid as a column 49.98 um wide (3 007 um2), its PMOS row over its NMOS and replicas and four resistors
+   under its channel, and the clock re-laid in two sections 49.94 um wide (1 813 um2) and placed right of the steering
+   over the bias. The core became 203.7 by 168.3 um, and the divider keeps the core's box, 34 281 um2.
 
-The third step is not taken either. The clock would sit beside the steering over the bias, where a region of about 104
-by 80 um is free once the steering is compacted, so the divider would keep the core's box of 39 666 um2. Its SWA, SWB
-and VDD would then reach the steering on TopMetal1 runs that turn a corner, at 3.4 um pitch.
+The clock's matched phase wiring in the third attempt raised its phase time error to 6.2e-4 at slow_cold
+(doc/clock.rst), where the one-section layout's heavier phase-2 wiring had offset the circuit's own error. The row's
+limit is 1e-3 either way.
 
 The plan's fallback is a mirror of k = 48 at V_RE = 0.30 V. The sizing mode cannot draw it yet, because the floorplan
 fills whole rows and 48 units in each of A and B do not fill 8 rows. For 48 units with segments of the drawn family
 (rppd 2 um wide, 21.385 um a leg, 3 bends) ``sizing.predict`` gives a three-sigma D of 0.726 % at fast_hot and 0.548 %
 at typical, against the limit of 1 %. The sizing mode's plain-stack estimate of the lowest output at V_RE = 0.30 V is
-1.010 V, 10 mV over the 1.0 V that the compliance row needs. That estimate does not model the regulated cascodes. On the
-extracted regulated core at slow_cold the smallest HBT VCE over the compliance sweeps is 0.518 V against the 0.4 V of
-vce_min (doc/core.rst, "Results"), and the reference level VS, which tracks V_RE, would rise by about 50 mV, which comes
-off the cascodes' headroom at OUT = 1.0 V, where the commutating slope already takes its largest steps. The step is
-proposed here and not taken.
+1.010 V, 10 mV over the 1.0 V that the compliance row needs. That estimate does not model the regulated cascodes. On
+the extracted regulated core at slow_cold the smallest HBT VCE over the compliance sweeps is 0.517 V against the 0.4 V
+of vce_min (doc/core.rst, "Results"), and the reference level VS, which tracks V_RE, would rise by about 50 mV, which
+comes off the cascodes' headroom at OUT = 1.0 V, where the commutating slope takes its largest steps at slow_cold. The
+step is proposed here and not taken. With that mirror at about 11 000 um2, the present steering, bias and clock would
+still bring the four parts alone to about 24 500 um2, so the row also needs a smaller steering.
 
 Rules for the parts not built yet
 ---------------------------------
