@@ -47,19 +47,18 @@ run signoff/divider.toml`, and prints signoff/pending. It must end within 60 min
 reruns only the row that it names, at all of that row's corners, on one core, so each fault is aimed at the cheapest
 row that its part must fail.
 
-A clean clone of commit 6cebe2f run with an empty HOME under `taskset -c 0,1` took 33 min 11 s, against 63 min 44 s
-for commit d63f2ba before it. Every deck now runs on one OpenMP thread and the decks of the core on KLU (doc/core.rst,
-"Solver"), and the steering is drawn the same in every build. That run ended with SIGNOFF FAIL and exit 1: KLU stopped
-the clock deck of the planted fault shifter_weak at ss_shifter, so the fault was not caught. With the clock deck back on
-Sparse 1.3, a clean clone of commit 4e1ef9c took 34 min 34 s (make test 496 s, spec 1 108 s, faults 370 s) and ended
-with SIGNOFF OPEN and exit 0.
+A clean clone of commit e1cbf45 run with an empty HOME under `taskset -c 0,1` took 42 min 2 s and ended with SIGNOFF
+OPEN and exit 0, every planted fault caught. Every row's figure was the same to the printed digit as in the run of
+commit fd63d4d at `-j 6` outside CI, whose sources differ from it in documents only. Every deck runs on one OpenMP
+thread and the decks of the core on KLU, except the held DC sweeps and the clock deck (doc/core.rst, "Solver"). The run
+of commit 4e1ef9c, before the compacted subcells and the planted fault gate_tied_off, took 34 min 34 s.
 
 | part | runs | time |
 |---|---|---|
-| `make test` | 485 tests | 541 s |
-| spec | mirror 120 samples, regulator offset 60 samples, compliance 3 corners (102 to 239 s each), loop 9 runs (9 to 98 s each), hold 3 corners, ratio 21 runs (31 to 39 s each), start-up 3 corners (69 to 75 s each), clock 5 points | 1 105 s |
-| faults | nine patches; startup_strong (core_vce_startup at 3 corners) sets the group's time | 241 s |
-| the rest | install, `make all`, `make check-geometry`, `make mc-proof`, lock, DRC, LVS and extraction | 104 s |
+| `make test` | 529 tests | 554 s |
+| spec | mirror 120 samples, regulator offset 60 samples, compliance 3 corners (96 to 436 s each), loop 9 runs (25 to 36 s each), hold 3 corners, ratio 21 runs (34 to 46 s each), start-up 3 corners (68 to 71 s each), clock 5 points | 1 238 s |
+| faults | eleven patches; gate_tied_off (core_ratio, 9 runs) 353 s and startup_strong (core_vce_startup at 3 corners) 227 s | 632 s |
+| the rest | install, `make all`, `make check-geometry`, `make mc-proof`, lock, DRC, LVS and extraction | 98 s |
 
 ## Configuration
 
