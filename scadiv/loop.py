@@ -21,7 +21,7 @@ HIGHEST = 2.5
 UP = 12e-6
 
 # the loop deck's I3 + I4 against the power-up run's at its end: the trapezoidal transient operating point that ngspice
-# fell back on was 0.33 % off at typical, where the Gear one agrees to 1e-8 (doc/core.rst, "Solver")
+# fell back on was 0.33 % off at typical, where the Gear one lies within 3e-7 at every point (doc/core.rst, "Solver")
 AGREE = 5e-4
 
 

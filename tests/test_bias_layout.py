@@ -75,7 +75,7 @@ def test_each_riser_lies_on_its_track_apart_from_the_others(built):
         track = layout.tracks[net]
         assert track.x0 <= x - bias.RISER / 2 + 1e-6 and x + bias.RISER / 2 <= track.x1 + 1e-6
     places = sorted(layout.risers.values())
-    assert set(layout.risers) == set(bias.RISERS)
+    assert set(layout.risers) == set(bias.PORTS)
     assert all(right - left >= bias.RISER + 0.21 - 1e-6 for left, right in zip(places, places[1:]))
 
 

@@ -20,8 +20,7 @@ WELL_MARGIN = 2.0  # from the NWell of the PMOS to the nearest NMOS, HBT or resi
 NPN_PITCH = 5.80  # the mirror's unit pitch: neighbouring rings overlap
 NWELL = (31, 0)
 HV = {"nmos": "nmosHV", "pmos": "pmosHV"}
-PORTS = ("IIN", "G1", "G2", "VS", "IB", "VDD")
-RISERS = ("IIN", "G1", "G2", "VS", "IB", "VDD")  # left to right, each from its track up on Metal5 in the core
+PORTS = ("IIN", "G1", "G2", "VS", "IB", "VDD")  # also the core's Metal5 risers from their tracks, left to right
 RISER = 0.8
 RISER_PITCH = 1.2  # from the rows' left edge, where the first riser lies half a pitch in
 METAL3_SPACE = channel.METAL3_SPACE
@@ -282,7 +281,7 @@ class BiasLayout:
     def lead_risers(self):
         """A place for each riser of the core as far left as its row allows, a riser pitch from the others, its
         track drawn on to reach it where it falls short."""
-        for net in RISERS:
+        for net in PORTS:
             left, right = self.row_room(net)
             x = draw.snap(self.left + RISER_PITCH / 2)
             while x - RISER / 2 < left - 1e-6 or any(abs(x - other) < RISER_PITCH - 1e-6

@@ -309,9 +309,8 @@ class ClockLayout:
 
 
 def pick_risers(sections):
-    """Where each net of both sections rises from the upper channel to the lower: at the stub nearest to the net's
-    reach in the other channel, taken from the section where the net has fewer stubs (the upper one on a tie), and
-    moved the least that keeps the risers apart."""
+    """Where each net of both sections rises from the upper channel to the lower: at the upper section's stub nearest
+    to the net's reach in the lower channel, moved the least that keeps the risers apart."""
     upper, lower = ({} for _ in sections)
     for found, terminals in zip((upper, lower), sections):
         for terminal in terminals:

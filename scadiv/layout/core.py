@@ -104,11 +104,7 @@ class CoreLayout:
         either side of the steering's centre line."""
         for index, net in enumerate(("G1", "G2"), start=1):
             low, high = self.row(index)
-            track = self.in_bias(self.bias.tracks[net])
-            x = self.bias_riser(net)
-            self.via4(x, track.y0, track.y1)
-            self.riser(x, track.y0, high)
-            self.via4(x, low, high)
+            x = self.rise(net, low, high)
             level, line = self.steering.pins[net]
             line = self.in_steering(line)
             target = centre + (-G_OFFSET if net == "G1" else G_OFFSET)
@@ -119,6 +115,15 @@ class CoreLayout:
 
     def bias_riser(self, net):
         return draw.snap(self.bias_at[0] + self.bias.risers[net])
+
+    def rise(self, net, low, high):
+        """A Metal5 riser from the bias's track of net up to the gap row from low to high; returns its centre."""
+        track = self.in_bias(self.bias.tracks[net])
+        x = self.bias_riser(net)
+        self.via4(x, track.y0, track.y1)
+        self.riser(x, track.y0, high)
+        self.via4(x, low, high)
+        return x
 
     def iin_row(self):
         """The lowest mirror row whose right IIN pad lies over the bias's channel, where the bias has no Metal4."""
@@ -146,11 +151,7 @@ class CoreLayout:
         ring = self.in_steering(self.steering.ring)
         for index, net in enumerate(SUPPLIES):
             low, high = self.row(3 + index)
-            track = self.in_bias(self.bias.tracks[net])
-            x = self.bias_riser(net)
-            self.via4(x, track.y0, track.y1)
-            self.riser(x, track.y0, high)
-            self.via4(x, low, high)
+            x = self.rise(net, low, high)
             beside = draw.snap(ring.x1 + SUPPLY_SPACE + RISER / 2 + index * ROW_PITCH)
             rect(self.cell, METAL[4], Box(beside - RISER / 2, low, x + RISER / 2, high))
             self.via4(beside, low, high)

@@ -228,7 +228,7 @@ class DividerLayout:
                 for x_vdd in self.columns("VDD"):
                     runs["VDD"] = run(taps["VDD"], tap_y["VDD"], x_vdd, self.steering_pin("VDD")[1].centre[1])
                     if spaced(runs):
-                        return self.draw_runs(at, runs, tap_y, {low: x_low, high: x_high, "VDD": x_vdd})
+                        return self.draw_runs(at, taps, tap_y, {low: x_low, high: x_high, "VDD": x_vdd})
         return False
 
     def columns(self, net):
@@ -250,7 +250,7 @@ class DividerLayout:
             self.landings[net] = found
         return self.landings[net]
 
-    def draw_runs(self, at, runs, tap_y, columns):
+    def draw_runs(self, at, taps, tap_y, columns):
         """The landings, then the runs led on to their pads, which a landing on a stub moves off the line."""
         saved = self.mark()
         pads = {}
@@ -260,7 +260,6 @@ class DividerLayout:
         if None in pads.values():
             self.undo(saved)
             return False
-        taps = {net: box.moved(*at) for net, box in self.clock.taps.items()}
         runs = {net: run(taps[net], tap_y[net], x, pads[net].centre[1]) for net, x in columns.items()}
         if not spaced(runs) or not self.straps(at):
             self.undo(saved)
